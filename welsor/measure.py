@@ -1,0 +1,152 @@
+"""Measurements of the lane bench: readout, bit compare, eye and energy."""
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, linearly interpolated."""
+    above = v > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def read_words(t, clock, outputs, vdd, margin=0.2):
+    """Bits in time order from the parallel outputs, read at each falling
+    clock edge (the outputs change just after the rising edge).
+
+    Returns (bits, unknown) where unknown counts samples that lay between
+    margin * vdd and (1 - margin) * vdd.
+    """
+    if len(outputs) == 0:
+        raise MeasureError("no outputs to read")
+    edges = crossings(t, clock, vdd / 2, rising=False)
+    if len(edges) < 2:
+        raise MeasureError(f"the word clock has {len(edges)} falling edges")
+    samples = np.array([np.interp(edges, t, q) for q in outputs])
+    unknown = int(np.count_nonzero((samples > margin * vdd) & (samples < (1 - margin) * vdd)))
+    bits = (samples > vdd / 2).astype(np.uint8)
+    return bits.T.reshape(-1), unknown
+
+
+def align(received, sent, skip=0, max_lag=None, min_agreement=0.9):
+    """Find the lag at which received[i] matches sent[i - lag] best.
+
+    Only received bits whose sent bit lies at index `skip` or later are
+    compared. Returns (lag, errors, compared).
+    """
+    received = np.asarray(received, dtype=np.uint8)
+    sent = np.asarray(sent, dtype=np.uint8)
+    if received.size == 0 or sent.size == 0:
+        raise MeasureError("nothing to align")
+    if max_lag is None:
+        max_lag = received.size - 1
+    best = None
+    for lag in range(0, max_lag + 1):
+        first = max(lag + skip, 0)
+        last = min(received.size, sent.size + lag)
+        if last - first < 64:
+            continue
+        window = received[first:last]
+        reference = sent[first - lag:last - lag]
+        errors = int(np.count_nonzero(window != reference))
+        compared = last - first
+        if best is None or errors / compared < best[1] / best[2]:
+            best = (lag, errors, compared)
+    if best is None:
+        raise MeasureError("too few bits overlap for any lag")
+    if 1 - best[1] / best[2] < min_agreement:
+        raise MeasureError(
+            f"no lag matches the sent bits: best agreement {1 - best[1] / best[2]:.2f} at lag {best[0]}")
+    return best
+
+
+def sample_lag(t, v, instants, sent, max_lag):
+    """Lag (in bits) at which the sign of v at the given instants follows
+    the sent bits best; instant k carries sent bit k - lag."""
+    decided = (np.interp(instants, t, v) > 0).astype(np.uint8)
+    scores = []
+    for lag in range(max_lag + 1):
+        count = min(len(decided) - lag, len(sent))
+        if count < 32:
+            break
+        scores.append(np.mean(decided[lag:lag + count] == sent[:count]))
+    if not scores:
+        raise MeasureError("too few sampling instants to find the lag")
+    return int(np.argmax(scores)), float(np.max(scores))
+
+
+def conditioned_eye(t, v, centres, bits, ui, points=201):
+    """h1-conditioned eyes of v around the given bit centres.
+
+    bits[k] is the bit whose centre is centres[k]. For each value of the
+    previous bit, the eye's top is the lowest trace of a one and its bottom
+    the highest trace of a zero at each instant of a one-UI window. The
+    threshold is the middle of the widest vertical opening, the width is the
+    span around it where the threshold lies inside the eye, and the height is
+    the opening at the middle of that span.
+
+    Returns {previous bit: (height, width_ui, threshold)} and the worse eye.
+    """
+    bits = np.asarray(bits, dtype=np.uint8)
+    centres = np.asarray(centres, dtype=float)
+    if len(bits) != len(centres):
+        raise MeasureError("bits and centres differ in length")
+    offsets = np.linspace(-ui / 2, ui / 2, points)
+    keep = (centres + offsets[0] >= t[0]) & (centres + offsets[-1] <= t[-1])
+    keep[0] = False
+    index = np.nonzero(keep)[0]
+    traces = np.interp(centres[index, None] + offsets[None, :], t, v)
+    current = bits[index]
+    previous = bits[index - 1]
+
+    eyes = {}
+    for condition in (1, 0):
+        ones = traces[(previous == condition) & (current == 1)]
+        zeros = traces[(previous == condition) & (current == 0)]
+        if len(ones) < 4 or len(zeros) < 4:
+            raise MeasureError(f"too few bits after a {condition} to draw its eye")
+        top = ones.min(axis=0)
+        bottom = zeros.max(axis=0)
+        opening = top - bottom
+        widest = int(np.argmax(opening))
+        if opening[widest] <= 0:
+            eyes[condition] = (float(opening[widest]), 0.0, float((top[widest] + bottom[widest]) / 2))
+            continue
+        threshold = (top[widest] + bottom[widest]) / 2
+        inside = (bottom < threshold) & (top > threshold)
+        left = widest
+        while left > 0 and inside[left - 1]:
+            left -= 1
+        right = widest
+        while right < points - 1 and inside[right + 1]:
+            right += 1
+        width = (offsets[right] - offsets[left]) / ui
+        middle = (left + right) // 2
+        eyes[condition] = (float(opening[middle]), float(width), float(threshold))
+    worse = min(eyes, key=lambda condition: eyes[condition][0])
+    return eyes, eyes[worse]
+
+
+def mean_between(t, v, start, stop):
+    """Time average of v from start to stop."""
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+    grid = np.linspace(start, stop, 4001)
+    return float(np.mean(np.interp(grid, t, v)))
+
+
+def energy_per_bit(t, current, volts, start, stop, bit_rate):
+    """Energy per bit in pJ of a block drawing `current` (A, positive into
+    the block) from a supply of `volts` over the window."""
+    power = volts * mean_between(t, current, start, stop)
+    if power < 0:
+        raise MeasureError("a block delivers power: the ammeter is reversed")
+    return power / bit_rate * 1e12
