@@ -228,3 +228,25 @@ def test_raw_reader_fails_on_empty_file(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(path)
+
+
+def test_cursors_of_a_known_response():
+    bits = prbs(7, 500)
+    symbols = 2.0 * bits - 1
+    weights = {-1: 0.01, 0: 0.175, 1: 0.06, 2: -0.02, 3: 0.008}
+    levels = np.zeros(len(bits) + 3)
+    for k in range(len(levels)):
+        bit = k - 3
+        levels[k] = 0.004 + sum(w * symbols[bit - j] for j, w in weights.items() if 0 <= bit - j < len(bits))
+    t, v = nrz(levels)
+    instants = (np.arange(len(levels)) + 0.5) * UI
+    offset, found = measure.cursors(t, v, instants, bits, 3, pre=1, post=3)
+    assert offset == pytest.approx(0.004, abs=1e-6)
+    for j, w in weights.items():
+        assert found[j] == pytest.approx(w, abs=1e-6)
+
+
+def test_cursors_need_enough_samples():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.cursors(t, np.zeros_like(t), (np.arange(10) + 0.5) * UI, prbs(7, 10), 0)

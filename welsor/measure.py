@@ -150,3 +150,25 @@ def energy_per_bit(t, current, volts, start, stop, bit_rate):
     if power < 0:
         raise MeasureError("a block delivers power: the ammeter is reversed")
     return power / bit_rate * 1e12
+
+
+def cursors(t, v, instants, bits, lag, pre=1, post=4):
+    """Least-squares cursors of v sampled at the instants, where instant k
+    carries bit k - lag as +1 or -1.
+
+    Returns (offset, {index: weight}) for cursor indices -pre to post, so
+    that v(instant k) = offset + sum of weight[j] * symbol[k - lag - j].
+    """
+    symbols = 2.0 * np.asarray(bits, dtype=float) - 1
+    samples = np.interp(instants, t, v)
+    rows, values = [], []
+    for k in range(len(samples)):
+        bit = k - lag
+        if bit - post < 0 or bit + pre >= len(symbols):
+            continue
+        rows.append([1.0] + [symbols[bit - j] for j in range(-pre, post + 1)])
+        values.append(samples[k])
+    if len(rows) < 4 * (pre + post + 2):
+        raise MeasureError("too few samples to fit the cursors")
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    return float(solution[0]), {j: float(solution[1 + j + pre]) for j in range(-pre, post + 1)}

@@ -31,7 +31,7 @@ bn out_n 0 v=v(vcc)-0.2*v(level)
 
 .subckt bias iref vbn vbm vcc vdd gnd
 rref iref gnd 10k
-vbn vbn gnd 1.0
+vbn vbn gnd 0.87
 vbm vbm gnd 0.5
 .ends
 

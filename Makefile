@@ -1,0 +1,29 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/welsor.toml
+
+CHANNELS := benches/channel/stripline_14db.sp benches/channel/stripline_18db.sp
+
+.PHONY: all channel test lane signoff plots clean
+
+all: channel
+
+channel: $(CHANNELS)
+
+$(CHANNELS) &: benches/channel/stripline.py
+	$(PYTHON) benches/channel/stripline.py benches/channel
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider
+
+lane:
+	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

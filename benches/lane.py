@@ -1,0 +1,264 @@
+#!/usr/bin/env python3
+"""Bench lane: PRBS-7 through transmitter, stripline, pads and the whole
+transistor lane, read at the CMOS outputs and compared with the bits sent."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from welsor import measure, rawfile  # noqa: E402
+from welsor.codes import dac_lines  # noqa: E402
+from welsor.prbs import prbs  # noqa: E402
+
+UI = 100e-12
+BIT_RATE = 1 / UI
+SENT_BITS = 1200
+SETTLE_BITS = 100
+PERIOD = 127
+START = 1.0e-9
+TAIL = 9.0e-9
+SWING = 0.8
+EDGE = 50e-12
+CLOCK_SWING = 0.4
+CLOCK_EDGE = 25e-12 / 0.6
+BLOCKS = ["pad", "ctle", "summer", "quad", "taps", "err", "idac", "clk", "demux", "c2mos", "cmos", "bias"]
+DACS = ["h2", "h3", "thr_e1", "thr_e0", "thr_o1", "thr_o0", "thr_er", "trim_e1", "trim_e0", "trim_o1", "trim_o0", "trim_er"]
+SOA = re.compile(r"has exceeded|exceeds? .*_max", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    return {name: os.environ[name] for name in needed}
+
+
+def load_codes(corner, path=None):
+    path = Path(path or os.environ.get("WELSOR_CODES", ROOT / "benches" / "lane_codes.toml"))
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if corner not in table:
+        raise BenchError(f"{path} has no codes for corner {corner}")
+    return table[corner]
+
+
+def transmitter(bits, start):
+    """PWL points of one side's open-circuit voltage: the pattern's mean over
+    its whole periods until `start`, then the bits with linear edges (20 to
+    80 % in 30 ps)."""
+    amplitude = SWING / 2
+    levels = amplitude * (2.0 * bits - 1)
+    mean = levels[:PERIOD * (len(levels) // PERIOD)].mean()
+    points = [(0.0, mean), (start - EDGE, mean)]
+    previous = mean
+    for index, level in enumerate(levels):
+        edge = start + index * UI
+        if level != previous:
+            points.append((edge - EDGE / 2, previous))
+            points.append((edge + EDGE / 2, level))
+        previous = level
+    return points
+
+
+def clock(start, phase, stop):
+    """PWL points of ck_p's open-circuit voltage: mid-level until the first
+    rising edge at start + phase, then a 5 GHz square wave."""
+    half = UI
+    amplitude = CLOCK_SWING / 2
+    first = start + phase
+    points = [(0.0, 0.0), (first - CLOCK_EDGE / 2, 0.0), (first + CLOCK_EDGE / 2, amplitude)]
+    edge = first + half
+    level = amplitude
+    while edge < stop:
+        points.append((edge - CLOCK_EDGE / 2, level))
+        level = -level
+        points.append((edge + CLOCK_EDGE / 2, level))
+        edge += half
+    return points
+
+
+def pwl(name, node_p, node_n, points, scale=1.0):
+    text = " ".join(f"{t:.4e} {scale * v:.5f}" for t, v in points)
+    return f"{name} {node_p} {node_n} pwl({text})"
+
+
+def deck(env, codes, bits, stop):
+    vdd = float(env["SIGNOFF_VDD"])
+    channel = codes.get("channel", "14db")
+    phase = codes["phase_ps"] * 1e-12
+    lines = [
+        "lane bench",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        f".include {os.environ.get('WELSOR_LANE', ROOT / 'circuits' / 'lane.sp')}",
+        f".include {ROOT / 'benches' / 'channel' / ('stripline_' + channel + '.sp')}",
+        ".option warn=1 maxwarns=100000",
+        "",
+        "* supplies, one ammeter a block",
+        "vcc vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
+        "vhigh code_high 0 {vdd}",
+    ]
+    for block in BLOCKS:
+        lines.append(f"vmc_{block} vcc vcc_{block} 0")
+        lines.append(f"vmd_{block} vdd vdd_{block} 0")
+    lines += [
+        "iref vcc iref 100u",
+        f"vrst rst_n 0 pwl(0 0 {START / 2:.3e} 0 {START / 2 + 50e-12:.3e} {{vdd}})",
+        "",
+        "* transmitter and channel",
+        pwl("vtx_p", "src_p", "0", transmitter(bits, START)),
+        pwl("vtx_n", "src_n", "0", transmitter(bits, START), scale=-1.0),
+        "rtx_p src_p txo_p 50",
+        "rtx_n src_n txo_n 50",
+        "ctx_p txo_p tx_p 10n",
+        "ctx_n txo_n tx_n 10n",
+        f"xchannel tx_p tx_n pad_p pad_n channel_{channel}",
+        "",
+        "* clock",
+        pwl("vck_p", "cks_p", "0", clock(START, phase, stop)),
+        pwl("vck_n", "cks_n", "0", clock(START, phase, stop), scale=-1.0),
+        "rck_p cks_p cko_p 50",
+        "rck_n cks_n cko_n 50",
+        "cck_p cko_p cki_p 10n",
+        "cck_n cko_n cki_n 10n",
+        "",
+        "* lane",
+    ]
+    ports = ["pad_p pad_n cki_p cki_n iref rst_n 0"]
+    ctle = int(codes["ctle"])
+    ports.append(" ".join("code_high" if ctle >> k & 1 else "0" for k in range(4)))
+    position = int(codes.get("position", 0))
+    ports.append("0 " + " ".join("code_high" if position >> k & 1 else "0" for k in range(2)))
+    for dac in DACS:
+        value = int(codes.get(dac, 0))
+        ports.append(" ".join("code_high" if line else "0" for line in dac_lines(value)))
+    ports.append(" ".join(f"q{k}" for k in range(32)) + " ck312 er")
+    ports.append(" ".join(f"vcc_{block}" for block in BLOCKS))
+    ports.append(" ".join(f"vdd_{block}" for block in BLOCKS) + " 0")
+    units = " ".join(f"{key}={codes[key]}" for key in ("unit_h1", "unit_trim", "unit_er") if key in codes)
+    lines.append("xlane " + ports[0])
+    lines += ["+ " + part for part in ports[1:]]
+    lines.append(f"+ lane {units}")
+    saved = ["pad_p", "pad_n", "cki_p", "cki_n", "xlane.sum_p", "xlane.sum_n", "ck312"]
+    saved += [f"q{k}" for k in range(32)]
+    lines += [
+        "",
+        ".save " + " ".join(f"v({node})" for node in saved),
+        ".save " + " ".join(f"i(vmc_{block}) i(vmd_{block})" for block in BLOCKS),
+        f".tran 1p {stop:.4e} 0 2p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "write lane.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vdd
+
+
+def run_ngspice(folder):
+    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(init, folder / ".spiceinit")
+    command = ["ngspice", "-b", "lane.sp"]
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
+    with open(folder / "lane.log", "w") as log:
+        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    text = (folder / "lane.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted", text, re.IGNORECASE | re.MULTILINE):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed (exit {result.returncode}):\n{tail}")
+    return text
+
+
+def analyse(vectors, bits, codes, vdd, vcc, stop):
+    t = rawfile.vector(vectors, "time")
+    if t[-1] < stop * 0.999:
+        raise BenchError(f"the run stopped at {t[-1]:.3e} s of {stop:.3e} s")
+    figures = {}
+
+    outputs = [rawfile.vector(vectors, f"v(q{k})") for k in range(32)]
+    received, unknown = measure.read_words(t, rawfile.vector(vectors, "v(ck312)"), outputs, vdd)
+    lag, errors, compared = measure.align(received, bits, skip=SETTLE_BITS, max_lag=256)
+    figures["bit_errors"] = errors
+    figures["bits_compared"] = compared
+    figures["bits_simulated"] = len(bits)
+    figures["unknown_samples"] = unknown
+    figures["latency_bits"] = lag
+
+    compare_start = START + SETTLE_BITS * UI
+    compare_stop = START + len(bits) * UI
+    differential = rawfile.vector(vectors, "v(xlane.sum_p)") - rawfile.vector(vectors, "v(xlane.sum_n)")
+    instants = START + codes["phase_ps"] * 1e-12 + np.arange(len(bits) + 200) * UI
+    instants = instants[instants < t[-1] - UI]
+    sample, agreement = measure.sample_lag(t, differential, instants, bits, 200)
+    figures["summer_lag_bits"] = sample
+    centres = instants[sample:sample + len(bits)]
+    used = np.arange(len(centres))
+    late = (centres >= compare_start) & (centres <= compare_stop)
+    eyes, worse = measure.conditioned_eye(t, differential, centres[late], bits[used[late]], UI)
+    figures["eye_height_mv"] = 1e3 * worse[0]
+    figures["eye_width_ui"] = worse[1]
+    figures["eye_after_one_mv"] = 1e3 * eyes[1][0]
+    figures["eye_after_zero_mv"] = 1e3 * eyes[0][0]
+
+    # whole PRBS periods, so that the pattern's own mean drops out
+    pad = rawfile.vector(vectors, "v(pad_p)") - rawfile.vector(vectors, "v(pad_n)")
+    clock_in = rawfile.vector(vectors, "v(cki_p)") - rawfile.vector(vectors, "v(cki_n)")
+    delay, _ = measure.sample_lag(t, pad, START + (np.arange(len(bits)) + 0.5) * UI, bits, 40)
+    periods = (len(bits) - SETTLE_BITS) // PERIOD
+    windows = {"settle": (0, PERIOD), "compare": (SETTLE_BITS, SETTLE_BITS + periods * PERIOD)}
+    for window, (first, last) in windows.items():
+        start, stop = START + (first + delay) * UI, START + (last + delay) * UI
+        figures[f"pad_offset_{window}_mv"] = abs(1e3 * measure.mean_between(t, pad, start, stop))
+        start, stop = START + first * UI, START + last * UI
+        figures[f"clock_offset_{window}_mv"] = abs(1e3 * measure.mean_between(t, clock_in, start, stop))
+
+    total = 0.0
+    for block in BLOCKS:
+        energy = measure.energy_per_bit(t, rawfile.vector(vectors, f"i(vmc_{block})"), vcc, compare_start, compare_stop, BIT_RATE)
+        energy += measure.energy_per_bit(t, rawfile.vector(vectors, f"i(vmd_{block})"), vdd, compare_start, compare_stop, BIT_RATE)
+        figures[f"energy_{block}_pj"] = energy
+        total += energy
+    figures["energy_pj_per_bit"] = total
+    return figures
+
+
+def main():
+    try:
+        env = environment()
+        codes = load_codes(env["SIGNOFF_CORNER"])
+        folder = Path(env["SIGNOFF_DIR"])
+        bits = prbs(7, SENT_BITS)
+        stop = START + SENT_BITS * UI + TAIL
+        text, vdd = deck(env, codes, bits, stop)
+        (folder / "lane.sp").write_text(text)
+        log = run_ngspice(folder)
+        soa = sum(1 for line in log.splitlines() if SOA.search(line))
+        vectors = rawfile.read(folder / "lane.raw")
+        figures = analyse(vectors, bits, codes, vdd, float(env["SIGNOFF_VCC"]), stop)
+        figures["soa_reports"] = soa
+    except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
+        print(f"lane bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
