@@ -160,7 +160,7 @@ def deck(env, codes, bits, stop):
         "",
         ".save " + " ".join(f"v({node})" for node in saved),
         ".save " + " ".join(f"i(vmc_{block}) i(vmd_{block})" for block in BLOCKS),
-        f".tran 1p {stop:.4e} 0 2p",
+        f".tran 2p {stop:.4e} 0 5p",
         ".control",
         "set num_threads=1",
         "run",

@@ -172,6 +172,12 @@ def test_energy_refuses_a_reversed_ammeter():
         measure.energy_per_bit(t, np.full_like(t, -1e-3), 2.5, 10e-9, 90e-9, 10e9)
 
 
+def test_energy_reads_leakage_as_drawn():
+    t = np.linspace(0, 100e-9, 1001)
+    energy = measure.energy_per_bit(t, np.full_like(t, -5e-9), 1.2, 10e-9, 90e-9, 10e9)
+    assert abs(energy) < 1e-6
+
+
 def test_mean_refuses_a_window_outside_the_run():
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(measure.MeasureError):

@@ -143,11 +143,15 @@ def mean_between(t, v, start, stop):
     return float(np.mean(np.interp(grid, t, v)))
 
 
-def energy_per_bit(t, current, volts, start, stop, bit_rate):
+def energy_per_bit(t, current, volts, start, stop, bit_rate, tolerance=1e-6):
     """Energy per bit in pJ of a block drawing `current` (A, positive into
-    the block) from a supply of `volts` over the window."""
+    the block) from a supply of `volts` over the window.
+
+    A pin that returns less than `tolerance` watts (leakage, a code line's
+    charge) reads as drawn; more than that means a reversed ammeter.
+    """
     power = volts * mean_between(t, current, start, stop)
-    if power < 0:
+    if power < -tolerance:
         raise MeasureError("a block delivers power: the ammeter is reversed")
     return power / bit_rate * 1e12
 

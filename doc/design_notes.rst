@@ -1,0 +1,120 @@
+Design notes
+============
+
+Each note records a failure met while the slice was designed, with its cause
+and the fix that the design now carries.
+
+Channel
+-------
+
+Ladder too coarse
+   A first ladder of 12 sections of 10 ps, with branch values taken straight
+   from the per-metre laws, was 1.3 dB off at 5 GHz and 43 dB off at
+   20 GHz, because the section cutoff was too low for a ladder that carries
+   so little delay. The generator now uses 5 ps sections and fits every
+   branch weight to the exact line's loss.
+
+Negative dielectric weights
+   A linear fit of the dielectric branches that also forced the imaginary
+   part to zero gave negative conductances. The fit now takes the real part
+   only and works on the logarithm of each weight.
+
+Bench sources
+-------------
+
+Transmitter mean
+   The transmitter first started at the mean of all the bits it sends, which
+   is not the mean of a whole PRBS-7 period. The coupling capacitors then
+   held 3 to 4 mV of offset at the pad. It now starts at the mean over whole
+   periods, and the pad's mean is taken over whole periods too.
+
+Stand-in bias
+   The behavioural bias stand-in first set vbn to 1.0 V, which ran the
+   transistor clock buffer's tails far above their current and drove its
+   output pairs past vce_max. The stand-in now sets 0.87 V, the transistor
+   bias block's value at tt.
+
+rx_pad and CTLE
+---------------
+
+DC gain
+   The first cut gave −3.6 dB of DC gain, because the estimate left out
+   about 23 Ω a side of emitter and base resistance. The degeneration was
+   reduced.
+
+Stage-2 tail past vce_max
+   In a 31-bit run at 800 mVppd the second stage's tail reached 1.644 V at
+   ff_cold (71 reports), because its emitters follow the first stage's
+   output towards vcc − Vbe. A shared drop resistor now lowers the first
+   stage's output common mode.
+
+Forward Vbc on long runs
+   Settled long runs gave 0.31 to 0.35 V of forward Vbc, because the first
+   stage swung too far from too high a common mode. Gain moved to the second
+   stage, and the first has 100 Ω loads behind the shared drop.
+
+SOA count cut short
+   ngspice stops printing vce_max reports after five by default, so a count
+   read 5 where there were 71. Every deck sets ``maxwarns``.
+
+Summer
+------
+
+Tap pair Vce
+   A tap pair behind one emitter follower sits two Vbe under vcc and reached
+   about 1.7 V of Vce at ff_cold. A sign buffer now regenerates the tap data
+   0.3 V under vcc.
+
+Cell scaling
+   Cells drawn as one w = 8 µm device gave 32 % more current than eight
+   reference units. Every cell is now made of w = 1 µm, l = 1 µm units in
+   parallel.
+
+Sign-buffer tail
+   An HBT tail under the sign buffer had 0.38 V of forward Vbc at ss_cold.
+   It is an NMOS tail on vbm.
+
+vbm disturbed by sign changes
+   Switching the gate of the sign buffer's tail dumped about 0.9 pF onto vbm
+   at every sign change. The gate now stays on vbm and the current is
+   steered at the drain.
+
+Carry glitch
+   At the 15 to 16 carry the glitch was 6.8 LSB, from cell drains charging
+   through fast switches. An RC of 0.5 ns on each code line brings it to
+   0.87 LSB.
+
+Quad
+----
+
+Level-B window
+   A clock level made only of a resistor times a current moved with the
+   resistor corner and closed the window, with master clock devices at
+   0.34 V of forward Vbc at ff_cold and tails saturating at ss_cold. A bleed
+   now makes a third of the drop a resistor ratio.
+
+Select-shift sink
+   The sink of the select level shift reached 1.675 V of Vce at ff_cold. A
+   2 kΩ resistor in its collector holds it under 1.6 V.
+
+Hold-latch clocks
+   Hold latches clocked straight from ck saw 0.305 V of forward Vbc on data
+   edges, and the gate delay fell off the loop budget. Each hold latch now
+   has its own copy of the slicer's gate.
+
+Loop at ss_hot
+   Clock-to-Q of 40 ps and a mux delay of 29 ps failed at a 70 ps UI at
+   ss_hot. The mux now runs at 1 mA and the slave latch at 0.75 mA.
+
+Clock buffer and tap select
+---------------------------
+
+Tail collectors
+   The first clock buffer netlist joined each tail collector to a net of its
+   own rather than the pair's emitters, so the tails saturated and the
+   outputs sat at vcc.
+
+Level B between corners
+   With the input stage at the full level-B drop, the output pair's
+   on-state Vbc passed 0.3 V at ss_cold, and a smaller drop pushed the output
+   tails past it. The input stage uses a 0.65 V drop and a 0.16 V swing.

@@ -1,0 +1,57 @@
+# Welsor
+
+Welsor is a 10 GBd NRZ receiver slice for the backplane ports of a switch or
+retimer ASIC, on IHP SG13G2: npn13G2 HBT current-mode logic on 2.5 V and
+sg13_lv CMOS on 1.2 V. It carries a PRBS from the pad through a CTLE, a
+current-mode summer with h2 and h3, a loop-unrolled h1 slicer quad and CML and
+CMOS demultiplexers to 32 parallel bits at 312.5 MHz. An error slicer outside
+the data path, trim DACs and (not built yet) SystemVerilog training logic with
+a C++ link model complete it.
+
+```
+pad_p/n ─ rx_pad ─ ctle ─ summer ─(sum)─ quad ─ ev,od ─ demux_cml ─ 8×1.25G ─ c2mos ─ demux_cmos ─ q0..q31, ck312
+                    ▲       ▲  ▲           ▲  ▲           │                                      │
+                 short,  h2  h3 ◄ tap_select ◄───────────┘                          err_slicer ─ c2mos ─ er
+                 code                            idac ×10 (trim ×5, h1 ×4, error threshold)
+cki_p/n ─ clk_buf ─ ckq to quad and err_slicer, ckx to tap_select and demux_cml   iref ─ bias ─ vbn, vbm
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures come from transistor-level schematics with estimated wire loads
+(cparasitic); nothing is extracted from layout yet. A run of about a thousand
+bits proves no low error rate: the bit counts say how many bits were
+simulated. Every row that is not met yet is listed in `signoff/pending`, which
+CI prints.
+
+## Set-up and use
+
+The project needs the machine's ngspice, the IHP SG13G2 kit under
+`$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, and `signoff`, the
+sign-off tool that the project does not write. Only the last line
+`SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
+
+On a fresh machine:
+
+```
+make lane      # the whole transistor lane at tt through signoff sim
+make test      # the unit tests, ending in a line 'N passed, N failed'
+```
+
+`make signoff` runs the whole sign-off (every bench at the four corners, in
+parallel, about one lane run of wall time on 8 cores). `.ci/run` installs what
+it uses, builds, runs the tests and the whole sign-off.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, and lane.sp, which instantiates them all |
+| benches/ | the channel and lane benches, the stripline generator and its netlists, the lane's codes |
+| welsor/ | measurement code of the benches (PRBS, raw files, bit compare, eye, energy, channel) |
+| tests/ | unit tests of the measurement code, behavioural stand-ins and their cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | interfaces, design review, design notes |
