@@ -32,7 +32,6 @@ CLOCK_SWING = 0.4
 CLOCK_EDGE = 25e-12 / 0.6
 BLOCKS = ["pad", "ctle", "summer", "quad", "taps", "err", "idac", "clk", "demux", "c2mos", "cmos", "bias"]
 DACS = ["h2", "h3", "thr_e1", "thr_e0", "thr_o1", "thr_o0", "thr_er", "trim_e1", "trim_e0", "trim_o1", "trim_o0", "trim_er"]
-SOA = re.compile(r"has exceeded|exceeds? .*_max", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -160,7 +159,7 @@ def deck(env, codes, bits, stop):
         "",
         ".save " + " ".join(f"v({node})" for node in saved),
         ".save " + " ".join(f"i(vmc_{block}) i(vmd_{block})" for block in BLOCKS),
-        f".tran 2p {stop:.4e} 0 5p",
+        f".tran 2p {stop:.4e} 0 10p",
         ".control",
         "set num_threads=1",
         "run",
@@ -248,7 +247,7 @@ def main():
         text, vdd = deck(env, codes, bits, stop)
         (folder / "lane.sp").write_text(text)
         log = run_ngspice(folder)
-        soa = sum(1 for line in log.splitlines() if SOA.search(line))
+        soa = measure.soa_reports(log)
         vectors = rawfile.read(folder / "lane.raw")
         figures = analyse(vectors, bits, codes, vdd, float(env["SIGNOFF_VCC"]), stop)
         figures["soa_reports"] = soa

@@ -256,3 +256,14 @@ def test_cursors_need_enough_samples():
     t = np.arange(0, 2e-9, 1e-12)
     with pytest.raises(measure.MeasureError):
         measure.cursors(t, np.zeros_like(t), (np.arange(10) + 0.5) * UI, prbs(7, 10), 0)
+
+
+def test_soa_reports_counts_only_limit_reports():
+    log = "\n".join([
+        "Instance: q.x1.q1 Model: m Time: 1e-9 |Vce|=1.86 has exceeded Vce_max=1.6",
+        "Instance: q.x1.q2 Model: m Time: 2e-9 substrate juntion is forward biased",
+        "Instance: q.x1.q1 Model: m Time: 3e-9 |Vbe|=1.7 has exceeded Vbe_max=1.6",
+        "Warning: vce_max is large",
+    ])
+    assert measure.soa_reports(log) == 2
+    assert measure.soa_reports("") == 0

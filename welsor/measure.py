@@ -1,5 +1,7 @@
 """Measurements of the lane bench: readout, bit compare, eye and energy."""
 
+import re
+
 import numpy as np
 
 
@@ -176,3 +178,11 @@ def cursors(t, v, instants, bits, lag, pre=1, post=4):
         raise MeasureError("too few samples to fit the cursors")
     solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
     return float(solution[0]), {j: float(solution[1 + j + pre]) for j in range(-pre, post + 1)}
+
+
+SOA_REPORT = re.compile(r"has exceeded \w+_max", re.IGNORECASE)
+
+
+def soa_reports(log_text):
+    """Count ngspice's safe-operating-area reports (.option warn=1)."""
+    return sum(1 for line in log_text.splitlines() if SOA_REPORT.search(line))
