@@ -118,3 +118,73 @@ Level B between corners
    With the input stage at the full level-B drop, the output pair's
    on-state Vbc passed 0.3 V at ss_cold, and a smaller drop pushed the output
    tails past it. The input stage uses a 0.65 V drop and a 0.16 V swing.
+
+Error slicer and demultiplexers
+-------------------------------
+
+Slicer copy across files
+   The error slicer first instantiated the quad's own slicer cell from
+   quad.sp. The sign-off tool reads each block's file on its own and
+   refused the reference, so err_slicer.sp holds a renamed copy, and
+   ``tests/test_circuits.py`` checks that the copy equals the quad's cell
+   line for line.
+
+Error slicer operating point
+   A cascode base tied straight to vcc drove Newton to huge base currents and
+   NaN. A 2 kΩ base resistor fixed it.
+
+Odd word one bit early
+   The odd bits of the CML demultiplexer first grouped one bit early. The odd
+   first stage now runs on the inverted ÷2 clock and the ÷4 divider on the
+   even one.
+
+ck125 off centre
+   ck125 first rose 88 ps early in the outputs' valid window. A retiming
+   latch on the ÷2 clock brings it within ±30 ps.
+
+Bias, idac and CMOS demultiplexer
+---------------------------------
+
+Bias replica Vce
+   The replica's collector tied straight to the follower's base gave about
+   1.8 V of Vce. A 2 kΩ drop fixed it, and the follower's collector carries
+   600 Ω for ff_cold.
+
+Bias mirror accuracy
+   With the sink cascode's gate at vdd, the sink drain sat at 0.25 V against
+   0.49 V on the reference, and the tail came out 12 % low at ss_cold. An HV
+   diode stacked in the reference matches the two drains, which is why the
+   iref pin sits at 1.2 to 1.45 V.
+
+idac switch width
+   A 1 µm HV switch could not pass 2 µA at ss_cold with its gate at vdd,
+   because the HV threshold is about 0.8 V there. It is 4 µm a unit.
+
+arm at ss_cold
+   A rising-edge arm register saw the falling-edge divider's decode only half
+   a cycle after it moved. The register moved to the falling edge, so arm now
+   starts on a falling edge of ck125.
+
+Hold margin of the CMOS demultiplexer
+   The ck125 tree's delay (213 ps at tt) left about 175 ps of hold at
+   ss_cold. Two buffers on each data input centre the sampling window again.
+
+Lane
+----
+
+Simulation cost
+   The partly transistor lane first took about 57 minutes at tt with a 2 ps
+   step limit and reltol of 1e-3. With a 10 ps limit and reltol of 2e-3 it
+   took 14 minutes and gave the same bits and an eye within 0.5 mV and
+   0.005 UI.
+
+Operating point of the whole lane
+   With every block at transistor level, ngspice finds no operating point:
+   gmin stepping, source stepping and the transient operating point all
+   fail, with singular-matrix reports on the idacs' sign level shift and the
+   summer's tap nodes. Every block converges alone, and so do the quad with
+   the idacs and the quad with the summer, but the summer, quad and idacs
+   together do not. Disabling the HBTs' self-heating (``selft=0``) lets the
+   smaller combination converge but not the whole lane, and KLU does not
+   help. This is open, and the lane rows stand in the pending list until it
+   is solved.

@@ -58,7 +58,10 @@ covering part is not built yet, the part is named and the item stands in
        code and armed by ``arm``, a pulse of one ck125 period that
        demux_cmos starts at the middle ck125 edge of the strobe and the
        error slicer retimes on dv4 (C2).
-     - The strobe-delay sweep bench is not built yet.
+     - The error slicer's own deck at tt gave the same sampled position for
+       arm delays of 200, 300, 400 and 600 ps, for all four position codes
+       (16 words), and at ss_cold for two codes (8 words). The strobe-delay
+       sweep bench with the real demultiplexers is not built yet.
    * - R5
      - The error slicer's clock passes a gate that the data slicers' clocks
        do not, 6 to 18 ps of skew, so LMS sets h1 5 to 10 mV off.
@@ -120,8 +123,10 @@ covering part is not built yet, the part is named and the item stands in
      - The idac and the summer's tap DACs take the segmented lines
        themselves (``s``, ``m0``, ``t1`` to ``t15``). The logic will decode
        before its register bank.
-     - ``tests/test_codes.py``. A transient of the 15 to 16 step with 200 ps
-       of skew on the idac is not run yet.
+     - ``tests/test_codes.py``. On the summer's own deck, 200 ps of skew
+       across the 15 to 16 carry of a tap moved the summing node at most
+       0.87 LSB beyond the end values, and a sign flip at zero magnitude
+       1.0 LSB. The same step on the idac is not run yet.
    * - C2
      - With only ck312 in the logic, which of the eight groups of a word the
        error slicer samples depends on CMOS delay.

@@ -18,7 +18,28 @@ cki_p/n ─ clk_buf ─ ckq to quad and err_slicer, ckx to tap_select and demux_
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor schematics with estimated wire
+loads, run through `signoff sim` on this commit's sources unless the run
+column says otherwise.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | run |
+|---|---|---|---|---|---|---|
+| channel loss at 5 GHz | 13.5 to 14.5 dB | 14.00 dB | | | | bench channel |
+| channel pulse against the FFT of S21 | 5 % or less | 0.059 % | | | | bench channel |
+| 18 dB channel (stretch) | 17.5 to 18.5 dB | 18.00 dB | | | | bench channel |
+| CTLE boost at the top code | 10 dB or more | 14.9 dB | no operating point | 16.6 dB | 13.9 dB | bench ctle |
+| short's attenuation at 5 GHz | reported | 9.3 dB | no operating point | 8.9 dB | 11.2 dB | bench ctle |
+| return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | no operating point | 10.18 dB | 12.05 dB | bench return_loss |
+| PRBS-7 bit errors on transistors | 0 over 1,000 bits | no operating point | | | | bench lane |
+
+The whole transistor lane does not reach an operating point in ngspice yet
+(doc/design_notes.rst, Lane), so every lane row is open. With bias, idacs,
+error slicer and CMOS demultiplexer replaced by the behavioural stand-ins of
+`tests/standins` and the other eight blocks at transistor level, a tt lane
+carried 1,100 bits of PRBS-7 (1,200 simulated) through the 14 dB stripline
+with no error. That run gave a conditioned eye of 641 mV and 0.53 UI at the
+summing node and 13.8 pJ/bit for the eight transistor blocks; it is a
+debugging run of the bench and signs off nothing.
 
 Figures come from transistor-level schematics with estimated wire loads
 (cparasitic); nothing is extracted from layout yet. A run of about a thousand
@@ -37,7 +58,7 @@ everything that failed is on the pending list.
 On a fresh machine:
 
 ```
-make lane      # the whole transistor lane at tt through signoff sim
+make lane      # the whole transistor lane at tt through signoff sim (no operating point yet)
 make test      # the unit tests, ending in a line 'N passed, N failed'
 ```
 
