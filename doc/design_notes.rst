@@ -186,5 +186,7 @@ Operating point of the whole lane
    the idacs and the quad with the summer, but the summer, quad and idacs
    together do not. Disabling the HBTs' self-heating (``selft=0``) lets the
    smaller combination converge but not the whole lane, and KLU does not
-   help. This is open, and the lane rows stand in the pending list until it
-   is solved.
+   help. A transient operating point with a 10 ns supply ramp (``optran``)
+   did not finish in 25 CPU minutes, and at ss_cold the lane stayed in gmin
+   stepping for over 20 minutes. This is open, and the lane rows stand in
+   the pending list until it is solved.
