@@ -23,7 +23,7 @@ xmpout sense mirror vcc vcc sg13_lv_pmos w=8u l=2u ng=1 m=10 ad=2.72p as=2.72p p
 xwn sense gnd cparasitic c=5f
 xcn sense gnd cap_cmim w=45u l=45u  $ 3 pf dominant pole, keeps the follower pole at vbn non-dominant
 
-* replica tail unit with beta helper
+* replica tail unit, base current buffered
 xrdrop sense collector gnd rppd w=1u l=7.5u b=0  $ 0.5 v drop holds the replica vce under 1.6 v
 xqref collector vbn emitter gnd npn13G2 Nx=1
 xrref emitter gnd gnd rppd w=1u l=0.6u b=0  $ the tail unit resistor
