@@ -207,9 +207,8 @@ def analyse(vectors, bits, codes, vdd, vcc, stop):
     sample, agreement = measure.sample_lag(t, differential, instants, bits, 200)
     figures["summer_lag_bits"] = sample
     centres = instants[sample:sample + len(bits)]
-    used = np.arange(len(centres))
     late = (centres >= compare_start) & (centres <= compare_stop)
-    eyes, worse = measure.conditioned_eye(t, differential, centres[late], bits[used[late]], UI)
+    eyes, worse = measure.conditioned_eye(t, differential, centres[late], bits[:len(centres)][late], UI)
     figures["eye_height_mv"] = 1e3 * worse[0]
     figures["eye_width_ui"] = worse[1]
     figures["eye_after_one_mv"] = 1e3 * eyes[1][0]
