@@ -1,5 +1,5 @@
 ctle bench: boost and short attenuation of rx_pad and ctle, loaded by summer, quad and error slicer
-.option warn=1 maxwarns=100000 rshunt=1e10
+.option warn=1 maxwarns=100000
 
 * supplies and bias
 vcc vcc 0 {vcc}

@@ -1,5 +1,5 @@
 return_loss bench: differential return loss at the pad with the ctle and its loads
-.option warn=1 maxwarns=100000 rshunt=1e10
+.option warn=1 maxwarns=100000
 
 * supplies and bias
 vcc vcc 0 {vcc}

@@ -267,3 +267,18 @@ def test_soa_reports_counts_only_limit_reports():
     ])
     assert measure.soa_reports(log) == 2
     assert measure.soa_reports("") == 0
+
+
+def test_stepping_reports_counts_rescues_of_the_operating_point():
+    log = "\n".join([
+        "The temperature limiting function received NaN.",
+        "Please check your power dissipation and improve your heat sink Rth!",
+        "Note: Starting dynamic gmin stepping",
+        "Note: Dynamic gmin stepping completed",
+        "Warning: singular matrix:  check node xlane.xthr_e1.top",
+        "Note: Starting source stepping",
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "Instance: q.x1.q1 Model: m Time: 1e-9 |Vce|=1.86 has exceeded Vce_max=1.6",
+    ])
+    assert measure.stepping_reports(log) == 5
+    assert measure.stepping_reports("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1") == 0

@@ -186,3 +186,13 @@ SOA_REPORT = re.compile(r"has exceeded \w+_max", re.IGNORECASE)
 def soa_reports(log_text):
     """Count ngspice's safe-operating-area reports (.option warn=1)."""
     return sum(1 for line in log_text.splitlines() if SOA_REPORT.search(line))
+
+
+STEPPING_REPORT = re.compile(r"received NaN|gmin stepping|source stepping|singular matrix", re.IGNORECASE)
+
+
+def stepping_reports(log_text):
+    """Count the lines in which ngspice reports a NaN, gmin or source
+    stepping or a singular matrix; an operating point found by plain
+    Newton iteration leaves none."""
+    return sum(1 for line in log_text.splitlines() if STEPPING_REPORT.search(line))
