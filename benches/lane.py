@@ -4,6 +4,7 @@ transistor lane, read at the CMOS outputs and compared with the bits sent."""
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -247,9 +248,12 @@ def main():
         (folder / "lane.sp").write_text(text)
         log = run_ngspice(folder)
         soa = measure.soa_reports(log)
+        stepping = measure.stepping_reports(log)
         vectors = rawfile.read(folder / "lane.raw")
         figures = analyse(vectors, bits, codes, vdd, float(env["SIGNOFF_VCC"]), stop)
         figures["soa_reports"] = soa
+        figures["stepping_reports"] = stepping
+        figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

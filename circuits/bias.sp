@@ -38,4 +38,10 @@ xcbn vbn gnd cap_cmim w=80u l=80u  $ 9.6 pf
 xwf follower gnd cparasitic c=2f
 xwbn vbn gnd cparasitic c=5f
 
+* start of the reference, mirror and vbn loop
+* Newton starts every node at 0 V, where the reference stack conducts nothing
+* and the pmos mirror is fully on, so its first step throws iref, mirror and
+* sense far off and the follower overheats. The tt levels give it a start.
+.nodeset v(iref)=1.28 v(reference)=0.424 v(vbm)=0.424 v(mirror)=1.76 v(sense)=1.72 v(vbn)=0.874
+
 .ends

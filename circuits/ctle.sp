@@ -83,4 +83,9 @@ xwire_i in_b gnd cparasitic c=2f
 xwire_o out gnd cparasitic c=2f
 xwire_ob out_b gnd cparasitic c=2f
 
+* keeper
+* newton starts the latch with both outputs on channels that carry almost nothing, and a lone
+* shifter with its input low then needs gmin stepping at ss_hot. the resistor gives out a dc path.
+xkeep vcc out gnd rppd w=0.5u l=197u b=0    ; 100 kohm, 25 ua only while out is low, which holds it under 0.12 V
+
 .ends ctle_shift

@@ -1,0 +1,37 @@
+rx_pad operating point: pads fed through the transmitter's coupling, the ctle behind
+.option warn=1 maxwarns=100000
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+iref vcc iref 100u
+xbias iref vbn vbm vcc vdd 0 bias
+
+* 100 ohm differential source, ac-coupled, 200 ff of pad capacitance a side
+vsrc_p src_p 0 0
+vsrc_n src_n 0 0
+rsrc_p src_p cpl_p 50
+rsrc_n src_n cpl_n 50
+ccpl_p cpl_p pad_p 10n
+ccpl_n cpl_n pad_n 10n
+xcpad_p pad_p 0 cparasitic c=200f
+xcpad_n pad_n 0 cparasitic c=200f
+xrx pad_p pad_n in_p in_n vcc vdd 0 rx_pad
+
+* next stage, the ctle at the top code with its short open
+vshort short 0 0
+xctle in_p in_n lin_p lin_n short vdd vdd vdd vdd vbn vcc vdd 0 ctle
+xwl_p lin_p 0 cparasitic c=20f
+xwl_n lin_n 0 cparasitic c=20f
+
+.control
+set num_threads=1
+op
+rusage totiter
+let cm = (v(pad_p) + v(pad_n)) / 2
+let offset = v(pad_p) - v(pad_n)
+let ctle_in = (v(in_p) + v(in_n)) / 2
+echo "pad_common_mode = $&cm"
+echo "pad_offset = $&offset"
+echo "ctle_input_common_mode = $&ctle_in"
+.endc
+.end
