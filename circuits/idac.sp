@@ -26,11 +26,20 @@ xc14 common t14 vbm gnd idac_cell unit={unit} count=2
 xc15 common t15 vbm gnd idac_cell unit={unit} count=2
 xwcommon common gnd cparasitic c=5f
 
+* keep-alive
+* At code zero every cell is off and common would have no dc path. An eighth of
+* an lsb always flows through the selected sign transistor instead, so code 0
+* sinks that much from out_p and every step across zero is 1/4 lsb larger.
+xmkeep keep vbm gnd gnd sg13_lv_nmos w={0.63u*unit} l=24u ng=1 ad={0.63u*unit*0.34u} as={0.63u*unit*0.34u} pd={2*(0.63u*unit+0.34u)} ps={2*(0.63u*unit+0.34u)}  $ a cell source 12 times longer, 1/8 lsb at tt
+xmkeepcas common vdd keep gnd sg13_hv_nmos w={0.5u*unit} l=0.5u ng=1 ad={0.5u*unit*0.34u} as={0.5u*unit*0.34u} pd={2*(0.5u*unit+0.34u)} ps={2*(0.5u*unit+0.34u)}  $ keeps the lv drain under 1.32 v
+xwkeep keep gnd cparasitic c=1f
 
 * sign pair
 * The selected base sits at vcc - 0.4 v and the other at vcc - 0.8 v, which holds vce under 1.45 v with out at vcc and vbc under 0.1 v with out at vcc - 0.5 v.
-xqp out_p base_p common gnd npn13G2 Nx=1
-xqn out_n base_n common gnd npn13G2 Nx=1
+xqp out_p base_p emit gnd npn13G2 Nx=1
+xqn out_n base_n emit gnd npn13G2 Nx=1
+xre emit common gnd rppd w={0.5u*unit} l=3.75u b=0  $ 2 kohm over unit, under 0.2 v at full scale
+xwemit emit gnd cparasitic c=2f
 
 * sign level shift
 xminv sign_b s gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -46,5 +55,15 @@ xwt top gnd cparasitic c=2f
 xwbp base_p gnd cparasitic c=2f
 xwbn base_n gnd cparasitic c=2f
 xwsh shift gnd cparasitic c=2f
+
+* start of the sign pair
+* Newton starts both sign transistors at vcrit with their emitters on mos cells,
+* and its first step leaves them off at -40 c or overheated at 27 c. Common is
+* then thrown tens of volts, the 40 kohm bases follow to tens of kilovolts, where
+* rppd no longer conducts, and the matrix goes singular. Both bases start at the
+* on level and common 0.95 v below them, between the tt and ss_cold on states.
+* Without xre the starts of common that converge at every corner are scattered
+* over a few tens of millivolts, with it any start from 1.0 v to 1.25 v does.
+.nodeset v(top)=2.1 v(base_p)=2.1 v(base_n)=2.1 v(common)=1.15
 
 .ends
