@@ -70,8 +70,9 @@ xqbn buf_n follow_n emit_b gnd npn13G2 Nx=1
 xmt steer vbm gnd gnd sg13_lv_nmos w=1u l=1u ng=1 m=100 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 0.5 ma, 15 ps at the tap bases
 xmsa emit_a sign_b steer gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=5p as=5p pd=30u ps=30u $ 70 mv at 0.5 ma and ss_cold
 xmsb emit_b s steer gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=5p as=5p pd=30u ps=30u
-xmka emit_a vbm gnd gnd sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ keeps the idle pair off 1.32 v
-xmkb emit_b vbm gnd gnd sg13_lv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* The keepers are resistors, so that both emitters keep a dc path while every mos is off.
+xrka emit_a gnd gnd rppd w=0.5u l=340u b=0 $ 175 kohm, 4 to 6 ua keeps the idle pair off 1.32 v
+xrkb emit_b gnd gnd rppd w=0.5u l=340u b=0
 xwm mid gnd cparasitic c=2f
 xwbp buf_p gnd cparasitic c=5f
 xwbn buf_n gnd cparasitic c=5f
@@ -84,12 +85,24 @@ xmin sign_b s gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u
 xwsb sign_b gnd cparasitic c=2f
 xwst steer gnd cparasitic c=2f
 
+* start of the sign-buffer tail
+* Newton starts with every mos off and every hbt at vcrit, so its first step throws the
+* tail drain volts away and the sign pairs run away. 0.57 v lies between the tt and
+* ff_cold levels (0.52 v and 0.60 v).
+.nodeset v(steer)=0.57
+
 * tap pair and cascode
 xqtp sum_p buf_p tail gnd npn13G2 Nx=1 $ 0.62 ma at full scale
 xqtn sum_n buf_n tail gnd npn13G2 Nx=1
 xqc tail vcas common gnd npn13G2 Nx=1 $ keeps the lv cells under 1.1 v
 xwt tail gnd cparasitic c=5f
 xwc common gnd cparasitic c=5f
+
+* keep-alive
+* At code zero every cell is off, which left the cascode and the tap pair without a dc
+* path. The keep-alive adds about an eighth of an lsb with the sign at every code, so
+* steps stay one lsb apart except across zero (1.25 lsb).
+xrkeep common gnd gnd rppd w=0.5u l=540u b=0 $ 275 kohm, 2 to 2.6 ua from common
 
 * magnitude cells, 20 ua a unit of weight
 xc0 common m0 vbm gnd summer_cell units=4
