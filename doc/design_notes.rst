@@ -169,6 +169,84 @@ Hold margin of the CMOS demultiplexer
    The ck125 tree's delay (213 ps at tt) left about 175 ps of hold at
    ss_cold. Two buffers on each data input centre the sampling window again.
 
+Operating points
+----------------
+
+Every deck must reach its operating point in one plain Newton pass. Each
+block has an operating-point deck of its own (``benches/op``) with its
+drivers and its next stage, and each deck's log is counted for NaN,
+gmin-stepping, source-stepping and singular-matrix lines.
+
+Newton's start
+   Newton starts with every node at 0 V and every VBIC junction at Vcrit,
+   about 0.9 V at 27 °C, so every npn13G2 starts at several milliamperes. A
+   node whose only DC paths at that start are MOS channels or current
+   sources (an emitter on a MOS tail, a current into a MOS diode, a DAC's
+   common node at code zero) is thrown volts away by the first step. The
+   HBT's self-heating node then runs away and the NaN line appears, or a
+   40 kΩ rppd is driven to kilovolts, where it no longer conducts, and the
+   matrix goes singular.
+
+Start at 125 °C
+   ngspice computes each VBIC junction's Vcrit from the 27 °C saturation
+   current and the thermal voltage at the device temperature. At 125 °C that
+   gives about 1.2 V, where the temperature-scaled saturation current
+   carries hundreds of amperes. A single npn13G2 with every terminal on an
+   ideal source then needs gmin stepping at 75 °C and above, with or
+   without self-heating and with nodesets on its terminals. No change to a
+   block reaches this, so every deck with an HBT is rescued by stepping at
+   ss_hot, and those rows stay open with a reason that names the simulator.
+
+Bias start
+   At 0 V the reference stack takes none of the 100 µA and the PMOS mirror
+   is fully on, so the first step drove sense far off and the follower's
+   thermal node to NaN. Nodesets on iref, reference, vbm, mirror, sense and
+   vbn at their tt levels give a plain pass in 11 to 17 iterations at tt,
+   ss_cold and ff_cold. Every DC level stays within 3 µV of the rescued
+   solution. The vbn loop, loaded like the lane (228 tail emitters), has 59
+   to 65 degrees of phase margin at the four corners, so it was left as it
+   is.
+
+CTLE level shifters
+   The code and short level shifters are cross-coupled HV latches whose
+   outputs reach a supply only through MOS channels, and a lone shifter
+   with its input low needed gmin stepping. A 100 kΩ rppd from vcc to each
+   shifter's output gives the latch a DC path for 25 µA while the output is
+   low. No bench figure moved.
+
+idac sign pair
+   At code zero every cell was off and the sign pair's emitters had no DC
+   path. A keep-alive of an eighth of an LSB now flows through the selected
+   sign transistor at every code, which makes each step across zero a
+   quarter LSB larger and keeps the DAC monotonic. Nodesets start both bases
+   at the on level and common 0.95 V below, and a 2 kΩ/unit emitter
+   resistor lets any start of common from 1.0 to 1.25 V converge.
+
+Summer tap
+   At code zero the cascode and the tap pair had no DC path, and the sign
+   buffer's emitters and tail drain sat only on MOS channels. A 275 kΩ
+   keep-alive (an eighth of an LSB) biases the tap at every code, the
+   emitter keepers are resistors, and a nodeset starts the tail drain at
+   0.57 V. The nodeset works only from 0.56 to 0.58 V, so this start is
+   narrow.
+
+CMOS demultiplexer registers
+   The kit's flip-flops are bistable with a static clock, and a single one
+   in reset, or two in a chain, need gmin stepping from 0 V. Nodesets on
+   the registers' outputs and on the lanes' delay buffers start them from
+   their reset state.
+
+Error slicer, open
+   With its clock balanced at the operating point, as the AC-coupled clock
+   always is, every latch of the error slicer is half transparent and
+   bistable, and stepping lands on different decisions from pass to pass.
+   Newton from the Vcrit start throws the emitter-coupled nodes of its CML
+   cells hundreds of volts away. Its deck converged in one pass only with a
+   nodeset on every internal node at the tt solution to the millivolt, and
+   failed again with the same values rounded to 10 mV, so no robust start
+   was found. A clock gate's disable transistor, which is off at DC, also
+   brings the NaN back into the clock buffer's deck. This is open.
+
 Lane
 ----
 
@@ -190,3 +268,12 @@ Operating point of the whole lane
    did not finish in 25 CPU minutes, and at ss_cold the lane stayed in gmin
    stepping for over 20 minutes. This is open, and the lane rows stand in
    the pending list until it is solved.
+
+   With the mends under Operating points the tt lane still finds none:
+   gmin stepping, source stepping and the transient operating point fail.
+   With the error slicer and the CMOS demultiplexer as behavioural
+   stand-ins and every other block at transistor level it is found by true
+   gmin stepping in 2,585 iterations. With the error slicer alone as a
+   stand-in it is not, so the CMOS demultiplexer is one of the blocks that
+   keep the lane from it. The lane with the CMOS demultiplexer alone as a
+   stand-in was not run.

@@ -142,3 +142,19 @@ covering part is not built yet, the part is named and the item stands in
        is present. The logic bench starts the transmitter well after
        calibration and gives the command later.
      - The logic and its bench are not built yet.
+   * - L1
+     - Every deck's operating point opened with VBIC's NaN line at the first
+       Newton step and was rescued by gmin or source stepping, and the whole
+       lane found none at any corner.
+     - blocks every lane row
+     - Each block has an operating-point deck with its drivers and loads.
+       Nodes that Newton's start leaves on MOS channels alone get a DC path
+       or a start at their designed level (bias loop, CTLE shifters, idac
+       and summer-tap sign pairs with keep-alives at code zero, CMOS
+       registers at their reset state). At 125 °C ngspice starts every
+       npn13G2 far forward, which no block change reaches.
+     - Rows ``op_*_stepping``, ``ctle_stepping``, ``return_loss_stepping``
+       and ``lane_stepping`` count the stepping lines in each log. The
+       error slicer, the quad, the CML demultiplexer and the lane are not
+       clean yet, and ss_hot stays open for the simulator (design notes,
+       Operating points).

@@ -27,25 +27,39 @@ column says otherwise.
 | channel loss at 5 GHz | 13.5 to 14.5 dB | 14.00 dB | | | | bench channel |
 | channel pulse against the FFT of S21 | 5 % or less | 0.059 % | | | | bench channel |
 | 18 dB channel (stretch) | 17.5 to 18.5 dB | 18.00 dB | | | | bench channel |
-| CTLE boost at the top code | 10 dB or more | 14.9 dB | no operating point | 16.6 dB | 13.9 dB | bench ctle |
-| short's attenuation at 5 GHz | reported | 9.3 dB | no operating point | 8.9 dB | 11.2 dB | bench ctle |
-| return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | no operating point | 10.18 dB | 12.05 dB | bench return_loss |
+| CTLE boost at the top code | 10 dB or more | 14.9 dB | 15.1 dB | 16.6 dB | 13.9 dB | bench ctle |
+| short's attenuation at 5 GHz | reported | 9.3 dB | 7.5 dB | 8.9 dB | 11.2 dB | bench ctle |
+| return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | 9.98 dB | 10.18 dB | 12.05 dB | bench return_loss |
 | PRBS-7 bit errors on transistors | 0 over 1,000 bits | no operating point | | | | bench lane |
 
-The whole transistor lane does not reach an operating point in ngspice yet
-(doc/design_notes.rst, Lane), so every lane row is open. With bias, idacs,
-error slicer and CMOS demultiplexer replaced by the behavioural stand-ins of
-`tests/standins` and the other eight blocks at transistor level, a tt lane
-carried 1,100 bits of PRBS-7 (1,200 simulated) through the 14 dB stripline
-with no error. That run gave a conditioned eye of 641 mV and 0.53 UI at the
-summing node and 13.8 pJ/bit for the eight transistor blocks; it is a
-debugging run of the bench and signs off nothing.
+Each block also has an operating-point deck (benches `op_*`), and every
+bench counts the lines in which ngspice reports a NaN, gmin or source
+stepping or a singular matrix; a row of the project's own holds each count
+to zero. The bias, rx_pad, tap_select, c2mos and idac decks and the CTLE's
+own stages reach their operating point in one Newton pass at tt, ss_cold and
+ff_cold where their loads allow. The quad, the error slicer and the CML and
+CMOS demultiplexers do not yet, and at ss_hot no deck with an npn13G2 can,
+because ngspice starts every VBIC junction far forward at 125 °C
+(doc/design_notes.rst, Operating points). These counts are in
+`signoff/pending` with their figures.
+
+The whole transistor lane still finds no operating point in ngspice, so
+every lane row is open. With the error slicer and the CMOS demultiplexer as
+the behavioural stand-ins of `tests/standins` and every other block at
+transistor level, the tt lane finds its operating point by true gmin
+stepping (a debugging run, no transient). An earlier tt lane with bias,
+idacs, error slicer and CMOS demultiplexer as stand-ins carried 1,100 bits of
+PRBS-7 (1,200 simulated) through the 14 dB stripline with no error, with a
+conditioned eye of 641 mV and 0.53 UI at the summing node and 13.8 pJ/bit
+for its eight transistor blocks; it signs off nothing.
 
 Figures come from transistor-level schematics with estimated wire loads
-(cparasitic); nothing is extracted from layout yet. A run of about a thousand
-bits proves no low error rate: the bit counts say how many bits were
-simulated. Every row that is not met yet is listed in `signoff/pending`, which
-CI prints.
+(cparasitic); nothing is extracted from layout yet. Every figure in the
+table comes from `signoff sim` on the sources of the commit that last
+changed this table, at the corner named. A run of about a thousand bits
+proves no low error rate: the bit counts say how many bits were simulated.
+Every row that is not met yet is listed in `signoff/pending`, which CI
+prints.
 
 ## Set-up and use
 
