@@ -22,6 +22,11 @@ xq0 q0 load s3 vdd vdd gnd sg13g2_dfrbpq_1
 xq1 q1 load s2 vdd vdd gnd sg13g2_dfrbpq_1
 xq2 q2 load s1 vdd vdd gnd sg13g2_dfrbpq_1
 xq3 q3 load s0 vdd vdd gnd sg13g2_dfrbpq_1
+
+* The kit's flip-flops in a chain find no operating point from 0 V without
+* gmin stepping, because each is bistable with a static clock. The registers
+* start from their reset state.
+.nodeset v(delayed0)=0 v(delayed1)=0 v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
 .ends
 
 .subckt demux_cmos d0 d1 d2 d3 d4 d5 d6 d7 ck125 rst_n strobe q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 ck312 arm vcc vdd gnd
@@ -78,5 +83,8 @@ xdecode arm_next phase_a phase_b strobe_n vdd gnd sg13g2_nor3_1
 xarm arm clock_fall arm_next rst_n vdd gnd sg13g2_dfrbpq_1
 xwstrobe_n strobe_n gnd cparasitic c=5f
 xwarm_next arm_next gnd cparasitic c=5f
+
+* reset state of the divider and the arm register
+.nodeset v(phase_a)=0 v(phase_b)=0 v(phase_b_n)=1.2 v(arm)=0 v(arm_next)=0
 
 .ends
