@@ -247,6 +247,18 @@ Error slicer, open
    was found. A clock gate's disable transistor, which is off at DC, also
    brings the NaN back into the clock buffer's deck. This is open.
 
+Quad, open
+   With the clock balanced at the operating point every quad latch is half
+   transparent. With the idacs' thresholds applied the slicers resolve, but
+   the select loop of muxes and hold latches is bistable, and stepping
+   leaves ev and od high at ss_cold and low at ff_cold. The quad's deck finds
+   no operating point at tt. Nodesets on the clock-gate outputs gave the quad
+   with idle inputs a plain pass at tt at unchanged levels, but were not
+   kept, because the idac deck, with its clocks held in track, then failed at
+   ss_cold and ff_cold. With the idacs in place, a limit cycle of microvolts
+   at ss_cold went away when the latches' 1 µm rppd loads were made ideal,
+   so no start was found that holds across decks.
+
 Lane
 ----
 
