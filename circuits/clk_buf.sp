@@ -17,7 +17,7 @@ xrit vcc itop gnd rppd w=3u l=4.74u b=0 $ 433 ohm, drops 0.65 v at 1.5 ma
 xcit itop vcc cap_cmim w=10u l=10u $ holds the drop through the edges
 xril1 itop mid_p gnd rppd w=3u l=0.97u b=0 $ 107 ohm, 0.16 v swing
 xril2 itop mid_n gnd rppd w=3u l=0.97u b=0
-xqip mid_n cki_p iemit gnd npn13G2 Nx=3 $ 0.25 ma an emitter at balance, as the tail
+xqip mid_n cki_p iemit gnd npn13G2 Nx=4 $ one emitter more than xqin, see below
 xqin mid_p cki_n iemit gnd npn13G2 Nx=3
 xqit iemit vbn itailr gnd npn13G2 Nx=6 $ 1.5 ma
 xrie itailr gnd gnd rppd w=6u l=0.6u b=0 $ unit tail scaling
@@ -25,6 +25,12 @@ xwit itop gnd cparasitic c=2f
 xwmp mid_p gnd cparasitic c=5f
 xwmn mid_n gnd cparasitic c=5f
 xwie iemit gnd cparasitic c=2f
+
+* The extra emitter on the cki_p side is a built-in offset of vt ln(4/3),
+* about 7.5 mV at the input. With no clock, or with the ac-coupled clock at
+* its mean, the whole clock tree parks with ck_p high, so every latch has one
+* defined state at power-up and at the operating point. The 0.4 Vppd input
+* clock has a slope of about 10 mV/ps, so each edge moves by about 0.8 ps.
 
 * The stage sits 0.65 V down (not 0.70 V) so that an output pair's base is
 * at most 0.25 V above its low collector, and its swing is 0.16 V so that the

@@ -49,6 +49,12 @@ xl2 x1_p x1_n ck_n ck_p late_p late_n vbn vcc gnd demux_cml_latch
 xl3 in_p in_n ck_n ck_p x3_p x3_n vbn vcc gnd demux_cml_latch
 xl4 x3_p x3_n ck_p ck_n x4_p x4_n vbn vcc gnd demux_cml_latch
 xl5 x4_p x4_n ck_n ck_p early_p early_n vbn vcc gnd demux_cml_latch
+
+* start state
+* A latch that holds has no defined DC state, and Newton's first step throws
+* its 800 ohm loads far off. Every latch starts high at the level-a values.
+.nodeset v(x1_p)={vcc} v(x1_n)={vcc-0.2} v(x3_p)={vcc} v(x3_n)={vcc-0.2} v(x4_p)={vcc} v(x4_n)={vcc-0.2}
+.nodeset v(early_p)={vcc} v(early_n)={vcc-0.2} v(late_p)={vcc} v(late_n)={vcc-0.2}
 .ends
 
 .subckt demux_cml ev_p ev_n od_p od_n ck_p ck_n d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n
@@ -82,5 +88,13 @@ xe3 eb_p eb_n kc_p kc_n d2_p d2_n d6_p d6_n vbn vcc gnd demux_cml_split
 xo1 od_p od_n ka_n ka_p oa_p oa_n ob_p ob_n vbn vcc gnd demux_cml_split
 xo2 oa_p oa_n kd_p kd_n d1_p d1_n d5_p d5_n vbn vcc gnd demux_cml_split
 xo3 ob_p ob_n kd_p kd_n d3_p d3_n d7_p d7_n vbn vcc gnd demux_cml_split
+
+* divider start state
+* The dividers start in the state that follows a rising edge of ck_p (dv2 and
+* dv4 high, m, h and ck125 low), which suits the clock buffer's park with ck_p
+* high. From 0 V Newton lands on the metastable divider or diverges.
+.nodeset v(dv2_p)={vcc} v(dv2_n)={vcc-0.2} v(m_p)={vcc-0.2} v(m_n)={vcc}
+.nodeset v(dv4_p)={vcc} v(dv4_n)={vcc-0.2} v(h_p)={vcc-0.2} v(h_n)={vcc}
+.nodeset v(ck125_p)={vcc-0.2} v(ck125_n)={vcc}
 
 .ends

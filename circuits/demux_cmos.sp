@@ -23,10 +23,24 @@ xq1 q1 load s2 vdd vdd gnd sg13g2_dfrbpq_1
 xq2 q2 load s1 vdd vdd gnd sg13g2_dfrbpq_1
 xq3 q3 load s0 vdd vdd gnd sg13g2_dfrbpq_1
 
-* The kit's flip-flops in a chain find no operating point from 0 V without
-* gmin stepping, because each is bistable with a static clock. The registers
-* start from their reset state.
-.nodeset v(delayed0)=0 v(delayed1)=0 v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
+* start state
+* With the clock parked (ck125 and ck312 low) every register holds a zero in
+* its slave, and the masters of s1 to s3 and q0 to q3 pass that zero on. A
+* register that holds has no defined DC state, and Newton from 0 V does not
+* find one in the kit's flip-flops, so each starts there. The parked
+* demux_cml leaves every data input high, and the data delay and s0's master
+* start there. At ss_cold Newton does not reach that state from a start at
+* the other data level.
+.nodeset v(delayed0)={vdd} v(delayed1)={vdd} v(xdelay0.net1)=0 v(xdelay1.net1)=0
+.nodeset v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
+.nodeset v(xs0.clkneg)={vdd} v(xs0.clkpos)=0 v(xs0.net5)=0 v(xs0.net2)={vdd} v(xs0.net1)={vdd} v(xs0.db)=0 v(xs0.net6)=0 v(xs0.net4)={vdd}
+.nodeset v(xs1.clkneg)={vdd} v(xs1.clkpos)=0 v(xs1.net5)=0 v(xs1.net2)={vdd} v(xs1.net1)={vdd} v(xs1.db)={vdd} v(xs1.net6)={vdd} v(xs1.net4)=0
+.nodeset v(xs2.clkneg)={vdd} v(xs2.clkpos)=0 v(xs2.net5)=0 v(xs2.net2)={vdd} v(xs2.net1)={vdd} v(xs2.db)={vdd} v(xs2.net6)={vdd} v(xs2.net4)=0
+.nodeset v(xs3.clkneg)={vdd} v(xs3.clkpos)=0 v(xs3.net5)=0 v(xs3.net2)={vdd} v(xs3.net1)={vdd} v(xs3.db)={vdd} v(xs3.net6)={vdd} v(xs3.net4)=0
+.nodeset v(xq0.clkneg)={vdd} v(xq0.clkpos)=0 v(xq0.net5)=0 v(xq0.net2)={vdd} v(xq0.net1)={vdd} v(xq0.db)={vdd} v(xq0.net6)={vdd} v(xq0.net4)=0
+.nodeset v(xq1.clkneg)={vdd} v(xq1.clkpos)=0 v(xq1.net5)=0 v(xq1.net2)={vdd} v(xq1.net1)={vdd} v(xq1.db)={vdd} v(xq1.net6)={vdd} v(xq1.net4)=0
+.nodeset v(xq2.clkneg)={vdd} v(xq2.clkpos)=0 v(xq2.net5)=0 v(xq2.net2)={vdd} v(xq2.net1)={vdd} v(xq2.db)={vdd} v(xq2.net6)={vdd} v(xq2.net4)=0
+.nodeset v(xq3.clkneg)={vdd} v(xq3.clkpos)=0 v(xq3.net5)=0 v(xq3.net2)={vdd} v(xq3.net1)={vdd} v(xq3.db)={vdd} v(xq3.net6)={vdd} v(xq3.net4)=0
 .ends
 
 .subckt demux_cmos d0 d1 d2 d3 d4 d5 d6 d7 ck125 rst_n strobe q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 ck312 arm vcc vdd gnd
@@ -84,7 +98,17 @@ xarm arm clock_fall arm_next rst_n vdd gnd sg13g2_dfrbpq_1
 xwstrobe_n strobe_n gnd cparasitic c=5f
 xwarm_next arm_next gnd cparasitic c=5f
 
-* reset state of the divider and the arm register
-.nodeset v(phase_a)=0 v(phase_b)=0 v(phase_b_n)=1.2 v(arm)=0 v(arm_next)=0
+* start state
+* The clock tree starts parked with ck125 low, and the divider and the arm
+* register in reset. Newton from 0 V throws the buffers' inner nodes and the
+* flip-flops far off and needs gmin stepping without this start.
+.nodeset v(clock_root)=0 v(xroot.net1)={vdd} v(clock_fall)={vdd}
+.nodeset v(clock0)=0 v(clock1)=0 v(clock2)=0 v(clock3)=0
+.nodeset v(xbranch0.net1)={vdd} v(xbranch1.net1)={vdd} v(xbranch2.net1)={vdd} v(xbranch3.net1)={vdd}
+.nodeset v(phase_a)=0 v(phase_b)=0 v(phase_b_n)={vdd} v(ck312)=0 v(xck312.net1)={vdd}
+.nodeset v(arm)=0 v(arm_next)=0 v(strobe_n)={vdd}
+.nodeset v(xdiva.clkneg)=0 v(xdiva.clkpos)={vdd} v(xdiva.db)={vdd} v(xdiva.net6)={vdd} v(xdiva.net4)=0 v(xdiva.net5)=0 v(xdiva.net2)={vdd} v(xdiva.net1)={vdd}
+.nodeset v(xdivb.clkneg)=0 v(xdivb.clkpos)={vdd} v(xdivb.db)={vdd} v(xdivb.net6)={vdd} v(xdivb.net4)=0 v(xdivb.net5)=0 v(xdivb.net2)={vdd} v(xdivb.net1)={vdd}
+.nodeset v(xarm.clkneg)=0 v(xarm.clkpos)={vdd} v(xarm.db)={vdd} v(xarm.net6)={vdd} v(xarm.net4)=0 v(xarm.net5)=0 v(xarm.net2)={vdd} v(xarm.net1)={vdd}
 
 .ends

@@ -76,6 +76,20 @@ xw24 arm_n gnd cparasitic c=5f
 xw25 er_p gnd cparasitic c=5f
 xw26 er_n gnd cparasitic c=5f
 
+* parked start
+* With the clock parked (ck_p high) and dv4 high, the slicer's master, the
+* enable master, held and the hold latch hold. From 0 V Newton leaves them at
+* their balanced points, and without a start on the slicer's clock gate, the
+* arm shift and the decode it needs gmin stepping. Every latch starts in the
+* parked state: decision high, unarmed, enable low and the hold latch low.
+.nodeset v(xslice.g_p)={vcc-0.74} v(xslice.g_n)={vcc-0.9}
+.nodeset v(xslice.m_p)={vcc} v(xslice.m_n)={vcc-0.2} v(s_p)={vcc} v(s_n)={vcc-0.2}
+.nodeset v(arm_p)={vcc-0.2} v(arm_n)={vcc} v(held_p)={vcc-0.2} v(held_n)={vcc}
+.nodeset v(pass_p)={vcc-0.2} v(pass_n)={vcc} v(win_p)={vcc-0.2} v(win_n)={vcc}
+.nodeset v(early_p)={vcc-0.2} v(early_n)={vcc} v(em_p)={vcc-0.2} v(em_n)={vcc}
+.nodeset v(en_p)={vcc-0.2} v(en_n)={vcc} v(hck_p)={vcc-0.2} v(hck_n)={vcc}
+.nodeset v(er_p)={vcc-0.2} v(er_n)={vcc}
+
 .ends err_slicer
 
 * hold latch, transparent while ck_p high; quad_hold at a quarter of its current

@@ -58,6 +58,31 @@ xw22 hce_n gnd cparasitic c=5f
 xw23 hco_p gnd cparasitic c=5f
 xw24 hco_n gnd cparasitic c=5f
 
+* start state
+* Newton from 0 V throws the latch loads far off and lands on metastable
+* latches, so the quad starts parked as the clock buffer leaves it (ck_p high)
+* with every latch and the select loop at one.
+
+* clock gates, even side passing ck_p high
+.nodeset v(xe1.g_p)={vcc-0.74} v(xe1.g_n)={vcc-0.9} v(xe0.g_p)={vcc-0.74} v(xe0.g_n)={vcc-0.9}
+.nodeset v(xo1.g_p)={vcc-0.9} v(xo1.g_n)={vcc-0.74} v(xo0.g_p)={vcc-0.9} v(xo0.g_n)={vcc-0.74}
+.nodeset v(hce_p)={vcc-0.74} v(hce_n)={vcc-0.9} v(hco_p)={vcc-0.9} v(hco_n)={vcc-0.74}
+
+* preamps balanced
+.nodeset v(e1_p)={vcc-0.075} v(e1_n)={vcc-0.075} v(e0_p)={vcc-0.075} v(e0_n)={vcc-0.075}
+.nodeset v(o1_p)={vcc-0.075} v(o1_n)={vcc-0.075} v(o0_p)={vcc-0.075} v(o0_n)={vcc-0.075}
+
+* slicer latches at one
+.nodeset v(xe1.m_p)={vcc} v(xe1.m_n)={vcc-0.2} v(xe0.m_p)={vcc} v(xe0.m_n)={vcc-0.2}
+.nodeset v(xo1.m_p)={vcc} v(xo1.m_n)={vcc-0.2} v(xo0.m_p)={vcc} v(xo0.m_n)={vcc-0.2}
+.nodeset v(se1_p)={vcc} v(se1_n)={vcc-0.2} v(se0_p)={vcc} v(se0_n)={vcc-0.2}
+.nodeset v(so1_p)={vcc} v(so1_n)={vcc-0.2} v(so0_p)={vcc} v(so0_n)={vcc-0.2}
+
+* select loop at one
+.nodeset v(me_p)={vcc} v(me_n)={vcc-0.2} v(mo_p)={vcc} v(mo_n)={vcc-0.2}
+.nodeset v(ev_p)={vcc-0.05} v(ev_n)={vcc-0.25} v(od_p)={vcc-0.05} v(od_n)={vcc-0.25}
+.nodeset v(evs_p)={vcc-0.72} v(evs_n)={vcc-0.92} v(ods_p)={vcc-0.72} v(ods_n)={vcc-0.92}
+
 .ends quad
 
 * preamp, clock gate and master-slave latch; in_p above in_n gives q_p high

@@ -68,7 +68,7 @@ xqan buf_p follow_n emit_a gnd npn13G2 Nx=1
 xqbp buf_p follow_p emit_b gnd npn13G2 Nx=1
 xqbn buf_n follow_n emit_b gnd npn13G2 Nx=1
 xmt steer vbm gnd gnd sg13_lv_nmos w=1u l=1u ng=1 m=100 ad=0.3p as=0.3p pd=2.6u ps=2.6u $ 0.5 ma, 15 ps at the tap bases
-xmsa emit_a sign_b steer gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=5p as=5p pd=30u ps=30u $ 70 mv at 0.5 ma and ss_cold
+xmsa emit_a sign_b steer gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=5p as=5p pd=30u ps=30u $ drops 0.19 v at ss_cold and 0.27 v at ff_cold
 xmsb emit_b s steer gnd sg13_lv_nmos w=20u l=0.13u ng=4 ad=5p as=5p pd=30u ps=30u
 * The keepers are resistors, so that both emitters keep a dc path while every mos is off.
 xrka emit_a gnd gnd rppd w=0.5u l=340u b=0 $ 175 kohm, 4 to 6 ua keeps the idle pair off 1.32 v
@@ -88,7 +88,7 @@ xwst steer gnd cparasitic c=2f
 * start of the sign-buffer tail
 * Newton starts with every mos off and every hbt at vcrit, so its first step throws the
 * tail drain volts away and the sign pairs run away. 0.57 v lies between the tt and
-* ff_cold levels (0.52 v and 0.60 v).
+* ff_cold levels (0.52 v and 0.60 v). ss_cold sits at 0.40 v and converges from it too.
 .nodeset v(steer)=0.57
 
 * tap pair and cascode

@@ -22,6 +22,14 @@ xwln evl_n gnd cparasitic c=5f
 xwmp odl_p gnd cparasitic c=5f
 xwmn odl_n gnd cparasitic c=5f
 
+* start state
+* With the clock parked (ck_p high) the ev latch holds, and the summer's tap
+* followers on h2 and h3 start far off without a level to start from, so the
+* whole lane then finds no operating point in one pass. Every output starts
+* at one, as the quad's select loop does.
+.nodeset v(evl_p)={vcc} v(evl_n)={vcc-0.2} v(odl_p)={vcc} v(odl_n)={vcc-0.2}
+.nodeset v(h2_p)={vcc} v(h2_n)={vcc-0.2} v(h3_p)={vcc} v(h3_n)={vcc-0.2}
+
 .ends tap_select
 
 * 2:1 mux, a passes while s_p is high

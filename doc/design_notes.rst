@@ -230,34 +230,73 @@ Summer tap
    0.57 V. The nodeset works only from 0.56 to 0.58 V, so this start is
    narrow.
 
+   At ff_cold the summer's deck still needs gmin stepping at codes -1 and
+   -31, and the quad's deck with it. The sign-buffer emitters and the
+   cascode emitter sit above MOS switches that are off at Newton's first
+   step, with only the 175 kΩ and 275 kΩ keepers as DC paths. A nodeset on
+   the sign inverter's output, resistors from sign_b or steer to a rail,
+   200 Ω in each switch source and a second inverter each moved the
+   failure to other codes or corners, and were not kept. The mend needs a
+   DC level for those emitters that does not rest on MOS conduction, or
+   sign steering that is not an HBT pair on MOS switches. This is open.
+
+Clock park
+   With the clock AC-coupled, the clock buffer's inputs sit at the same
+   level at the operating point, every latch is half transparent, and each
+   has two stable states and a metastable one. Nodesets then had no defined
+   state to start from. The buffer's input pair now has four emitters on the
+   cki_p side against three, an offset of about 7.5 mV, so an idle clock
+   parks the clock tree with ck_p high (ckq and ckx at +65 mV at tt). Every
+   latch is then either transparent or holding, and the nodesets below start
+   the holding ones at their levels. With the 0.4 Vppd input clock this
+   moves each edge by about 0.8 ps (computed from the offset and the input
+   slope, not simulated).
+
+CML demultiplexer
+   From 0 V Newton landed on the dividers' metastable state or diverged.
+   With the clock parked, the dividers start in the state that follows a
+   rising edge of ck_p (dv2 and dv4 high, ck125 low), and every split latch
+   starts high. The eight data outputs are then high whatever ev and od are.
+
 CMOS demultiplexer registers
    The kit's flip-flops are bistable with a static clock, and a single one
-   in reset, or two in a chain, need gmin stepping from 0 V. Nodesets on
-   the registers' outputs and on the lanes' delay buffers start them from
-   their reset state.
+   in reset, or two in a chain, need gmin stepping from 0 V. A start on the
+   registers' outputs alone was not enough. The ck125 tree's buffers, the
+   divider and arm registers in reset and every lane register now start at
+   their parked levels (ck125 low, every register holding zero, the data
+   inputs high as the parked CML demultiplexer leaves them), internal nodes
+   of the kit cells included. At tt the same start at the other data level
+   also converged, at ss_cold it did not. The deck converges in 23 to 28
+   iterations at tt, ss_cold and ff_cold.
 
-Error slicer, open
-   With its clock balanced at the operating point, as the AC-coupled clock
-   always is, every latch of the error slicer is half transparent and
-   bistable, and stepping lands on different decisions from pass to pass.
-   Newton from the Vcrit start throws the emitter-coupled nodes of its CML
-   cells hundreds of volts away. Its deck converged in one pass only with a
-   nodeset on every internal node at the tt solution to the millivolt, and
-   failed again with the same values rounded to 10 mV, so no robust start
-   was found. A clock gate's disable transistor, which is off at DC, also
-   brings the NaN back into the clock buffer's deck. This is open.
+Error slicer
+   With the clock parked, the slicer's master, the enable master, the
+   arm-held latch and the hold latch all hold. From 0 V Newton either
+   settled them at their metastable points or needed gmin stepping, and it
+   also needed a start on the slicer's clock-gate output, the arm level
+   shift and the position decode. The error slicer now starts at the levels
+   of its parked state (decision high, unarmed, enable and hold clock low,
+   hold latch low), and its own deck and the CML demultiplexer's deck
+   converge in one pass at tt, ss_cold and ff_cold.
 
-Quad, open
-   With the clock balanced at the operating point every quad latch is half
-   transparent. With the idacs' thresholds applied the slicers resolve, but
-   the select loop of muxes and hold latches is bistable, and stepping
-   leaves ev and od high at ss_cold and low at ff_cold. The quad's deck finds
-   no operating point at tt. Nodesets on the clock-gate outputs gave the quad
-   with idle inputs a plain pass at tt at unchanged levels, but were not
-   kept, because the idac deck, with its clocks held in track, then failed at
-   ss_cold and ff_cold. With the idacs in place, a limit cycle of microvolts
-   at ss_cold went away when the latches' 1 µm rppd loads were made ideal,
-   so no start was found that holds across decks.
+Quad
+   Newton from 0 V threw the quad's latch loads far off, and gmin stepping
+   then left the bistable latches and the select loop balanced, with ev and
+   od landing differently from corner to corner. The quad now starts as the
+   clock park leaves it: the clock gates parked with ck_p high, the preamps
+   balanced at vcc - 75 mV, and every slicer latch and the select loop at
+   one. That state holds whatever the thresholds are, so the same start
+   serves every deck that holds the quad. The quad's deck converges in one
+   pass at tt and ss_cold. Nodesets on the clock-gate outputs alone, tried
+   before the park, had broken the idac deck at ss_cold and ff_cold.
+
+Clock buffer deck
+   The clock buffer's deck first carried copies of the quad's gate and the
+   error slicer's latches as its load, and the gates' disable transistor,
+   off at DC, brought the NaN into it at tt. With the quad and the error
+   slicer starting from their parked state the deck now holds the real
+   blocks (with the summer's currents as two sinks) and converges in one
+   pass at tt, ss_cold and ff_cold.
 
 Lane
 ----
@@ -267,6 +306,14 @@ Simulation cost
    step limit and reltol of 1e-3. With a 10 ps limit and reltol of 2e-3 it
    took 14 minutes and gave the same bits and an eye within 0.5 mV and
    0.005 UI.
+
+   The whole transistor lane is far slower. In `signoff sim` runs of the
+   lane bench it advanced about 1.2 ns of lane time a minute at tt and
+   0.25 ns a minute at ss_cold, so its 1,200 bits need about 100 minutes at
+   tt, over the bench's 45-minute cap. The CMOS demultiplexer's kit cells
+   hold 2,244 PSP transistors, against about 700 HBTs and 400 MOS in the
+   rest of the lane, and are the likely cost; this was not measured block
+   by block.
 
 Operating point of the whole lane
    With every block at transistor level, ngspice finds no operating point:
@@ -289,3 +336,17 @@ Operating point of the whole lane
    stand-in it is not, so the CMOS demultiplexer is one of the blocks that
    keep the lane from it. The lane with the CMOS demultiplexer alone as a
    stand-in was not run.
+
+   With the clock park and the starts above in the quad, the error slicer
+   and both demultiplexers, every block's deck converged at tt, yet the tt
+   lane still needed gmin stepping. In op-only copies of the lane deck,
+   one block at a time as a stand-in (the CMOS demultiplexer, the error
+   slicer, the summer, the idacs, the front end or the bias) did not help,
+   and neither did a plain connection in place of the channel. With the
+   summer's tap inputs on fixed level-A sources instead of tap select's
+   outputs the lane converged in 50 iterations. Tap select's ev latch holds
+   while the clock is parked and its outputs had no start, so the summer's
+   tap followers started far off. Its outputs and latches now start at one,
+   and the whole transistor lane at tt reaches its operating point in one
+   Newton pass (50 iterations in the op-only copy, no NaN or stepping line
+   in the lane bench's log).

@@ -151,10 +151,13 @@ covering part is not built yet, the part is named and the item stands in
        Nodes that Newton's start leaves on MOS channels alone get a DC path
        or a start at their designed level (bias loop, CTLE shifters, idac
        and summer-tap sign pairs with keep-alives at code zero, CMOS
-       registers at their reset state). At 125 °C ngspice starts every
-       npn13G2 far forward, which no block change reaches.
+       registers at their reset state). The clock buffer carries a built-in
+       offset, so an idle clock parks every latch in a defined state, and
+       the latches, dividers and registers start at their parked levels. At
+       125 °C ngspice starts every npn13G2 far forward, which no block
+       change reaches.
      - Rows ``op_*_stepping``, ``ctle_stepping``, ``return_loss_stepping``
        and ``lane_stepping`` count the stepping lines in each log. The
-       error slicer, the quad, the CML demultiplexer and the lane are not
-       clean yet, and ss_hot stays open for the simulator (design notes,
+       summer's deck (and the quad's, which holds it) still steps at
+       ff_cold, and ss_hot stays open for the simulator (design notes,
        Operating points).

@@ -8,11 +8,13 @@ vdd_demux vdd_demux 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vbm vcc vdd 0 bias
 
-* clock buffer, input held with cki_p high
-vck_p cks_p 0 {0.686*vcc+0.2}
-vck_n cks_n 0 {0.686*vcc-0.2}
-rck_p cks_p cki_p 50
-rck_n cks_n cki_n 50
+* clock buffer, clock ac-coupled and idle at its mean as in the lane
+vck_p cks_p 0 0
+vck_n cks_n 0 0
+rck_p cks_p cko_p 50
+rck_n cks_n cko_n 50
+cck_p cko_p cki_p 10n
+cck_n cko_n cki_n 10n
 xclk cki_p cki_n ckq_p ckq_n ckx_p ckx_n vbn vcc vdd 0 clk_buf
 
 * hold-latch outputs at level a, 200 ohm loads, ev high and od low

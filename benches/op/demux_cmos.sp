@@ -6,35 +6,36 @@ vdd vdd 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vbm vcc vdd 0 bias
 
-* demux_cml outputs at level a, 800 ohm loads, even lanes high and odd low
+* demux_cml outputs at level a, 800 ohm loads, as the parked clock leaves
+* them (every data output high, ck125 low)
 vhigh cml_high 0 {vcc}
 vlow cml_low 0 {vcc-0.2}
 rd0_p cml_high d0_p 800
 rd0_n cml_low d0_n 800
 xc2mos_d0 d0_p d0_n cd0 vbn vcc vdd 0 c2mos
-rd1_p cml_low d1_p 800
-rd1_n cml_high d1_n 800
+rd1_p cml_high d1_p 800
+rd1_n cml_low d1_n 800
 xc2mos_d1 d1_p d1_n cd1 vbn vcc vdd 0 c2mos
 rd2_p cml_high d2_p 800
 rd2_n cml_low d2_n 800
 xc2mos_d2 d2_p d2_n cd2 vbn vcc vdd 0 c2mos
-rd3_p cml_low d3_p 800
-rd3_n cml_high d3_n 800
+rd3_p cml_high d3_p 800
+rd3_n cml_low d3_n 800
 xc2mos_d3 d3_p d3_n cd3 vbn vcc vdd 0 c2mos
 rd4_p cml_high d4_p 800
 rd4_n cml_low d4_n 800
 xc2mos_d4 d4_p d4_n cd4 vbn vcc vdd 0 c2mos
-rd5_p cml_low d5_p 800
-rd5_n cml_high d5_n 800
+rd5_p cml_high d5_p 800
+rd5_n cml_low d5_n 800
 xc2mos_d5 d5_p d5_n cd5 vbn vcc vdd 0 c2mos
 rd6_p cml_high d6_p 800
 rd6_n cml_low d6_n 800
 xc2mos_d6 d6_p d6_n cd6 vbn vcc vdd 0 c2mos
-rd7_p cml_low d7_p 800
-rd7_n cml_high d7_n 800
+rd7_p cml_high d7_p 800
+rd7_n cml_low d7_n 800
 xc2mos_d7 d7_p d7_n cd7 vbn vcc vdd 0 c2mos
-rck125_p cml_high ck125_p 800
-rck125_n cml_low ck125_n 800
+rck125_p cml_low ck125_p 800
+rck125_n cml_high ck125_n 800
 xc2mos_ck125 ck125_p ck125_n cck125 vbn vcc vdd 0 c2mos
 
 * reset and strobe
@@ -86,7 +87,7 @@ op
 rusage totiter
 let q0_reset = v(q0)
 let c2mos_high = v(cd0)
-let c2mos_low = v(cd1)
+let c2mos_low = v(cck125)
 echo "q0_in_reset = $&q0_reset"
 echo "c2mos_high = $&c2mos_high"
 echo "c2mos_low = $&c2mos_low"

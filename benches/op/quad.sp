@@ -9,7 +9,7 @@ vcode code_high 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vbm vcc vdd 0 bias
 
-* clock, ac-coupled as in the lane
+* clock source, ac-coupled and idle at its mean
 vck_p cks_p 0 0
 vck_n cks_n 0 0
 rck_p cks_p cko_p 50
@@ -22,7 +22,7 @@ xwckq_n ckq_n 0 cparasitic c=20f
 xwckx_p ckx_p 0 cparasitic c=20f
 xwckx_n ckx_n 0 cparasitic c=20f
 
-* summer, main pair from the ctle's output level and taps at code -1
+* summer, main pair at the ctle's output level, both taps at code -1 on level-a data
 vlin lin 0 {vcc-0.35}
 rlin_p lin lin_p 175
 rlin_n lin lin_n 175
@@ -47,7 +47,7 @@ xwev_n ev_n 0 cparasitic c=20f
 xwod_p od_p 0 cparasitic c=20f
 xwod_n od_n 0 cparasitic c=20f
 
-* thresholds at -9 and 9 (unit_h1 5), trims at -18 (unit_trim 1.4)
+* threshold and trim idacs at the lane's tt codes
 xthr_e1 e1_p e1_n code_high code_high code_high code_high code_high code_high 0 0 0 0 0 0 0 0 0 0 0 vbm vcc vdd 0 idac unit=5
 xthr_e0 e0_p e0_n 0 code_high code_high code_high code_high code_high 0 0 0 0 0 0 0 0 0 0 0 vbm vcc vdd 0 idac unit=5
 xthr_o1 o1_p o1_n code_high code_high code_high code_high code_high code_high 0 0 0 0 0 0 0 0 0 0 0 vbm vcc vdd 0 idac unit=5
@@ -57,8 +57,10 @@ xtrim_e0 e0_p e0_n code_high 0 code_high code_high code_high code_high code_high
 xtrim_o1 o1_p o1_n code_high 0 code_high code_high code_high code_high code_high code_high code_high code_high code_high 0 0 0 0 0 0 vbm vcc vdd 0 idac unit=1.4
 xtrim_o0 o0_p o0_n code_high 0 code_high code_high code_high code_high code_high code_high code_high code_high code_high 0 0 0 0 0 0 vbm vcc vdd 0 idac unit=1.4
 
-* loads: error slicer on the summing node, tap select and cml demultiplexer on ev and od
+* error slicer on the summing node
 xerr sum_p sum_n ckq_p ckq_n dv2_p dv2_n dv4_p dv4_n 0 0 0 ei_p ei_n er_p er_n vbn vcc vdd 0 err_slicer
+
+* tap select and cml demultiplexer on ev and od
 xtaps ev_p ev_n od_p od_n ckx_p ckx_n ht2_p ht2_n ht3_p ht3_n vbn vcc vdd 0 tap_select
 xdemux ev_p ev_n od_p od_n ckx_p ckx_n
 + d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n d4_p d4_n d5_p d5_n d6_p d6_n d7_p d7_n

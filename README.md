@@ -30,28 +30,30 @@ column says otherwise.
 | CTLE boost at the top code | 10 dB or more | 14.9 dB | 15.1 dB | 16.6 dB | 13.9 dB | bench ctle |
 | short's attenuation at 5 GHz | reported | 9.3 dB | 7.5 dB | 8.9 dB | 11.2 dB | bench ctle |
 | return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | 9.98 dB | 10.18 dB | 12.05 dB | bench return_loss |
-| PRBS-7 bit errors on transistors | 0 over 1,000 bits | no operating point | | | | bench lane |
+| PRBS-7 bit errors on transistors | 0 over 1,000 bits | over the 45-minute cap | | over the cap | stops at 1.25 ns | bench lane |
 
 Each block also has an operating-point deck (benches `op_*`), and every
 bench counts the lines in which ngspice reports a NaN, gmin or source
 stepping or a singular matrix; a row of the project's own holds each count
-to zero. The bias, rx_pad, tap_select, c2mos and idac decks and the CTLE's
-own stages reach their operating point in one Newton pass at tt, ss_cold and
-ff_cold where their loads allow. The quad, the error slicer and the CML and
-CMOS demultiplexers do not yet, and at ss_hot no deck with an npn13G2 can,
-because ngspice starts every VBIC junction far forward at 125 °C
+to zero. The clock buffer has a built-in offset, so an idle clock parks every
+latch in one state, and the latches, dividers and registers start at their
+parked levels. Every block's deck then reaches its operating point in one
+Newton pass at tt, ss_cold and ff_cold, except the summer's (and the quad's,
+which holds it) at ff_cold. At ss_hot no deck with an npn13G2 can, because
+ngspice starts every VBIC junction far forward at 125 °C
 (doc/design_notes.rst, Operating points). These counts are in
 `signoff/pending` with their figures.
 
-The whole transistor lane still finds no operating point in ngspice, so
-every lane row is open. With the error slicer and the CMOS demultiplexer as
-the behavioural stand-ins of `tests/standins` and every other block at
-transistor level, the tt lane finds its operating point by true gmin
-stepping (a debugging run, no transient). An earlier tt lane with bias,
-idacs, error slicer and CMOS demultiplexer as stand-ins carried 1,100 bits of
-PRBS-7 (1,200 simulated) through the 14 dB stripline with no error, with a
-conditioned eye of 641 mV and 0.53 UI at the summing node and 13.8 pJ/bit
-for its eight transistor blocks; it signs off nothing.
+The whole transistor lane now reaches its operating point in one Newton
+pass at tt and ss_cold. Its transient, though, runs at about 1.2 ns of lane
+time a minute at tt and 0.25 ns a minute at ss_cold, so the 1,200 bits do not
+finish within the lane bench's 45-minute cap, and every lane row is still
+open. At ff_cold the operating point needs gmin stepping and the transient
+stops at 1.25 ns. An earlier tt lane with bias, idacs, error slicer and CMOS
+demultiplexer as the behavioural stand-ins of `tests/standins` carried 1,100
+bits of PRBS-7 (1,200 simulated) through the 14 dB stripline with no error,
+with a conditioned eye of 641 mV and 0.53 UI at the summing node and 13.8
+pJ/bit for its eight transistor blocks; it signs off nothing.
 
 Figures come from transistor-level schematics with estimated wire loads
 (cparasitic); nothing is extracted from layout yet. Every figure in the
@@ -72,7 +74,7 @@ everything that failed is on the pending list.
 On a fresh machine:
 
 ```
-make lane      # the whole transistor lane at tt through signoff sim (no operating point yet)
+make lane      # the whole transistor lane at tt through signoff sim (longer than its 45-minute cap)
 make test      # the unit tests, ending in a line 'N passed, N failed'
 ```
 
