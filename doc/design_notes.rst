@@ -309,11 +309,37 @@ Simulation cost
 
    The whole transistor lane is far slower. In `signoff sim` runs of the
    lane bench it advanced about 1.2 ns of lane time a minute at tt and
-   0.25 ns a minute at ss_cold, so its 1,200 bits need about 100 minutes at
-   tt, over the bench's 45-minute cap. The CMOS demultiplexer's kit cells
-   hold 2,244 PSP transistors, against about 700 HBTs and 400 MOS in the
-   rest of the lane, and are the likely cost; this was not measured block
-   by block.
+   0.25 ns a minute at ss_cold. Run to the end at tt outside signoff's cap
+   (the bench's own command on the header and netlist that `signoff sim`
+   wrote, same circuits as this commit), it took 5,559 CPU seconds, 4.6 CPU
+   seconds a bit against the plan's one, for 24,377 time points over
+   130 ns; about half the lane time was covered at the 10 ps step limit.
+   It gave 0 bit errors over 1,100 compared bits (1,200 simulated), a
+   conditioned eye of 648 mV and 0.575 UI at the summing node, 15.78 pJ/bit
+   (quad 5.40, demux_cml 3.00, ctle 1.77, clk_buf 1.40, err_slicer 1.14,
+   c2mos 1.11, taps 0.87, summer 0.53, cmos 0.27, bias 0.21, pad 0.06, idac
+   0.02), a mean differential of 0.73 mV at the pad and 0.056 mV at the
+   clock input over the compared bits, no SOA report and no stepping line.
+
+   Where the time goes, from ngspice's accounting on 4 ns of the tt lane:
+   21,003 circuit equations, 2,627 iterations for 671 time points, and of
+   the 206 transient seconds 148 in loading the devices, 32 in factoring
+   and 17 in solving. A PSP transistor (loaded through OSDI) cost about
+   13 us an iteration on a deck of one kit inverter, so the CMOS
+   demultiplexer's 2,244 transistors take about 29 ms of the lane's 56 ms
+   of loading an iteration and add about 7,900 of the equations (about 3.5
+   internal nodes a transistor). Without them the lane would still cost an
+   estimated 2.5 CPU seconds a bit, so no change to that block alone brings the
+   lane to the plan's budget.
+
+   The lane bench's cap is therefore 150 minutes, set for the tt run's
+   estimated 110 minutes in a whole sign-off run, with a third in hand. The slow
+   corners do not finish within it: ss_cold runs five times slower than tt
+   (not traced yet), and ff_cold and ss_hot stop or stall at the operating
+   point and the clocks' start (Operating point of the whole lane). The
+   whole sign-off run now takes about 150 minutes of wall time and about
+   10 CPU hours, against the plan's 30 minutes and 200 CPU minutes; the
+   design review records this as L10.
 
 Operating point of the whole lane
    With every block at transistor level, ngspice finds no operating point:

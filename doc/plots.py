@@ -60,7 +60,7 @@ def eye(raw, path):
         axes.plot(offsets, 1e3 * trace[k * span:(k + 1) * span], color="tab:blue", linewidth=0.2, alpha=0.3)
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("v(sum_p) - v(sum_n) (mV)")
-    axes.set_title("summing node, lane run at tt")
+    axes.set_title("summing node at tt, h1 left in for the unrolled quad", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path)
