@@ -332,11 +332,25 @@ Simulation cost
    estimated 2.5 CPU seconds a bit, so no change to that block alone brings the
    lane to the plan's budget.
 
-   The lane bench's cap is therefore 150 minutes, set for the tt run's
-   estimated 110 minutes in a whole sign-off run, with a third in hand. The slow
-   corners do not finish within it: ss_cold runs five times slower than tt
-   (not traced yet), and ff_cold and ss_hot stop or stall at the operating
-   point and the clocks' start (Operating point of the whole lane). The
+   The lane bench now simulates the specification's least, 1,100 bits
+   (120 ns of lane time with its start and tail), and its cap is 110
+   minutes, set for the tt run's estimated 95 minutes in a whole sign-off
+   run and within CI's 120 minutes. The slow corners do not finish within
+   it: ss_cold runs five times slower than tt (not traced yet), and ff_cold
+   and ss_hot stop or stall at the operating point and the clocks' start
+   (Operating point of the whole lane). The whole sign-off run now takes
+   about 110 minutes of wall time and about 8 CPU hours, against the plan's
+   30 minutes and 200 CPU minutes; the design review records this as L10.
+
+   Two ways to a faster lane were tried on 4 ns of the tt lane and dropped.
+   KLU found the operating point in about 10 s rather than 180 s and cut
+   factoring and solving from about 19 ms to 6 ms an iteration, but the
+   transient stopped at 4 ps with timestep too small in the HBT xqn of the
+   error bit's c2mos (xc2mos_er). A 20 ps step limit (with Sparse) stopped
+   at 1.25 ns, as the clocks start, in the same HBT. Neither was traced
+   further; the clocks' start is the same weak point as at ff_cold.
+
+Operating point of the whole lane). The
    whole sign-off run now takes about 150 minutes of wall time and about
    10 CPU hours, against the plan's 30 minutes and 200 CPU minutes; the
    design review records this as L10.

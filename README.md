@@ -50,8 +50,9 @@ The whole transistor lane reaches its operating point in one Newton pass
 at tt and ss_cold. At tt it carried 1,200 bits of PRBS-7 through the 14 dB
 stripline with no error over the 1,100 compared, in 5,559 CPU seconds
 (4.6 a bit, against the plan's one; doc/design_notes.rst, Simulation cost).
-The lane bench's cap is 150 minutes so that this run finishes within a whole
-sign-off run. The lane's figures at tt above come from the bench's own
+The lane bench now simulates the specification's least, 1,100 bits (1,000
+compared), and its cap of 110 minutes is set so that the tt run finishes
+within a whole sign-off run. The lane's figures at tt above come from the bench's own
 command run to the end outside signoff's cap, on the header and netlist that
 `signoff sim` wrote for the same circuits; doc/eye_tt.png is the summing
 node of that run, drawn by `doc/plots.py` from its lane.raw. The other
@@ -80,12 +81,12 @@ everything that failed is on the pending list.
 On a fresh machine:
 
 ```
-make lane      # the whole transistor lane at tt through signoff sim (about 95 minutes)
+make lane      # the whole transistor lane at tt through signoff sim (about 90 minutes)
 make test      # the unit tests, ending in a line 'N passed, N failed'
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
-parallel, about 150 minutes of wall time on 8 cores, set by the lane's cap). `.ci/run` installs what
+parallel, about 110 minutes of wall time on 8 cores, set by the lane's cap). `.ci/run` installs what
 it uses, builds, runs the tests and the whole sign-off.
 
 ## Layout of the repository
