@@ -333,14 +333,19 @@ Simulation cost
    lane to the plan's budget.
 
    The lane bench now simulates the specification's least, 1,100 bits
-   (120 ns of lane time with its start and tail), and its cap is 110
-   minutes, set for the tt run's estimated 95 minutes in a whole sign-off
-   run and within CI's 120 minutes. The slow corners do not finish within
-   it: ss_cold runs five times slower than tt (not traced yet), and ff_cold
-   and ss_hot stop or stall at the operating point and the clocks' start
-   (Operating point of the whole lane). The whole sign-off run now takes
-   about 110 minutes of wall time and about 8 CPU hours, against the plan's
-   30 minutes and 200 CPU minutes; the design review records this as L10.
+   (120 ns of lane time with its start and tail). A whole sign-off run
+   with the bench's cap raised to 110 minutes was stopped after 22
+   minutes: with other jobs on the machine and about 40% of its CPU time
+   taken by the host (steal, from vmstat), the tt lane had used 615 CPU
+   seconds, 46% of a core, and reached 6.9 ns. At that share its 120 ns
+   would take about three hours. The lane at 4.6 CPU seconds a bit cannot
+   be held within CI's 120 minutes on a shared or smaller machine, so the
+   cap is back at 45 minutes and the lane rows stay pending until the lane
+   is made several times cheaper. The slow corners are further off still:
+   ss_cold runs five times slower than tt (not traced yet), and ff_cold and
+   ss_hot stop or stall at the operating point and the clocks' start
+   (Operating point of the whole lane). The design review records this as
+   L10.
 
    Two ways to a faster lane were tried on 4 ns of the tt lane and dropped.
    KLU found the operating point in about 10 s rather than 180 s and cut
@@ -349,11 +354,6 @@ Simulation cost
    error bit's c2mos (xc2mos_er). A 20 ps step limit (with Sparse) stopped
    at 1.25 ns, as the clocks start, in the same HBT. Neither was traced
    further; the clocks' start is the same weak point as at ff_cold.
-
-Operating point of the whole lane). The
-   whole sign-off run now takes about 150 minutes of wall time and about
-   10 CPU hours, against the plan's 30 minutes and 200 CPU minutes; the
-   design review records this as L10.
 
 Operating point of the whole lane
    With every block at transistor level, ngspice finds no operating point:

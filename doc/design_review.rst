@@ -164,16 +164,18 @@ covering part is not built yet, the part is named and the item stands in
    * - L10
      - The plan's CPU budget took the lane at about one CPU second a bit.
        The whole transistor lane at tt took 4.6 (5,559 CPU seconds for
-       1,200 bits), an estimated 95 minutes for 1,100 bits in a whole sign-off
-       run at the rate seen there, and ss_cold
-       runs five times slower still, so the lane at four corners does not
-       fit the plan's 200 CPU minutes or CI's 30-minute aim.
-     - blocks the lane rows at the slow corners and the CI time budget
-     - The lane bench simulates the least number of bits that the
-       specification allows (1,100) and its cap is 110 minutes, set for the
-       tt run. The
-       CMOS demultiplexer is about half of the device load (design notes,
-       Simulation cost), so a leaner register set there gains at most a
-       factor of two; the slow corners' rate is not traced yet.
-     - The lane bench prints its CPU seconds at every corner. The lane rows
-       at ss_cold, ss_hot and ff_cold stand in ``signoff/pending``.
+       1,200 bits), so even the specification's least of 1,100 bits needs
+       about 90 CPU minutes a corner, and ss_cold runs five times slower
+       still. In a whole sign-off run on a shared machine the tt lane got
+       under half a core, so the lane at four corners does not fit the
+       plan's 200 CPU minutes or CI's 120 minutes.
+     - blocks every lane row in CI
+     - Open. The CMOS demultiplexer is about half of the device load
+       (design notes, Simulation cost), so a leaner register set there
+       gains at most a factor of two, and the rest must come from fewer
+       Newton iterations a time point (three to four now) or fewer devices
+       in the lane. The bench already simulates the least number of bits
+       that the specification allows.
+     - The lane bench prints its CPU seconds at every corner. Every lane
+       row stands in ``signoff/pending`` with the figures of the tt run
+       made outside signoff's cap.

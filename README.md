@@ -30,7 +30,7 @@ column says otherwise.
 | CTLE boost at the top code | 10 dB or more | 14.9 dB | 15.1 dB | 16.6 dB | 13.9 dB | bench ctle |
 | short's attenuation at 5 GHz | reported | 9.3 dB | 7.5 dB | 8.9 dB | 11.2 dB | bench ctle |
 | return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | 9.98 dB | 10.18 dB | 12.05 dB | bench return_loss |
-| PRBS-7 bit errors on transistors | 0 over 1,000 bits | 0 over 1,100 (1,200 simulated) | stalls at the operating point | 0.25 ns a minute, over the cap | stops at 1.25 ns | bench lane, tt run to the end outside signoff's cap |
+| PRBS-7 bit errors on transistors | 0 over 1,000 bits | 0 over 1,100 (1,200 simulated), outside the cap | stalls at the operating point | 0.25 ns a minute, over the cap | stops at 1.25 ns | bench lane, tt run to the end outside signoff's cap |
 | conditioned eye at the summing node | 40 mV, 0.35 UI or more | 648 mV, 0.575 UI | | | | bench lane, as above |
 | energy per bit | 18 pJ or less at tt | 15.78 pJ | | | | bench lane, as above |
 
@@ -46,21 +46,20 @@ ngspice starts every VBIC junction far forward at 125 °C
 (doc/design_notes.rst, Operating points). These counts are in
 `signoff/pending` with their figures.
 
-The whole transistor lane reaches its operating point in one Newton pass
-at tt and ss_cold. At tt it carried 1,200 bits of PRBS-7 through the 14 dB
-stripline with no error over the 1,100 compared, in 5,559 CPU seconds
-(4.6 a bit, against the plan's one; doc/design_notes.rst, Simulation cost).
-The lane bench now simulates the specification's least, 1,100 bits (1,000
-compared), and its cap of 110 minutes is set so that the tt run finishes
-within a whole sign-off run. The lane's figures at tt above come from the bench's own
-command run to the end outside signoff's cap, on the header and netlist that
-`signoff sim` wrote for the same circuits; doc/eye_tt.png is the summing
-node of that run, drawn by `doc/plots.py` from its lane.raw. The other
-corners do not finish:
-ss_cold advances about 0.25 ns of lane time a minute, at ff_cold the
-operating point needs gmin stepping and the transient stops at 1.25 ns, and
-at ss_hot the operating point stays in gmin stepping. Those rows are in
-`signoff/pending` with their figures.
+The whole transistor lane reaches its operating point in one Newton pass at tt
+and ss_cold. At tt it carried 1,200 bits of PRBS-7 through the 14 dB stripline
+with no error over the 1,100 compared, in 5,559 CPU seconds (4.6 a bit,
+against the plan's one; doc/design_notes.rst, Simulation cost). That is more
+than CI can give it, so the lane bench (now simulating the specification's
+least, 1,100 bits) ends at its 45-minute cap in a sign-off run, and every lane
+row is still open in `signoff/pending`. The lane's figures at tt above come
+from the bench's own command run to the end outside signoff's cap, on the
+header and netlist that `signoff sim` wrote for the same circuits;
+doc/eye_tt.png is the summing node of that run, drawn by `doc/plots.py` from
+its lane.raw. The other corners do not finish: ss_cold advances about 0.25 ns
+of lane time a minute, at ff_cold the operating point needs gmin stepping and
+the transient stops at 1.25 ns, and at ss_hot the operating point stays in
+gmin stepping. Those rows are in `signoff/pending` with their figures.
 
 Figures come from transistor-level schematics with estimated wire loads
 (cparasitic); nothing is extracted from layout yet. Every figure in the
@@ -81,12 +80,12 @@ everything that failed is on the pending list.
 On a fresh machine:
 
 ```
-make lane      # the whole transistor lane at tt through signoff sim (about 90 minutes)
+make lane      # the whole transistor lane at tt through signoff sim (ends at its 45-minute cap)
 make test      # the unit tests, ending in a line 'N passed, N failed'
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
-parallel, about 110 minutes of wall time on 8 cores, set by the lane's cap). `.ci/run` installs what
+parallel, about 50 minutes of wall time on 8 cores, set by the lane's cap). `.ci/run` installs what
 it uses, builds, runs the tests and the whole sign-off.
 
 ## Layout of the repository
