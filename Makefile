@@ -4,17 +4,22 @@ CONFIG := signoff/welsor.toml
 
 CHANNELS := benches/channel/stripline_14db.sp benches/channel/stripline_18db.sp
 
-.PHONY: all channel test lane signoff plots clean
+.PHONY: all channel model test lane signoff plots clean
 
-all: channel
+all: channel model
 
 channel: $(CHANNELS)
 
 $(CHANNELS) &: benches/channel/stripline.py
 	$(PYTHON) benches/channel/stripline.py benches/channel
 
+model:
+	$(MAKE) -C model
+
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider
+	$(MAKE) -C model test
+	$(MAKE) -C logic all
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
@@ -27,3 +32,5 @@ plots:
 
 clean:
 	rm -rf build
+	$(MAKE) -C model clean
+	$(MAKE) -C logic clean

@@ -390,3 +390,49 @@ Operating point of the whole lane
    and the whole transistor lane at tt reaches its operating point in one
    Newton pass (50 iterations in the op-only copy, no NaN or stepping line
    in the lane bench's log).
+
+Training logic
+--------------
+
+h1 from two data levels
+   With the first tap unrolled, the h1 thresholds act inside the four data
+   slicers and never reach the summing node that the error slicer watches.
+   Correlating the error with the previous bit then gives the same answer
+   whatever the h1 code is, and h1 runs to its rail. The logic instead
+   adapts two data levels, one after a one (h0 + h1) and one after a zero
+   (h0 - h1), with the error threshold alternating between them, and steps
+   h1 toward half their difference. The rule assumes the error DAC's step
+   is twice the threshold DAC's (300 and 150 mV full scale), and a
+   parameter covers another ratio.
+
+Icarus and package constants
+   Icarus 13 evaluated a port expression that compares with a package
+   constant (``.run(state == STATE_ADAPT)``) as zero, so the LMS never ran
+   in simulation. Those expressions are now named wires.
+
+Start of adaptation
+   The CTLE code dropped by one LSB for a cycle as adaptation began,
+   because the code bank switched to the LMS codes a cycle before the LMS
+   had loaded its start values. The switch now waits one cycle.
+
+Freeze in track
+   A host freeze in the track state ran into that state's time-out and
+   failed the link. Freeze now holds the time-out off. A freeze during
+   adaptation still ends in failure code 6.
+
+Link model
+----------
+
+BER estimate
+   For a sent zero the error probability was first computed as 1 - Phi,
+   which loses every digit below 1e-16, so half the cases read zero and the
+   estimate came out a factor of two low. Each tail is now computed
+   directly with erfc. On the synthetic characterisation with the lane's
+   tt codes the estimate (-1.85) agrees with the counted rate (1,384 errors
+   in 100,000 bits, -1.86), and this is one of the model's tests.
+
+Run time
+   On the synthetic characterisation (five cursors) 2,000,000 UI of
+   training and 10,000,000 checked bits took 3.5 CPU seconds (about
+   3.4 million UI a CPU second, `make -C model test`). A scratch copy with
+   98 cursors at 1 ps steps ran at 1.4 million UI a CPU second.

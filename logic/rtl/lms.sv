@@ -1,0 +1,214 @@
+module lms
+  import welsor_pkg::*;
+#(
+  parameter int SETTLE_SAMPLES = 3,
+  parameter int PHASE_SAMPLES = 16,
+  parameter int CTLE_PAIRS = 2,
+  parameter int SETTLE_EVENTS = 4,
+  // h1 threshold lsbs per error threshold lsb of level difference
+  parameter int H1_NUMERATOR = 1,
+  parameter int H1_DENOMINATOR = 1
+) (
+  input  logic              clk,
+  input  logic              reset_n,
+  input  logic              start,
+  input  logic              run,
+  input  logic              ctle_frozen,
+  input  logic              hold,
+  input  logic [3:0]        ctle_start,
+  input  logic [4:0]        level_start,
+  input  logic [6:0]        lag,
+  input  logic [135:0]      window,
+  input  logic              error_sample,
+  input  logic              sample_valid,
+  input  logic [5:0]        threshold_code,
+  output logic [5:0]        h1,
+  output logic [5:0]        h2,
+  output logic [5:0]        h3,
+  output logic [5:0]        level_one,
+  output logic [5:0]        level_zero,
+  output logic [5:0]        threshold,
+  output logic [3:0]        ctle,
+  output logic              settled,
+  output logic              update
+);
+
+  localparam int LOOPS = 5;
+  localparam int LEVEL_ONE = 0;
+  localparam int LEVEL_ZERO = 1;
+  localparam int TAP2 = 2;
+  localparam int TAP3 = 3;
+  localparam int CTLE = 4;
+  localparam int VOTE_WIDTH = $clog2(2 * PHASE_SAMPLES * CTLE_PAIRS + 1) + 1;
+  localparam int COUNT_WIDTH = $clog2(PHASE_SAMPLES + SETTLE_SAMPLES + 1);
+  localparam int PAIR_WIDTH = $clog2(CTLE_PAIRS + 1);
+  localparam int EVENT_WIDTH = $clog2(SETTLE_EVENTS + 1);
+
+  logic [LOOPS-1:0][5:0]             code;
+  logic [LOOPS-1:0][VOTE_WIDTH-1:0]  vote;
+  logic [LOOPS-1:0][VOTE_WIDTH-1:0]  tally;
+  logic [LOOPS-1:0]                  agree;
+  logic [LOOPS-1:0][5:0]             stepped;
+  logic [LOOPS-1:0]                  moves;
+  logic [LOOPS-1:0]                  rising;
+  logic [LOOPS-1:0]                  turning;
+  logic [LOOPS-1:0]                  moved;
+  logic [LOOPS-1:0]                  last_up;
+  logic [LOOPS-1:0][EVENT_WIDTH-1:0] events;
+  logic [LOOPS-1:0]                  due;
+
+  logic                              phase_bit;
+  logic [COUNT_WIDTH-1:0]            ready_count;
+  logic                              ready;
+  logic [COUNT_WIDTH-1:0]            accepted;
+  logic [PAIR_WIDTH-1:0]             pairs;
+  logic [4:0]                        bits;
+  logic                              error_bit;
+  logic                              sampled;
+  logic                              accept;
+  logic                              phase_end;
+  logic                              ctle_end;
+  logic signed [6:0]                 level_difference;
+  logic signed [31:0]                h1_wanted;
+  logic signed [5:0]                 h1_target;
+
+  // the error threshold sits at the level of the previous bit under test
+  assign threshold = phase_bit ? code[LEVEL_ONE] : code[LEVEL_ZERO];
+  assign level_one = code[LEVEL_ONE];
+  assign level_zero = code[LEVEL_ZERO];
+  assign h2 = code[TAP2];
+  assign h3 = code[TAP3];
+  assign ctle = code[CTLE][3:0];
+
+  // d[n] to d[n-4] of the sampled bit, registered with the error sample
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      bits <= '0;
+      error_bit <= 1'b0;
+      sampled <= 1'b0;
+    end else begin
+      sampled <= sample_valid;
+      if (sample_valid) begin
+        error_bit <= error_sample;
+        for (int k = 0; k < 5; k++) bits[k] <= window[8'(lag) + 8'(k)];
+      end
+    end
+  end
+
+  // only d[n] one with d[n-1] equal to the phase's bit passes the pattern filter
+  assign ready = threshold_code == threshold && ready_count == COUNT_WIDTH'(SETTLE_SAMPLES);
+  assign accept = run && !hold && ready && sampled && bits[0] && bits[1] == phase_bit;
+  assign phase_end = accept && accepted == COUNT_WIDTH'(PHASE_SAMPLES - 1);
+  assign ctle_end = phase_end && !phase_bit && pairs == PAIR_WIDTH'(CTLE_PAIRS - 1);
+
+  // votes with the sample of this cycle
+  assign agree[LEVEL_ONE] = error_bit;
+  assign agree[LEVEL_ZERO] = error_bit;
+  assign agree[TAP2] = error_bit == bits[2];
+  assign agree[TAP3] = error_bit == bits[3];
+  assign agree[CTLE] = error_bit == bits[4];
+
+  for (genvar k = 0; k < LOOPS; k++) begin : count
+    logic counts;
+    assign counts = accept && (k != LEVEL_ONE || phase_bit) && (k != LEVEL_ZERO || !phase_bit);
+    assign tally[k] = !counts ? vote[k] : agree[k] ? vote[k] + VOTE_WIDTH'(1) : vote[k] - VOTE_WIDTH'(1);
+  end
+
+  // h1 follows half the level difference, scaled to the threshold dacs
+  assign level_difference = $signed(code[LEVEL_ONE]) - $signed(code[LEVEL_ZERO]);
+  assign h1_wanted = 32'(level_difference) * H1_NUMERATOR / H1_DENOMINATOR;
+  assign h1_target = h1_wanted > 31 ? CODE_MAX : h1_wanted < -31 ? CODE_MIN : 6'(h1_wanted);
+
+  // a loop settles by turning, by a tied vote or by pressing on a rail
+  for (genvar k = 0; k < LOOPS; k++) begin : loop
+    // the error threshold runs from 0 to 300 mV
+    localparam logic signed [5:0] LOWEST = k == TAP2 || k == TAP3 ? CODE_MIN : 6'sd0;
+    localparam logic signed [5:0] HIGHEST = k == CTLE ? 6'sd15 : CODE_MAX;
+    logic signed [5:0] current;
+    assign current = code[k];
+    assign rising[k] = !tally[k][VOTE_WIDTH-1];
+    assign moves[k] = tally[k] != '0 && (rising[k] ? current < HIGHEST : current > LOWEST);
+    assign stepped[k] = !moves[k] ? code[k] : rising[k] ? code[k] + 6'd1 : code[k] - 6'd1;
+    assign turning[k] = !moves[k] || moved[k] && rising[k] != last_up[k];
+  end
+
+  always_comb begin
+    due = '0;
+    if (phase_end) begin
+      due[LEVEL_ONE] = phase_bit;
+      due[LEVEL_ZERO] = !phase_bit;
+      due[TAP2] = !phase_bit;
+      due[TAP3] = !phase_bit;
+      due[CTLE] = ctle_end && !ctle_frozen;
+    end
+  end
+
+  always_comb begin
+    settled = 1'b1;
+    for (int k = 0; k < LOOPS; k++)
+      if (events[k] < EVENT_WIDTH'(SETTLE_EVENTS)) settled = 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      code <= '0;
+      vote <= '0;
+      moved <= '0;
+      last_up <= '0;
+      events <= '0;
+      h1 <= '0;
+      phase_bit <= 1'b1;
+      ready_count <= '0;
+      accepted <= '0;
+      pairs <= '0;
+      update <= 1'b0;
+    end else if (start) begin
+      code[LEVEL_ONE] <= {1'b0, level_start};
+      code[LEVEL_ZERO] <= {1'b0, level_start};
+      code[TAP2] <= '0;
+      code[TAP3] <= '0;
+      code[CTLE] <= {2'b00, ctle_start};
+      vote <= '0;
+      moved <= '0;
+      last_up <= '0;
+      events <= '0;
+      h1 <= '0;
+      phase_bit <= 1'b1;
+      ready_count <= '0;
+      accepted <= '0;
+      pairs <= '0;
+      update <= 1'b0;
+    end else begin
+      update <= phase_end;
+
+      // samples fired before a threshold or code change are skipped
+      if (threshold_code != threshold || phase_end) ready_count <= '0;
+      else if (sampled && ready_count != COUNT_WIDTH'(SETTLE_SAMPLES)) ready_count <= ready_count + 1'b1;
+
+      if (accept) accepted <= phase_end ? '0 : accepted + 1'b1;
+      vote <= tally;
+      if (ctle_end) vote[CTLE] <= '0;
+
+      if (phase_end) begin
+        phase_bit <= !phase_bit;
+        if (!phase_bit) begin
+          pairs <= pairs == PAIR_WIDTH'(CTLE_PAIRS - 1) ? '0 : pairs + 1'b1;
+          h1 <= step_toward(h1, h1_target);
+        end
+      end
+
+      for (int k = 0; k < LOOPS; k++) begin
+        if (due[k]) begin
+          code[k] <= stepped[k];
+          vote[k] <= '0;
+          if (moves[k]) begin
+            moved[k] <= 1'b1;
+            last_up[k] <= rising[k];
+          end
+          if (turning[k] && events[k] != EVENT_WIDTH'(SETTLE_EVENTS)) events[k] <= events[k] + 1'b1;
+        end
+      end
+    end
+  end
+
+endmodule

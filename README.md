@@ -69,10 +69,31 @@ proves no low error rate: the bit counts say how many bits were simulated.
 Every row that is not met yet is listed in `signoff/pending`, which CI
 prints.
 
+## Training logic and link model
+
+The training logic (`logic/`) calibrates the five slicers' offsets with the
+input shorted, finds the bit that the error slicer samples, adapts the CTLE
+code, h1, h2, h3 and the data levels by sign-sign LMS and checks PRBS-7 and
+PRBS-31. `make -C logic all` runs Verilator's lint, a Yosys synthesis check
+(no latches), the reset test in Icarus and the unit benches of the PRBS
+checker, the offset calibration, the alignment and the sequencer. The reset
+test is also the bench `logic`, which meets row `logic_reset` (no unknown
+output after reset). The self-checking bench that closes the logic's loops
+around the link model is not built yet.
+
+The link model (`model/`) forms each UI's summing-node voltage from pulse
+responses, decides it with the unrolled quad and the error slicer, and hands
+32-bit words to the logic's ports. It is tested on a hand-written synthetic
+characterisation (`tests/cases/model_synthetic.json`) with fixed codes. Its
+characterisation from transistor benches, the wrapper of the Verilated logic
+and the benches model and model_18db are not built yet, so every model row
+is in `signoff/pending`.
+
 ## Set-up and use
 
 The project needs the machine's ngspice, the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, and `signoff`, the
+`$PDK_ROOT` (default `/opt/pdk`), Python 3 with NumPy, g++ (C++17), Icarus
+Verilog, Verilator, Yosys with `read_slang`, and `signoff`, the
 sign-off tool that the project does not write. Only the last line
 `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
@@ -81,7 +102,7 @@ On a fresh machine:
 
 ```
 make lane      # the whole transistor lane at tt through signoff sim (ends at its 45-minute cap)
-make test      # the unit tests, ending in a line 'N passed, N failed'
+make test      # the unit tests of the benches, the model and the logic, each ending in a count
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
@@ -93,6 +114,8 @@ it uses, builds, runs the tests and the whole sign-off.
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and lane.sp, which instantiates them all |
+| logic/ | the training logic in SystemVerilog, its unit benches and reset test (logic/README.md has the register map) |
+| model/ | the bit-by-bit C++ link model and its tests (model/README.md) |
 | benches/ | the channel and lane benches, the stripline generator and its netlists, the lane's codes |
 | welsor/ | measurement code of the benches (PRBS, raw files, bit compare, eye, energy, channel) |
 | tests/ | unit tests of the measurement code, behavioural stand-ins and their cases |

@@ -1,0 +1,233 @@
+# Link model
+
+The link model is a bit-by-bit C++17 simulator of the slice. It forms the
+summing-node voltage of every UI from measured pulse responses, decides it
+with the loop-unrolled h1 quad, hands 32 decided bits a ck312 cycle to the
+training logic and takes the logic's codes back. Every parameter comes from
+a characterisation file that transistor benches write at one corner. The
+logic is reached through a C++ class whose fields carry the names and widths
+of the ports of `welsor_logic`, so that the Verilated logic can later take
+the place of the fixed-code stand-in that is used now.
+
+The model needs g++ with C++17 and nothing beyond the standard library. It
+is built with `-O2` and no machine-specific flags.
+
+```
+make -C model            # model/welsor_model
+make -C model test       # unit tests, ending in 'N passed, N failed'
+```
+
+## Signal path
+
+For bit n the model takes the summing node at the sampling instant of the
+slicer that the unrolled select picks. Even bits (data[0], data[2], ...) go
+to e1 when the previous odd decision was one and to e0 otherwise. Odd bits
+go to o1 or o0 by the previous even decision.
+
+1. The linear summing-node voltage is the sum of h_k times the symbol of bit
+   n − k, where h_k is half the pulse response of the CTLE code in use,
+   taken at the slicer's instant plus k UI. Symbols are +1 and −1, and 0
+   while the far end is idle. Precursors are included.
+2. Jitter moves the instant by a normal draw of `jitter_s_rms`, applied
+   through the slope of the same sum.
+3. With `short_input` asserted the sum is scaled by the short's attenuation.
+4. The sum passes the summer's large-signal transfer. The table's input is
+   the summer's input, reached by dividing by the table's gain at zero. Its
+   output at zero input is removed, because each slicer's offset already
+   holds it.
+5. The h2 and h3 currents are subtracted. Each tap carries the stream of
+   decided symbols. A decision enters the tap `delay_s` after the instant at
+   which it was taken and ramps linearly over `settle_s`, so h2 acts on bit
+   n − 2 when its delay lies between 1 UI and 2 UI less its settling. A
+   positive tap code lowers the summing node when the carried bit is one.
+6. Noise of `noise_v_rms` is added. The draw is shared by the data slicer and
+   the error slicer in the same UI, because both sample one node.
+7. The slicer decides one when the node exceeds its threshold, which is
+   `offset_v + threshold code × threshold_lsb_v + trim code × trim_lsb_v`.
+   Within `sensitivity_v` of the threshold the decision is a random bit.
+
+The error slicer decides once in a word when the logic asks for it, with its
+own instant, offset, trim and threshold (`thr_er`, the data level). Noise,
+jitter, the sensitivity band and the random bits come from one xoshiro256**
+generator seeded on the command line, with normal draws by the polar method,
+so a seed gives the same run with any standard library.
+
+The transmitter sends PRBS-31 (x^31 + x^28 + 1), PRBS-7 (x^7 + x^6 + 1), a
+repeated bit pattern or electrical idle at 800 mVppd. The PRBS register
+starts at all ones and shifts left, as in `welsor/prbs.py`. The far end can
+be held idle for a number of UI from the start while the logic calibrates.
+
+## Characterisation file
+
+The file is JSON. Every key below must be present and no other key is
+accepted. A missing file, bad JSON, a wrong type or a value out of range
+stops the model with the file and the key named and exit code 1.
+
+| key | unit | meaning |
+|---|---|---|
+| generator | | what wrote the file |
+| corner | | corner name |
+| ui_s | s | unit interval |
+| vdd, vcc | V | supplies at the corner |
+| pulse.step_s | s | sample step of the responses, a quarter UI or finer |
+| pulse.start_s | s | time of the pulse's launch after sample 0 |
+| pulse.codes."0" … "15" | V | summing-node response of each CTLE code to a one-UI pulse of 800 mVppd, linear, all of one length |
+| summer_transfer | V, V | [input, output] pairs of the summer's differential transfer, input rising, output never falling, spanning zero |
+| taps.h2, taps.h3 | | `lsb_v` (V at the summing node), `delay_s`, `settle_s` as in step 5 |
+| slicers.e1, e0, o1, o0, er | | `offset_v` (trip point at codes zero, at the summing node, including the offsets ahead of it), `trim_lsb_v`, `threshold_lsb_v`, `instant_s` (sampling instant after the launch of the bit decided, inside the pulse record), `sensitivity_v` |
+| short_attenuation_db | dB | attenuation of the far end's signal by the input short |
+| noise_v_rms | V | input-referred noise at the summing node |
+| jitter_s_rms | s | random jitter of the sampling instants |
+
+`tests/cases/model_synthetic.json` is a hand-written file with numbers chosen
+for known answers. It is not a characterisation of the circuits.
+
+## Logic interface
+
+`LogicPorts` holds the ports of `welsor_logic` with Verilator's integer
+types. A `Logic` implementation settles its outputs in `eval()`, and the
+model clocks it once a word.
+
+| port | dir | width | use in the model |
+|---|---|---|---|
+| clk | in | 1 | ck312, one edge a word |
+| rst_n | in | 1 | low for the reset cycles at the start |
+| data | in | 32 | the word's decisions, data[0] earliest |
+| error | in | 1 | the error slicer's latest decision, held between strobes |
+| address, write_data, write_enable | in | 8, 16, 1 | held at zero |
+| strobe | out | 1 | fires the error slicer once in the next word |
+| position | out | 2 | the error slicer samples word bit `error_base + 2 × position` |
+| short_input | out | 1 | input short |
+| ctle_code | out | 4 | CTLE code |
+| h2_lines, h3_lines | out | 17 | tap codes |
+| thr_e1_lines … thr_er_lines | out | 17 | threshold codes |
+| trim_e1_lines … trim_er_lines | out | 17 | trim codes |
+| read_data, word, word_valid | out | 16, 64, 1 | not read yet |
+| failure | out | 1 | printed at the end |
+
+A line set holds s in bit 0 (high for a negative code), m0 in bit 1 and t1
+to t15 in bits 2 to 16, with tk high exactly when the magnitude shifted
+right by one is k or more. A line set that is not a contiguous thermometer,
+or has a bit above t15, stops the run with the port named. s with a zero
+magnitude reads as 0, as in `welsor/codes.py`.
+
+Each cycle runs in this order:
+
+1. the word is simulated with the codes, strobe and position that the logic
+   drove after the previous edge, so new codes take effect at the next word;
+2. if the strobe was high, the error decision taken in this word is queued;
+3. `data` is set to the word, and `error` to any decision queued
+   ERROR_LATENCY (4) cycles before;
+4. the logic is clocked (clk low, eval, clk high, eval).
+
+The error decision of a word whose strobe was high in cycle c is therefore
+sampled by the logic at the edge that ends cycle c + 4, together with the
+data of word c + 4. `error_base` is even, because the error slicer samples on
+the clock edge of the even bits.
+
+`FixedCodeLogic` is the stand-in. It drives zero codes in reset and the
+codes of a file after it, asserts strobe every other cycle and assembles the
+64-bit word. It does no training.
+
+## Figures
+
+`welsor_model` prints `name = value` lines, each marked as coming from the
+model.
+
+| figure | meaning |
+|---|---|
+| settle_ui | UI from the release of reset to the first word after which every code (CTLE, h2, h3, five thresholds, five trims) stays within `--settle-band` LSB peak to peak (2 by default) until the end of the run |
+| bit_errors, bits_checked | decisions against the sent bits over the checked bits, after the training UI (with the stand-in, a settling count) |
+| ber_log10 | estimated BER at the final codes, floored at 1e-300 |
+| noise_mv_rms, jitter_ps_rms | the noise and jitter that the estimate assumes |
+| jitter_noise_mv_rms | jitter times the rms slope of the summing node at the instant |
+| residual_isi_mv_rms, mean_distance_mv | the parts of snr_db |
+| snr_db | 20·log10 of the mean distance from threshold over the rms of noise, jitter-induced noise and residual ISI |
+| eye_height_mv, eye_width_ui | h1-conditioned eye at the summing node, worse of the two |
+| eye_after_one_mv, eye_after_zero_mv | the two conditioned eyes |
+| failure | the logic's failure port at the end |
+| ui_simulated, cpu_seconds, ui_per_cpu_second | size and CPU time of the bit-by-bit loop |
+
+The estimate takes each data slicer at its instant with the previous bit
+that selects it. The decisions that the taps act on are enumerated, and the
+other cursors are convolved into a distribution on a grid of 1/20,000 of
+their summed magnitude. Each point passes the summer's transfer, the taps
+are subtracted, and the chance of a wrong decision is taken under Gaussian
+noise of the combined rms of noise and jitter-induced noise, with half the
+probability inside the sensitivity band counted as errors. BER is the mean
+over the four slicers and both values of the current bit. The estimate
+assumes correct earlier decisions.
+
+The eye uses the definition of the lane bench's conditioned eye (top of the
+ones and bottom of the zeros across 201 points of a UI, threshold in the
+middle of the widest opening, height at the middle of the span where the
+threshold lies inside). It is drawn from the noiseless and jitter-free
+summing node with the final codes, around the mean instant of the four data
+slicers, over the last 16,384 checked bits that end a pulse record before
+the end of the run. A run whose far end is idle over those bits fails, because
+no eye can be drawn.
+
+## Command line
+
+```
+model/welsor_model --characterisation FILE --seed N --codes FILE [--corner NAME] [--code NAME=VALUE ...]
+```
+
+| option | default | meaning |
+|---|---|---|
+| --characterisation | required | characterisation file |
+| --seed | required | seed of the generator |
+| --codes, --corner | | codes of the stand-in: `name = integer` lines, in the section `[NAME]` when a corner is given |
+| --code NAME=VALUE | | sets one code after the file (ctle, h2, h3, thr_*, trim_*, short_input, position) |
+| --pattern | prbs31 | prbs31, prbs7, idle, or `bits:` and a pattern of 0 and 1 |
+| --idle-ui | 0 | far end idle from the start |
+| --train-ui | 2000000 | UI after the reset cycles before bits are checked |
+| --check-bits | 10000000 | checked bits |
+| --reset-cycles | 4 | cycles with rst_n low |
+| --error-base | 0 | word bit sampled by the error slicer at position 0 |
+| --eye-bits | 16384 | bits in the eye |
+| --settle-band | 2 | peak-to-peak band of settle_ui, in LSB |
+
+The codes file of the lane bench (`benches/lane_codes.toml`) can be read
+with `--corner`. Its clock phase and idac unit keys are accepted and not
+used, because the characterisation already carries their effect. Exit code 2
+means a usage error and 1 a failed run.
+
+## Tests
+
+`make -C model test` runs 31 cases in `model/tests/test_model.cpp`. Each
+prints PASS or FAIL and the last line gives the counts. The cases that
+compare with the project's Python code run `python3` with NumPy from the
+project's root, and fail when it cannot run.
+
+| case | known answer |
+|---|---|
+| segmented lines | eight typed codes, and all 63 codes against `welsor/codes.py` in both directions; broken thermometers, bits above t15 and codes past ±31 rejected, with the port named |
+| PRBS | PRBS-7 and PRBS-31 against their recurrences and the first bits of `welsor/prbs.py`; PRBS-7 period 127; PRBS-31 back at its seed after exactly 2^31 − 1 steps |
+| ideal pulse | one nonzero sample of h0 = 175 mV with 10 mV of noise: no errors in 200,000 bits, snr_db 24.86, ber_log10 of Q(17.5) |
+| SNR | h0 175, h−1 20, h4 10 mV, no noise: 17.87 dB |
+| BER | h0 50 mV, 10 mV noise: Q(5), and with ±10 mV of offset (Q(4) + Q(6)) / 2; inside the sensitivity band a rate of 0.5; on the synthetic file with codes that leave about 1e-2, the estimate within 0.03 decades of the counted rate |
+| offset | 100 mV on e1 leaves no errors, 300 mV loses one bit in eight, each a sent one on e1 |
+| h2 sign | residual ISI 0, 20 and 40 mV for codes +5, 0 and −5 against h2 of 20 mV |
+| unrolled select | e1 picked after a one and e0 after a zero, with e1 and e0 forced either way; thresholds at ±h1 open an eye of h0 100, h1 120 mV, swapped ones do not |
+| taps | h2 on bit n − 2, on n − 1 with a 50 ps delay, and split half and half with 100 ps of settling |
+| short, summer, jitter | 20 dB gives 17.5 mV from 175 mV; a transfer table (also with an offset) gives 125 mV; 1 ps of jitter on a 5 mV/ps slope gives 5 mV rms |
+| eye | rectangular cursors through a compressing transfer, worse eye found with h1 of either sign; a raised-cosine waveform against `welsor/measure.py` |
+| error slicer | the bit at `error_base + 2 × position` arrives ERROR_LATENCY cycles later for every position; threshold code sign |
+| settle_ui | last code to settle in either order, dither inside the band |
+| faults | missing file, cut JSON, wrong type, unknown and missing keys, short pulse, falling transfer, instant outside the record, negative noise; codes file faults; a logic driving a broken thermometer; the command's exit codes |
+| command | the synthetic file with its cancelling codes: no errors, snr_db 18.84, eye 350 mV |
+| CPU | 2,000,000 UI of training and 10,000,000 checked bits in under a CPU minute |
+
+The last run gave `31 passed, 0 failed`. The full run of the last case took
+3.3 to 4.5 CPU seconds (2.7 to 3.7 million UI per CPU second) on the
+synthetic file, which has 5 cursors. A response of 98 cursors at 1 ps steps
+ran at 1.36 million UI per CPU second, 8.8 CPU seconds for the same run.
+
+## Not done yet
+
+The Verilated logic, the host's register sequence (start of calibration, data
+present) and the self-checking bench around them are not built, so
+settle_ui, bit_errors and the failure flag come from the fixed-code stand-in
+and show nothing of training. No characterisation from transistor benches
+exists yet. The model has not been compared with the transistor lane.
