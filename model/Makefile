@@ -2,7 +2,8 @@ CXX ?= g++
 CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -pedantic
 ROOT := $(abspath ..)
 
-SOURCES := src/json.cpp src/characterisation.cpp src/codes.cpp src/logic.cpp src/link.cpp src/analysis.cpp src/run.cpp
+SOURCES := src/json.cpp src/characterisation.cpp src/codes.cpp src/logic.cpp src/link.cpp src/analysis.cpp src/run.cpp \
+           src/host.cpp
 OBJECTS := $(SOURCES:src/%.cpp=build/%.o)
 HEADERS := $(wildcard src/*.hpp)
 

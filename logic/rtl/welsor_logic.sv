@@ -226,6 +226,9 @@ module welsor_logic
   // a host freeze stops the updates on purpose, so it holds off the tracking time-out
   assign lms_alive = lms_update || freeze;
 
+  // adaptation ends only with the checker locked, because a silent far end still aligns on noise, and its taps
+  // then run to the rail that feeds decisions back and make a data level of their own
+
   sequencer #(
     .START_TIMEOUT(START_TIMEOUT),
     .CALIBRATE_TIMEOUT(CALIBRATE_TIMEOUT),
@@ -241,7 +244,7 @@ module welsor_logic
     .trim_failed(|trim_failed),
     .align_done(align_done),
     .align_found(align_found),
-    .adapt_settled(adapt_settled),
+    .adapt_settled(adapt_settled && lock),
     .lms_update(lms_alive),
     .state(state),
     .failure_code(failure_code),

@@ -143,12 +143,16 @@ double Link::threshold(int slicer, const Codes& codes) const {
 }
 
 int Link::transmit(uint64_t index) {
-    if (index < options_.idle_ui) return 0;
+    if (index < options_.idle_ui || !sending_) return 0;
     switch (options_.pattern) {
     case Pattern::idle: return 0;
-    case Pattern::bits: return options_.bits[(index - options_.idle_ui) % options_.bits.size()] ? 1 : -1;
+    case Pattern::bits: return options_.bits[pattern_index_++ % options_.bits.size()] ? 1 : -1;
     default: return prbs_.next() ? 1 : -1;
     }
+}
+
+void Link::set_sending(bool sending) {
+    sending_ = sending;
 }
 
 void Link::generate_to(uint64_t index) {
@@ -178,8 +182,13 @@ double Link::tap_level(const TapCharacter& tap, int span, double instant) const 
 }
 
 WordResult Link::word(const Codes& codes, bool fire_error) {
+    return word_at(codes, fire_error ? (options_.error_base + 2 * codes.position) % word_bits : -1);
+}
+
+WordResult Link::word_at(const Codes& codes, int error_bit) {
     WordResult result;
     if (codes.ctle < 0 || codes.ctle >= ctle_codes) throw CodeError("ctle code outside 0 to 15");
+    if (error_bit >= word_bits) throw std::invalid_argument("error slicer bit outside the word");
 
     std::array<double, slicer_count> thresholds;
     for (int s = 0; s < slicer_count; ++s) thresholds[s] = threshold(s, codes);
@@ -188,7 +197,6 @@ WordResult Link::word(const Codes& codes, bool fire_error) {
     double h3_v = codes.h3 * c_.h3.lsb_v;
     double noise = c_.noise_v_rms;
     double jitter = c_.jitter_s_rms;
-    int error_bit = fire_error ? (options_.error_base + 2 * codes.position) % word_bits : -1;
     const auto& cursors = cursors_[codes.ctle];
     const auto& slopes = slopes_[codes.ctle];
 

@@ -49,6 +49,14 @@ public:
     // the next 32 UI with these codes; the error slicer fires once in them when asked
     WordResult word(const Codes& codes, bool fire_error);
 
+    // as word(), with the error slicer on word bit error_bit, or on none when it is negative
+    WordResult word_at(const Codes& codes, int error_bit);
+
+    // the far end goes quiet or sends its pattern from the next symbol generated
+    void set_sending(bool sending);
+    bool sending() const { return sending_; }
+    int error_base() const { return options_.error_base; }
+
     const Characterisation& characterisation() const { return c_; }
     uint64_t ui() const { return ui_; }
     const std::vector<int8_t>& sent() const { return sent_; }
@@ -93,6 +101,8 @@ private:
     std::vector<double> ring_;
     uint64_t ring_mask_ = 0;
     uint64_t generated_ = 0;
+    uint64_t pattern_index_ = 0;
+    bool sending_ = true;
     std::vector<int8_t> sent_;
 
     // decided symbols and their instants for the tap streams

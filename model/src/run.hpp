@@ -1,12 +1,69 @@
 #pragma once
 
 #include <cstdint>
+#include <deque>
+#include <vector>
 
 #include "analysis.hpp"
 #include "link.hpp"
 #include "logic.hpp"
 
 namespace welsor {
+
+struct LoopOptions {
+    int error_latency = welsor::error_latency;
+    // the demultiplexer's arm register takes the strobe at the end of its cycle, so the error slicer fires a word later
+    int strobe_words = 1;
+};
+
+// the link and the logic, one ck312 cycle at a time
+class Loop {
+public:
+    Loop(Link& link, Logic& logic, const LoopOptions& options = {});
+
+    // rst_n for the edges from the next cycle on; the loop starts in reset
+    void set_reset(bool asserted) { reset_ = asserted; }
+    bool in_reset() const { return reset_; }
+
+    // a word with the codes that the logic drove after the last edge, then the edge
+    const WordResult& cycle();
+
+    // the bit of this UI is inverted on its way to the logic, after the slicers and the taps
+    void flip(uint64_t ui);
+
+    Link& link() { return link_; }
+    Logic& logic() { return logic_; }
+    uint64_t cycles() const { return cycles_; }
+    const Codes& codes() const { return codes_; }
+    const WordResult& last() const { return last_; }
+
+    // decisions against the sent bits since the last clear
+    void clear_counts() { slicer_errors_ = slicer_bits_ = 0; }
+    uint64_t slicer_errors() const { return slicer_errors_; }
+    uint64_t slicer_bits() const { return slicer_bits_; }
+    uint64_t flipped() const { return flipped_; }
+
+private:
+    struct Fire {
+        uint64_t word;
+        int bit;  // -1 until the word's position code is known
+        uint64_t deliver;
+    };
+
+    Link& link_;
+    Logic& logic_;
+    LoopOptions options_;
+    bool reset_ = true;
+    uint64_t cycles_ = 0;
+    Codes codes_;
+    WordResult last_;
+    std::deque<Fire> fires_;
+    std::deque<std::pair<uint64_t, int>> errors_;
+    std::deque<uint64_t> flips_;
+    uint64_t slicer_errors_ = 0;
+    uint64_t slicer_bits_ = 0;
+    uint64_t flipped_ = 0;
+};
 
 struct RunOptions {
     uint64_t reset_cycles = 4;
@@ -15,6 +72,7 @@ struct RunOptions {
     int settle_band = 2;  // a code has settled once it stays within this many LSB, peak to peak
     uint64_t eye_bits = 16384;
     int error_latency = welsor::error_latency;
+    int strobe_words = LoopOptions{}.strobe_words;
     bool analyse = true;
 };
 
@@ -36,5 +94,8 @@ RunResult run(Link& link, Logic& logic, const RunOptions& options);
 
 // first word after which every code stays within the band; words are counted from the release of reset
 uint64_t settled_word(const std::vector<Codes>& words, int band);
+
+// first row after which every column stays within the band, peak to peak, up to the last row
+size_t settled_row(const std::vector<std::vector<int>>& rows, int band);
 
 }

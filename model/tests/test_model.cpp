@@ -13,6 +13,7 @@
 #include "analysis.hpp"
 #include "characterisation.hpp"
 #include "codes.hpp"
+#include "host.hpp"
 #include "link.hpp"
 #include "logic.hpp"
 #include "prbs.hpp"
@@ -459,45 +460,56 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
          CHECK_NEAR(eye.after_zero.height_v, zero_height, 1e-6);
          CHECK_NEAR(eye.after_zero.width_ui, zero_width, 1e-9);
      }},
-    {"error slicer samples the position's bit, ERROR_LATENCY cycles later", [] {
+    {"error slicer samples the position's bit in the word after the strobe, ERROR_LATENCY cycles after it", [] {
+         // strobes every other cycle, as the logic
          struct Recorder : Logic {
              int position;
              std::vector<uint32_t> data;
              std::vector<int> error;
+             std::vector<int> strobe;
              uint8_t last = 0;
              explicit Recorder(int p) : position(p) {}
              void eval() override {
                  if (ports.clk && !last) {
                      data.push_back(ports.data);
                      error.push_back(ports.error);
+                     strobe.push_back(ports.strobe);
                      Codes codes;
                      codes.position = position;
                      encode_ports(codes, ports);
-                     ports.strobe = 1;
+                     ports.strobe = !ports.strobe;
                  }
                  last = ports.clk;
              }
          };
          Characterisation c = bench();
          cursor(c, 0, 0.175);
-         for (int position = 0; position < 4; ++position) {
-             LinkOptions link_options;
-             link_options.error_base = 6;
-             Link link(c, link_options);
-             Recorder logic(position);
-             RunOptions options;
-             options.reset_cycles = 0;
-             options.train_ui = 32 * 300;
-             options.check_bits = 0;
-             options.analyse = false;
-             run(link, logic, options);
-             int bit = 6 + 2 * position, mismatches = 0, earlier = 0;
-             for (size_t cycle = 10; cycle + error_latency < logic.data.size(); ++cycle) {
-                 mismatches += logic.error[cycle + error_latency] != static_cast<int>((logic.data[cycle] >> bit) & 1);
-                 earlier += logic.error[cycle + error_latency - 1] != static_cast<int>((logic.data[cycle] >> bit) & 1);
+         // a position past bit 31 samples the next word
+         for (int base : {6, 28}) {
+             for (int position = 0; position < 4; ++position) {
+                 LinkOptions link_options;
+                 link_options.error_base = base;
+                 Link link(c, link_options);
+                 Recorder logic(position);
+                 RunOptions options;
+                 options.reset_cycles = 0;
+                 options.train_ui = 32 * 300;
+                 options.check_bits = 0;
+                 options.analyse = false;
+                 run(link, logic, options);
+                 int bit = base + 2 * position, words = 1 + bit / 32, mismatches = 0, earlier = 0, strobes = 0;
+                 bit %= 32;
+                 for (size_t cycle = 10; cycle + error_latency < logic.data.size(); ++cycle) {
+                     if (!logic.strobe[cycle]) continue;
+                     ++strobes;
+                     int sampled = (logic.data[cycle + words] >> bit) & 1;
+                     mismatches += logic.error[cycle + error_latency] != sampled;
+                     earlier += logic.error[cycle + error_latency - 1] != sampled;
+                 }
+                 CHECK(strobes > 100);
+                 CHECK(mismatches == 0);
+                 CHECK(earlier > 25);
              }
-             CHECK(mismatches == 0);
-             CHECK(earlier > 50);
          }
      }},
     {"error threshold code raises the error slicer's threshold", [] {
@@ -529,6 +541,9 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
          CHECK(settled_word(words(100, 50, 200), 2) == 200);
          CHECK(settled_word(words(100, 50, 150), 2) == 150);
          CHECK(settled_word(words(100, 50, 150), 1) == 399);
+         CHECK(settled_row({{0, 4}, {3, 4}, {1, 4}, {2, 5}}, 2) == 1);
+         CHECK(settled_row({{4, 0}, {4, 3}, {4, 1}, {5, 2}}, 2) == 1);
+         thrown<std::invalid_argument>([] { settled_row({{0, 1}, {0}}, 2); });
 
          Characterisation c = bench();
          cursor(c, 0, 0.175);
@@ -589,6 +604,79 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
          options.check_bits = 0;
          options.analyse = false;
          CHECK(contains(thrown<CodeError>([&] { run(link, logic, options); }), "h3_lines"));
+     }},
+    {"a flip inverts the data bit of its UI on the way to the logic only", [] {
+         struct Recorder : Logic {
+             std::vector<uint32_t> data;
+             uint8_t last = 0;
+             void eval() override {
+                 if (ports.clk && !last && ports.rst_n) data.push_back(ports.data);
+                 last = ports.clk;
+             }
+         };
+         Characterisation c = bench();
+         cursor(c, 0, 0.175);
+         Link link(c, {});
+         Recorder logic;
+         Loop loop(link, logic);
+         loop.set_reset(false);
+         loop.flip(32 * 3 + 5);
+         loop.flip(32 * 3 + 31);
+         loop.flip(32 * 6);
+         for (int w = 0; w < 8; ++w) loop.cycle();
+         CHECK(loop.flipped() == 3 && loop.slicer_errors() == 0 && loop.slicer_bits() == 256);
+         for (int w = 0; w < 8; ++w) {
+             uint32_t sent = 0;
+             for (int b = 0; b < 32; ++b) sent |= (link.sent()[32 * w + b] > 0 ? 1u : 0u) << b;
+             uint32_t flips = w == 3 ? (1u << 5) | (1u << 31) : w == 6 ? 1u : 0u;
+             CHECK(logic.data[w] == (sent ^ flips));
+         }
+         thrown<std::invalid_argument>([&] { loop.flip(32 * 7); });
+     }},
+    {"the far end goes quiet and resumes its PRBS where it stopped", [] {
+         Characterisation c = bench();
+         cursor(c, 0, 0.175);
+         Link link(c, {});
+         link.word(Codes{}, false);
+         link.set_sending(false);
+         link.word(Codes{}, false);
+         link.word(Codes{}, false);
+         link.set_sending(true);
+         link.word(Codes{}, false);
+         Prbs prbs(31);
+         const auto& sent = link.sent();
+         for (int n = 0; n < 128; ++n) {
+             bool quiet = n >= 32 && n < 96;
+             if (quiet) CHECK(sent[n] == 0);
+             else CHECK(sent[n] == (prbs.next() ? 1 : -1));
+         }
+     }},
+    {"the host writes one cycle and reads the counters low word first", [] {
+         // registers of known values, and a log of every write strobe
+         struct Registers : Logic {
+             std::map<int, uint16_t> value = {{0x18, 1}, {0x19, 0x5678}, {0x1a, 0x1234}, {0x1b, 0x0001}, {0x1c, 0xbeef}, {0x1d, 0x00ad}};
+             std::vector<std::pair<int, int>> writes;
+             uint8_t last = 0;
+             void eval() override {
+                 ports.read_data = value.count(ports.address) ? value[ports.address] : 0;
+                 if (ports.clk && !last && ports.write_enable) writes.emplace_back(ports.address, ports.write_data);
+                 last = ports.clk;
+             }
+         };
+         Characterisation c = bench();
+         cursor(c, 0, 0.175);
+         Link link(c, {});
+         Registers logic;
+         Loop loop(link, logic);
+         loop.set_reset(false);
+         Host host(loop);
+         PrbsCount count = host.count_prbs(10);
+         CHECK(count.lock && count.bits == 0x000112345678ull && count.errors == 0x00adbeefull);
+         // count on, clear, ten cycles, count off for the read, count on again
+         std::vector<std::pair<int, int>> expected = {{0x01, 0x6}, {0x00, 0x4}, {0x01, 0x2}, {0x01, 0x6}};
+         CHECK(logic.writes == expected);
+         CHECK(loop.cycles() == 14);
+         CHECK(host.read_signed(0x1c) == static_cast<int16_t>(0xbeef));
      }},
     {"a seed repeats its noise and another seed does not", [] {
          Characterisation c = bench(0.01, 1e-12);

@@ -6,15 +6,17 @@ with the loop-unrolled h1 quad, hands 32 decided bits a ck312 cycle to the
 training logic and takes the logic's codes back. Every parameter comes from
 a characterisation file that transistor benches write at one corner. The
 logic is reached through a C++ class whose fields carry the names and widths
-of the ports of `welsor_logic`, so that the Verilated logic can later take
-the place of the fixed-code stand-in that is used now.
+of the ports of `welsor_logic`. Either the Verilated logic or a fixed-code
+stand-in sits behind it.
 
 The model needs g++ with C++17 and nothing beyond the standard library. It
-is built with `-O2` and no machine-specific flags.
+is built with `-O2` and no machine-specific flags. The Verilated logic also
+needs Verilator, and is built only by the logic's closed-loop bench.
 
 ```
-make -C model            # model/welsor_model
+make -C model            # model/welsor_model, with the stand-in
 make -C model test       # unit tests, ending in 'N passed, N failed'
+make -C logic/bench run  # the Verilated logic around the model
 ```
 
 ## Signal path
@@ -94,15 +96,16 @@ model clocks it once a word.
 | rst_n | in | 1 | low for the reset cycles at the start |
 | data | in | 32 | the word's decisions, data[0] earliest |
 | error | in | 1 | the error slicer's latest decision, held between strobes |
-| address, write_data, write_enable | in | 8, 16, 1 | held at zero |
-| strobe | out | 1 | fires the error slicer once in the next word |
+| address, write_data, write_enable | in | 8, 16, 1 | driven by the host, zero with the stand-in |
+| strobe | out | 1 | fires the error slicer once in the word after the next |
 | position | out | 2 | the error slicer samples word bit `error_base + 2 × position` |
 | short_input | out | 1 | input short |
 | ctle_code | out | 4 | CTLE code |
 | h2_lines, h3_lines | out | 17 | tap codes |
 | thr_e1_lines … thr_er_lines | out | 17 | threshold codes |
 | trim_e1_lines … trim_er_lines | out | 17 | trim codes |
-| read_data, word, word_valid | out | 16, 64, 1 | not read yet |
+| read_data | out | 16 | read by the host |
+| word, word_valid | out | 64, 1 | not read |
 | failure | out | 1 | printed at the end |
 
 A line set holds s in bit 0 (high for a negative code), m0 in bit 1 and t1
@@ -115,19 +118,66 @@ Each cycle runs in this order:
 
 1. the word is simulated with the codes, strobe and position that the logic
    drove after the previous edge, so new codes take effect at the next word;
-2. if the strobe was high, the error decision taken in this word is queued;
-3. `data` is set to the word, and `error` to any decision queued
-   ERROR_LATENCY (4) cycles before;
+2. a strobe seen in cycle c fires the error slicer in word c + 1, at bit
+   `error_base + 2 × position` with the position of that word, or in the
+   first bits of word c + 2 when that sum passes 31;
+3. `data` is set to the word, with any injected flips, and `error` to the
+   decision whose strobe came ERROR_LATENCY (4) cycles before;
 4. the logic is clocked (clk low, eval, clk high, eval).
 
-The error decision of a word whose strobe was high in cycle c is therefore
-sampled by the logic at the edge that ends cycle c + 4, together with the
-data of word c + 4. `error_base` is even, because the error slicer samples on
-the clock edge of the even bits.
+The error decision of a strobe in cycle c is therefore sampled by the logic
+at the edge that ends cycle c + 4, together with the data of word c + 4, and
+the sampled bit lies in words c + 1 to c + 4, which the logic's alignment
+window requires. The word of delay follows the CMOS demultiplexer, whose arm
+register takes the strobe at the end of its cycle, and the model's
+demultiplexer has no latency of its own. With `error_base` 0 and position 0
+the sampled bit is at lag 127 of the logic's window, and each step of two
+UI in `error_base + 2 × position` lowers the lag by two. `error_base` is
+even, because the error slicer samples on the clock edge of the even bits.
+
+The logic starts in reset, and one clock edge is given before the first word
+because an asynchronous reset held low from time zero has no falling edge.
 
 `FixedCodeLogic` is the stand-in. It drives zero codes in reset and the
 codes of a file after it, asserts strobe every other cycle and assembles the
-64-bit word. It does no training.
+64-bit word. It does no training, and `welsor_model` still runs with it.
+
+## Verilated logic and host
+
+`VerilatedLogic` (`src/verilated_logic.cpp`) holds `welsor_logic` as
+Verilator builds it (`--cc --build -O2`, one thread, `--x-assign unique
+--x-initial unique`). Every `eval()` copies the inputs to the Verilated
+ports, evaluates, and copies the outputs back. Its seed sets the random
+initial values, so only the reset makes the state known. The build is in
+`logic/bench/Makefile`.
+
+`Loop` (`src/run.hpp`) steps the link and the logic one ck312 cycle at a
+time as above, holds rst_n, inverts chosen bits on their way to the logic
+and counts the slicers' decisions against the sent bits. `Host`
+(`src/host.hpp`) is the system's side of the register block. It writes a
+register in one cycle with `write_enable` high, reads `read_data`
+combinationally and reads the state register after every cycle. Its
+training sequence runs as follows:
+
+1. rst_n is held low (for 8 cycles in the closed-loop bench), then the host
+   waits the two cycles of the reset synchroniser;
+2. `ctle_start` and `level_start` are written when they differ from their
+   reset values;
+3. the far end goes quiet and the start command is written, because the
+   input short passes part of a live signal;
+4. the host waits for the wait state or the fail state, at most 15,626
+   cycles (twice the calibration time-out);
+5. 313 cycles (10,016 UI) later the far end starts PRBS-31, and 625 cycles
+   (20,000 UI) after that the data present command is written;
+6. the host waits for the track state or the fail state, at most 96,876
+   cycles (twice the align and adapt time-outs).
+
+The far end is switched by `Link::set_sending`, which takes effect from the
+next symbol generated and resumes the PRBS where it stopped. To count
+PRBS-31 the host sets count enable, writes the clear command, runs the
+cycles to be counted, clears count enable and reads the lock, the bit
+counter and the error counter, low words first. An even number of cycles
+gives exactly 32 counted bits a cycle.
 
 ## Figures
 
@@ -195,7 +245,7 @@ means a usage error and 1 a failed run.
 
 ## Tests
 
-`make -C model test` runs 31 cases in `model/tests/test_model.cpp`. Each
+`make -C model test` runs 34 cases in `model/tests/test_model.cpp`. Each
 prints PASS or FAIL and the last line gives the counts. The cases that
 compare with the project's Python code run `python3` with NumPy from the
 project's root, and fail when it cannot run.
@@ -213,21 +263,23 @@ project's root, and fail when it cannot run.
 | taps | h2 on bit n − 2, on n − 1 with a 50 ps delay, and split half and half with 100 ps of settling |
 | short, summer, jitter | 20 dB gives 17.5 mV from 175 mV; a transfer table (also with an offset) gives 125 mV; 1 ps of jitter on a 5 mV/ps slope gives 5 mV rms |
 | eye | rectangular cursors through a compressing transfer, worse eye found with h1 of either sign; a raised-cosine waveform against `welsor/measure.py` |
-| error slicer | the bit at `error_base + 2 × position` arrives ERROR_LATENCY cycles later for every position; threshold code sign |
-| settle_ui | last code to settle in either order, dither inside the band |
+| error slicer | with a strobe every other cycle, the bit at `error_base + 2 × position` of the next word (of the word after it past bit 31) arrives ERROR_LATENCY cycles after the strobe, for every position at `error_base` 6 and 28; threshold code sign |
+| settle_ui | last code to settle in either order, dither inside the band; rows of unequal length rejected |
+| loop and far end | flips at bits 5 and 31 of one word and bit 0 of another reach the logic and not the slicers' count, a flip in a past word is rejected; a quiet far end sends zeros and its PRBS-31 resumes where it stopped |
+| host | one write cycle each for count enable, clear and the read, the 48-bit and 32-bit counters read low word first |
 | faults | missing file, cut JSON, wrong type, unknown and missing keys, short pulse, falling transfer, instant outside the record, negative noise; codes file faults; a logic driving a broken thermometer; the command's exit codes |
 | command | the synthetic file with its cancelling codes: no errors, snr_db 18.84, eye 350 mV |
 | CPU | 2,000,000 UI of training and 10,000,000 checked bits in under a CPU minute |
 
-The last run gave `31 passed, 0 failed`. The full run of the last case took
-3.3 to 4.5 CPU seconds (2.7 to 3.7 million UI per CPU second) on the
+The last run gave `34 passed, 0 failed`. The full run of the last case took
+3.2 to 4.5 CPU seconds (2.7 to 3.7 million UI per CPU second) on the
 synthetic file, which has 5 cursors. A response of 98 cursors at 1 ps steps
 ran at 1.36 million UI per CPU second, 8.8 CPU seconds for the same run.
 
 ## Not done yet
 
-The Verilated logic, the host's register sequence (start of calibration, data
-present) and the self-checking bench around them are not built, so
-settle_ui, bit_errors and the failure flag come from the fixed-code stand-in
-and show nothing of training. No characterisation from transistor benches
-exists yet. The model has not been compared with the transistor lane.
+`welsor_model` still runs with the fixed-code stand-in, so its settle_ui,
+bit_errors and failure figures show nothing of training. The Verilated logic
+and the host run only in the logic's closed-loop bench, on the synthetic
+file. No characterisation from transistor benches exists yet. The model has
+not been compared with the transistor lane.
