@@ -436,3 +436,34 @@ Run time
    training and 10,000,000 checked bits took 3.5 CPU seconds (about
    3.4 million UI a CPU second, `make -C model test`). A scratch copy with
    98 cursors at 1 ps steps ran at 1.4 million UI a CPU second.
+
+Closed loop
+-----------
+
+Silent far end
+   With the far end silent, alignment still matched on noise, because the
+   error slicer and the data slicers see the same noise. h2 and h3 then
+   drifted negative (-7 and -8 at one seed), fed decisions back and built a
+   data level of their own, and the logic ended in track with no failure.
+   A floor of 8 LSB on the upper data level was tried and dropped: at one
+   of six seed sets the taps built a level of 8 by feedback. Adaptation now
+   ends only with the PRBS checker locked, which held at all six seed sets,
+   so PRBS-31 must stay selected while the logic trains.
+
+Error sample word
+   The model first fired the error slicer in the strobe's own word, which
+   put the sampled bit at lags 128 to 159, outside alignment's 128-bit
+   window, and training failed in align. The slice fires it one word after
+   the strobe, because demux_cmos's arm register takes the strobe at the end
+   of its cycle, and the model now does the same.
+
+Start after reset
+   A start command written in the cycle after reset was released was lost
+   in the two-register reset synchroniser. The host waits two cycles.
+
+Settling in track
+   In the closed loop on the synthetic characterisation training reaches
+   track 307,808 UI after reset, but in track h2 wanders between 2 and 8 and
+   h3 between 1 and 6 over 10,000,000 bits, so the bench's 2 LSB settling
+   band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
+   to 7 and the same miss. This is open.

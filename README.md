@@ -77,17 +77,22 @@ code, h1, h2, h3 and the data levels by sign-sign LMS and checks PRBS-7 and
 PRBS-31. `make -C logic all` runs Verilator's lint, a Yosys synthesis check
 (no latches), the reset test in Icarus and the unit benches of the PRBS
 checker, the offset calibration, the alignment and the sequencer. The reset
-test is also the bench `logic`, which meets row `logic_reset` (no unknown
-output after reset). The self-checking bench that closes the logic's loops
-around the link model is not built yet.
+test is part of the bench `logic`, which meets row `logic_reset` (no
+unknown output after reset). The same bench builds the logic with Verilator
+and closes its loops around the link model (`logic/bench`) in nine cases on
+the synthetic characterisation: normal training, a calibration that cannot
+succeed, a silent far end, a late data-present command, injected PRBS-31
+errors, LMS from either side, reset during training, a moved error sample
+and a live far end during calibration. That meets row `logic_cases`; row
+`logic_failures` is missed by one check (the codes wander more than 2 LSB
+in track, see `signoff/pending`).
 
 The link model (`model/`) forms each UI's summing-node voltage from pulse
 responses, decides it with the unrolled quad and the error slicer, and hands
 32-bit words to the logic's ports. It is tested on a hand-written synthetic
-characterisation (`tests/cases/model_synthetic.json`) with fixed codes. Its
-characterisation from transistor benches, the wrapper of the Verilated logic
-and the benches model and model_18db are not built yet, so every model row
-is in `signoff/pending`.
+characterisation (`tests/cases/model_synthetic.json`). Its characterisation
+from transistor benches and the benches model and model_18db are not built
+yet, so every model row is in `signoff/pending`.
 
 ## Set-up and use
 

@@ -54,7 +54,7 @@ raises that slicer's threshold, and a positive tap code subtracts the tap.
 | calibrate | 1 | calibration done, to wait, or a trim at the end of its range | `CALIBRATE_TIMEOUT` (7,813) | 2, or 3 for the range |
 | wait | 2 | data present command | none | |
 | align | 3 | every position code scanned, to adapt when one was found | `ALIGN_TIMEOUT` (1,563) | 4, or 5 when none was found |
-| adapt | 4 | every loop settled, to track | `ADAPT_TIMEOUT` (46,875) | 6 |
+| adapt | 4 | every loop settled and the PRBS checker locked, to track | `ADAPT_TIMEOUT` (46,875) | 6 |
 | track | 5 | start command | `TRACK_TIMEOUT` (4,096) without an LMS update | 7 |
 | fail | 6 | start command | none | |
 
@@ -67,7 +67,10 @@ time-outs are the training budget at 32 UI a cycle (250,000 UI of calibration,
 50,000 UI of alignment and 1,500,000 UI of adaptation), and the host must
 start calibration within 2,000,000 UI of reset. A freeze written in the track
 state holds off its time-out, but a freeze in the adapt state ends in failure
-code 6.
+code 6. PRBS-31 must stay selected (control bit 1) while the logic trains,
+because adaptation ends only with the checker locked: a silent far end still
+aligns on noise, and its taps then build a data level of their own by
+feedback.
 
 ## Error samples
 
@@ -214,12 +217,13 @@ cases and failures and exits non-zero on a failure.
 | target | what it runs | result on this source |
 |---|---|---|
 | lint | `verilator --lint-only -Wall` on every file | no warning; one waiver, the reserved upper bits of `write_data` |
-| synth | Yosys `read_slang` and a generic `synth -top welsor_logic`, failing on a latch, a logic loop or an undriven net | 9,262 cells, no latch |
+| synth | Yosys `read_slang` and a generic `synth -top welsor_logic`, failing on a latch, a logic loop or an undriven net | 9,287 cells, no latch |
 | reset | Icarus: reset held 5 cycles with random inputs, every output bit checked at release and for 1,000 cycles after, with every register read and calibration started | `unknown_outputs = 0` over 1,001 checks |
 | prbs | Icarus: the generator against bits written by `tests/prbs_cases.py` from the project's generator, then 13 cases of clean streams of 108,608 counted bits, injected errors at known bits, all-zero input and the wrong polynomial | 13 cases, 0 failures |
 | offset | Icarus: noise-free slicers with known offsets and a 1.3 mV trim step | 5 cases, 0 failures; all five slicers out of range end in 6,609 cycles |
 | align | Icarus: PRBS-31 history with known lags, random and disturbed error samples | 4 cases, 0 failures |
 | sequencer | Icarus: every time-out and failure code with unequal time-outs | 9 cases, 0 failures |
 
-The closed loops around the link model and the timing of the placed and
-routed logic are not checked here.
+The closed loops around the link model are checked by the bench in
+`bench/` (bench `logic` of the sign-off), and the timing of the placed and
+routed logic is not checked yet.
