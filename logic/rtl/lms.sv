@@ -5,6 +5,7 @@ module lms
   parameter int PHASE_SAMPLES = 16,
   parameter int CTLE_PAIRS = 2,
   parameter int SETTLE_EVENTS = 4,
+  parameter int TRACK_FRACTION_BITS = 4,
   // h1 threshold lsbs per error threshold lsb of level difference
   parameter int H1_NUMERATOR = 1,
   parameter int H1_DENOMINATOR = 1
@@ -13,7 +14,7 @@ module lms
   input  logic              reset_n,
   input  logic              start,
   input  logic              run,
-  input  logic              ctle_frozen,
+  input  logic              tracking,
   input  logic              hold,
   input  logic [3:0]        ctle_start,
   input  logic [4:0]        level_start,
@@ -43,12 +44,15 @@ module lms
   localparam int COUNT_WIDTH = $clog2(PHASE_SAMPLES + SETTLE_SAMPLES + 1);
   localparam int PAIR_WIDTH = $clog2(CTLE_PAIRS + 1);
   localparam int EVENT_WIDTH = $clog2(SETTLE_EVENTS + 1);
+  localparam int FINE_WIDTH = 6 + TRACK_FRACTION_BITS;
+  localparam logic [TRACK_FRACTION_BITS-1:0] HALF = TRACK_FRACTION_BITS'(1) << (TRACK_FRACTION_BITS - 1);
 
   logic [LOOPS-1:0][5:0]             code;
+  logic [LOOPS-1:0][TRACK_FRACTION_BITS-1:0] fraction;
   logic [LOOPS-1:0][VOTE_WIDTH-1:0]  vote;
   logic [LOOPS-1:0][VOTE_WIDTH-1:0]  tally;
   logic [LOOPS-1:0]                  agree;
-  logic [LOOPS-1:0][5:0]             stepped;
+  logic [LOOPS-1:0][FINE_WIDTH-1:0]  stepped;
   logic [LOOPS-1:0]                  moves;
   logic [LOOPS-1:0]                  rising;
   logic [LOOPS-1:0]                  turning;
@@ -124,11 +128,23 @@ module lms
     // the error threshold runs from 0 to 300 mV
     localparam logic signed [5:0] LOWEST = k == TAP2 || k == TAP3 ? CODE_MIN : 6'sd0;
     localparam logic signed [5:0] HIGHEST = k == CTLE ? 6'sd15 : CODE_MAX;
+    localparam logic signed [FINE_WIDTH-1:0] FINE_LOWEST = {LOWEST, {TRACK_FRACTION_BITS{1'b0}}};
+    localparam logic signed [FINE_WIDTH-1:0] FINE_HIGHEST = {HIGHEST, {TRACK_FRACTION_BITS{1'b1}}};
+    localparam logic [FINE_WIDTH-1:0] COARSE_STEP = FINE_WIDTH'(1) << TRACK_FRACTION_BITS;
     logic signed [5:0] current;
+    logic signed [FINE_WIDTH-1:0] fine;
+    logic [FINE_WIDTH-1:0] step;
+    logic room;
     assign current = code[k];
+    assign fine = {code[k], fraction[k]};
     assign rising[k] = !tally[k][VOTE_WIDTH-1];
-    assign moves[k] = tally[k] != '0 && (rising[k] ? current < HIGHEST : current > LOWEST);
-    assign stepped[k] = !moves[k] ? code[k] : rising[k] ? code[k] + 6'd1 : code[k] - 6'd1;
+
+    // in track a vote moves a fraction of an lsb, and the code is the rounded sum
+    assign step = tracking ? FINE_WIDTH'(1) : COARSE_STEP;
+    assign room = tracking ? (rising[k] ? fine < FINE_HIGHEST : fine > FINE_LOWEST)
+                           : (rising[k] ? current < HIGHEST : current > LOWEST);
+    assign moves[k] = tally[k] != '0 && room;
+    assign stepped[k] = !moves[k] ? fine : rising[k] ? fine + step : fine - step;
     assign turning[k] = !moves[k] || moved[k] && rising[k] != last_up[k];
   end
 
@@ -139,7 +155,7 @@ module lms
       due[LEVEL_ZERO] = !phase_bit;
       due[TAP2] = !phase_bit;
       due[TAP3] = !phase_bit;
-      due[CTLE] = ctle_end && !ctle_frozen;
+      due[CTLE] = ctle_end && !tracking;
     end
   end
 
@@ -152,6 +168,7 @@ module lms
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       code <= '0;
+      fraction <= {LOOPS{HALF}};
       vote <= '0;
       moved <= '0;
       last_up <= '0;
@@ -168,6 +185,7 @@ module lms
       code[TAP2] <= '0;
       code[TAP3] <= '0;
       code[CTLE] <= {2'b00, ctle_start};
+      fraction <= {LOOPS{HALF}};
       vote <= '0;
       moved <= '0;
       last_up <= '0;
@@ -199,7 +217,7 @@ module lms
 
       for (int k = 0; k < LOOPS; k++) begin
         if (due[k]) begin
-          code[k] <= stepped[k];
+          {code[k], fraction[k]} <= stepped[k];
           vote[k] <= '0;
           if (moves[k]) begin
             moved[k] <= 1'b1;

@@ -9,6 +9,7 @@ module welsor_logic
   parameter int PHASE_SAMPLES = 16,
   parameter int CTLE_PAIRS = 2,
   parameter int SETTLE_EVENTS = 4,
+  parameter int TRACK_FRACTION_BITS = 4,
   parameter int H1_NUMERATOR = 1,
   parameter int H1_DENOMINATOR = 1,
   parameter int START_TIMEOUT = 62500,
@@ -298,6 +299,7 @@ module welsor_logic
     .PHASE_SAMPLES(PHASE_SAMPLES),
     .CTLE_PAIRS(CTLE_PAIRS),
     .SETTLE_EVENTS(SETTLE_EVENTS),
+    .TRACK_FRACTION_BITS(TRACK_FRACTION_BITS),
     .H1_NUMERATOR(H1_NUMERATOR),
     .H1_DENOMINATOR(H1_DENOMINATOR)
   ) lms (
@@ -305,7 +307,7 @@ module welsor_logic
     .reset_n(reset_n),
     .start(adapt_start),
     .run(adapting || tracking),
-    .ctle_frozen(tracking),
+    .tracking(tracking),
     .hold(freeze),
     .ctle_start(ctle_start),
     .level_start(level_start),
