@@ -9,12 +9,12 @@ RTL := rtl/welsor_pkg.sv rtl/sequencer.sv rtl/offset_cal.sv rtl/align.sv rtl/lms
        rtl/prbs_check.sv rtl/welsor_logic.sv
 LATCHES := t:\$$_DLATCH* t:\$$dlatch* t:\$$adlatch t:\$$_SR_* t:\$$sr t:\$$_DLATCHSR_*
 
-.PHONY: all lint synth test reset prbs offset align sequencer cases clean
+.PHONY: all lint synth test reset prbs offset align lms sequencer cases clean
 .NOTPARALLEL:
 
 all: lint synth test
 
-test: reset prbs offset align sequencer
+test: reset prbs offset align lms sequencer
 
 $(BUILD):
 	mkdir -p $(BUILD)
@@ -54,6 +54,11 @@ align: | $(BUILD)
 	$(IVERILOG) -g2012 -o $(BUILD)/align_test.vvp rtl/align.sv tests/align_test.sv
 	$(VVP) -n $(BUILD)/align_test.vvp > $(BUILD)/align_test.log; status=$$?; cat $(BUILD)/align_test.log; exit $$status
 	@grep -q '^align_failures = 0$$' $(BUILD)/align_test.log
+
+lms: | $(BUILD)
+	$(IVERILOG) -g2012 -o $(BUILD)/lms_test.vvp rtl/welsor_pkg.sv rtl/lms.sv tests/lms_test.sv
+	$(VVP) -n $(BUILD)/lms_test.vvp > $(BUILD)/lms_test.log; status=$$?; cat $(BUILD)/lms_test.log; exit $$status
+	@grep -q '^lms_failures = 0$$' $(BUILD)/lms_test.log
 
 sequencer: | $(BUILD)
 	$(IVERILOG) -g2012 -o $(BUILD)/sequencer_test.vvp rtl/welsor_pkg.sv rtl/sequencer.sv tests/sequencer_test.sv

@@ -128,16 +128,25 @@ votes +1 when it agrees and -1 otherwise:
 | h3 | error equals d[n-3] | a level-one and a level-zero phase |
 | CTLE | error equals d[n-4] | `CTLE_PAIRS` pairs of phases |
 
-An update moves the code one LSB in the direction of the vote, and a zero vote
-moves nothing. After each pair of phases h1 moves one LSB toward
-`(level_one - level_zero) * H1_NUMERATOR / H1_DENOMINATOR`. The default ratio
-of one holds because the error DAC's LSB is twice the threshold DAC's. The
-thresholds are `thr_e1 = thr_o1 = h1` and `thr_e0 = thr_o0 = -h1`.
+In the adapt state an update moves the code one LSB in the direction of the
+vote, and a zero vote moves nothing. After each pair of phases h1 moves one
+LSB toward `(level_one - level_zero) * H1_NUMERATOR / H1_DENOMINATOR`. The
+default ratio of one holds because the error DAC's LSB is twice the threshold
+DAC's. The thresholds are `thr_e1 = thr_o1 = h1` and `thr_e0 = thr_o0 = -h1`.
 
 A loop counts a settling event at an update that reverses its direction, at a
 zero vote and at an update stopped by the end of its range. Adaptation ends
 when both levels, h2, h3 and the CTLE code have each counted `SETTLE_EVENTS`
 events. The CTLE code is then frozen, and the other loops go on tracking.
+
+In the track state each loop keeps `TRACK_FRACTION_BITS` bits below its LSB,
+and an update moves the sum by one step of that fraction (1/16 LSB by
+default). The code applied is the sum rounded to the nearest LSB, with a tie
+rounded up, and the sum stops at the ends of the code's range. The fraction
+is set to one half at the start of adaptation, so track begins at the code
+that adaptation reached, and from a whole code 8 updates up or 9 down move
+the code by one LSB. The small step averages the votes, which near the
+optimum are mostly noise.
 
 ## Code bank
 
@@ -204,6 +213,7 @@ before it reads them.
 | PHASE_SAMPLES | 16 | samples used in each phase |
 | CTLE_PAIRS | 2 | pairs of phases in each CTLE update |
 | SETTLE_EVENTS | 4 | settling events of each loop that end adaptation |
+| TRACK_FRACTION_BITS | 4 | bits below the LSB of each adapted code in track, 1 or more |
 | H1_NUMERATOR, H1_DENOMINATOR | 1, 1 | h1 threshold LSBs per error threshold LSB of level difference |
 | START_TIMEOUT to TRACK_TIMEOUT | see the sequence | time-outs in cycles |
 | LOCK_WORDS | 2 | clean words to lock |
@@ -217,11 +227,12 @@ cases and failures and exits non-zero on a failure.
 | target | what it runs | result on this source |
 |---|---|---|
 | lint | `verilator --lint-only -Wall` on every file | no warning; one waiver, the reserved upper bits of `write_data` |
-| synth | Yosys `read_slang` and a generic `synth -top welsor_logic`, failing on a latch, a logic loop or an undriven net | 9,287 cells, no latch |
+| synth | Yosys `read_slang` and a generic `synth -top welsor_logic`, failing on a latch, a logic loop or an undriven net | 9,615 cells, no latch |
 | reset | Icarus: reset held 5 cycles with random inputs, every output bit checked at release and for 1,000 cycles after, with every register read and calibration started | `unknown_outputs = 0` over 1,001 checks |
 | prbs | Icarus: the generator against bits written by `tests/prbs_cases.py` from the project's generator, then 13 cases of clean streams of 108,608 counted bits, injected errors at known bits, all-zero input and the wrong polynomial | 13 cases, 0 failures |
 | offset | Icarus: noise-free slicers with known offsets and a 1.3 mV trim step | 5 cases, 0 failures; all five slicers out of range end in 6,609 cycles |
 | align | Icarus: PRBS-31 history with known lags, random and disturbed error samples | 4 cases, 0 failures |
+| lms | Icarus: an error that agrees with fixed bits, so that every vote has a known direction, in adapt and in track, and at the top level | 7 cases, 0 failures |
 | sequencer | Icarus: every time-out and failure code with unequal time-outs | 9 cases, 0 failures |
 
 The closed loops around the link model are checked by the bench in
