@@ -420,6 +420,25 @@ Freeze in track
    failed the link. Freeze now holds the time-out off. A freeze during
    adaptation still ends in failure code 6.
 
+Step in track
+   With one LSB a vote in track, h2 wandered over 2 to 8 and h3 over 1 to 6
+   in the closed loop (Closed loop, Settling in track). The cause is the
+   loop gain, not the error sample. Near the optimum the vote is mostly
+   noise: with a tap one LSB (4 mV) off against 20 mV rms, a sample agrees
+   with the residual with a probability of 0.58, so a vote of 32 samples
+   moves the code away from the optimum 14% of the time and toward it 77%.
+   Over about 1,000 updates in 10,000,000 bits the code then reaches 3 LSB
+   from the optimum. A longer vote alone only slows the walk. In track every
+   code now keeps four bits below its LSB, a vote moves it by 1/16 LSB and
+   the DAC gets the rounded sum, which averages the votes over about 16
+   updates. Adaptation keeps whole-LSB steps, so its time is unchanged.
+   The logic bench at tt (commit 3ee6da6) then gave settle_ui 307,968 UI,
+   with h2 within 4 to 6 and h3 within 2 to 4 from track on. The
+   normal_training case, rerun in a scratch copy of the testbench at ten
+   other link seeds, settled within 212,000 to 334,000 UI at every seed
+   with four bits. With three bits all ten settled as well, and with two
+   bits three of the ten missed the band.
+
 Link model
 ----------
 
@@ -466,4 +485,5 @@ Settling in track
    track 307,808 UI after reset, but in track h2 wanders between 2 and 8 and
    h3 between 1 and 6 over 10,000,000 bits, so the bench's 2 LSB settling
    band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
-   to 7 and the same miss. This is open.
+   to 7 and the same miss. The mend is the smaller step in track (Training
+   logic, Step in track).

@@ -70,13 +70,15 @@ that the build does not match, or an exception in the model or the logic
 
 ## Results
 
-The last runs gave `cases = 9` and `failures = 1` in 6.4 to 8.3 CPU seconds
-on one core for 19,802,720 UI in all. `benches/logic.py`, which builds
-from source and adds the reset test, took 54 to 64 CPU seconds.
+The run `signoff sim signoff/welsor.toml logic --corner tt` on commit 3ee6da6
+gave `cases = 9` and `failures = 0`, with the reset test's
+`unknown_outputs = 0`. The testbench took 4.6 CPU seconds on one core for
+19,802,720 UI in all, and `benches/logic.py`, which builds from source and
+adds the reset test, 36.8 CPU seconds.
 
 | case | checks | missed |
 |---|---|---|
-| normal_training | 32 | 1 |
+| normal_training | 32 | 0 |
 | calibration_out_of_range | 11 | 0 |
 | far_end_silent | 6 | 0 |
 | late_data_present | 12 | 0 |
@@ -86,9 +88,13 @@ from source and adds the reset test, took 54 to 64 CPU seconds.
 | error_sample_moved | 16 | 0 |
 | far_end_during_calibration | 3 | 0 |
 
-The miss is settle_ui of normal_training, at 10,264,064 UI against
-2,000,000. Training reached track 307,808 UI after reset, but the loops keep
-tracking, and with votes of 32 samples against 20 mV rms of noise h2 wanders
-over 2 to 8, h3 over 1 to 6 and the thresholds over 7 to 10 during the
-10,000,000 checked bits, wider than the 2 LSB band. A build with 64 samples
-a phase gave h2 over 3 to 7 and the same miss.
+In normal_training the logic reached track 307,808 UI after reset, and
+every code stayed within the 2 LSB band from 307,968 UI (settle_ui) to the
+end of the 10,000,000 checked bits. From track to the end h2 stayed within
+4 to 6, h3 within 2 to 4, the h1 thresholds within 8 to 9, level_one at 31
+and level_zero within 18 to 19.
+
+The sign-off's fault `lms_steps_swapped` (`tests/faults/lms_steps_swapped.patch`)
+swaps the LMS steps of adapt and track. The same command on a patched copy
+of that commit gave `failures = 25`, because every case that trains with the
+far end sending ended in the adapt time-out.
