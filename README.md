@@ -5,8 +5,8 @@ retimer ASIC, on IHP SG13G2: npn13G2 HBT current-mode logic on 2.5 V and
 sg13_lv CMOS on 1.2 V. It carries a PRBS from the pad through a CTLE, a
 current-mode summer with h2 and h3, a loop-unrolled h1 slicer quad and CML and
 CMOS demultiplexers to 32 parallel bits at 312.5 MHz. An error slicer outside
-the data path, trim DACs and (not built yet) SystemVerilog training logic with
-a C++ link model complete it.
+the data path, trim DACs, SystemVerilog training logic and a C++ link model
+that wraps the Verilated logic complete it.
 
 ```
 pad_p/n ─ rx_pad ─ ctle ─ summer ─(sum)─ quad ─ ev,od ─ demux_cml ─ 8×1.25G ─ c2mos ─ demux_cmos ─ q0..q31, ck312
@@ -76,16 +76,18 @@ input shorted, finds the bit that the error slicer samples, adapts the CTLE
 code, h1, h2, h3 and the data levels by sign-sign LMS and checks PRBS-7 and
 PRBS-31. `make -C logic all` runs Verilator's lint, a Yosys synthesis check
 (no latches), the reset test in Icarus and the unit benches of the PRBS
-checker, the offset calibration, the alignment and the sequencer. The reset
+checker, the offset calibration, the alignment, the LMS and the sequencer. The reset
 test is part of the bench `logic`, which meets row `logic_reset` (no
 unknown output after reset). The same bench builds the logic with Verilator
 and closes its loops around the link model (`logic/bench`) in nine cases on
 the synthetic characterisation: normal training, a calibration that cannot
 succeed, a silent far end, a late data-present command, injected PRBS-31
 errors, LMS from either side, reset during training, a moved error sample
-and a live far end during calibration. That meets row `logic_cases`; row
-`logic_failures` is missed by one check (the codes wander more than 2 LSB
-in track, see `signoff/pending`).
+and a live far end during calibration. That meets rows `logic_cases` and `logic_failures`. In normal training every
+adapted code stays within 2 LSB from 307,968 UI after reset (settle_ui,
+against the specification's 2,000,000) to the end of 10,000,000 checked
+bits, because in track the LMS moves each code by 1/16 LSB a vote and the
+DAC takes the rounded sum (bench `logic` at tt, commit 734e3ec).
 
 The link model (`model/`) forms each UI's summing-node voltage from pulse
 responses, decides it with the unrolled quad and the error slicer, and hands
