@@ -141,7 +141,9 @@ covering part is not built yet, the part is named and the item stands in
      - The sequencer waits after calibration for a host command that data
        is present. The logic bench starts the transmitter well after
        calibration and gives the command later.
-     - The logic and its bench are not built yet.
+     - The logic bench's cases normal_training and late_data_present (data
+       present 1,000,000 UI after the far end starts) pass (bench logic at
+       tt, commit 734e3ec).
    * - L1
      - Every deck's operating point opened with VBIC's NaN line at the first
        Newton step and was rescued by gmin or source stepping, and the whole
