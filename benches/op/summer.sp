@@ -133,7 +133,6 @@ foreach code 0 1 -1 31 -31
   let sink_n_ua = -i(vout_n) * 1e6
   let vcc_ma = -i(vcc_summer) * 1e3
   let vdd_ua = -i(vdd_summer) * 1e6
-  let vcas = v(xsummer.vcas)
   echo "sum_p_$label = $&v(sum_p)"
   echo "sum_n_$label = $&v(sum_n)"
   echo "sum_mv_$label = $&sum_mv"
@@ -141,15 +140,14 @@ foreach code 0 1 -1 31 -31
   echo "sink_n_ua_$label = $&sink_n_ua"
   echo "summer_vcc_ma_$label = $&vcc_ma"
   echo "summer_vdd_ua_$label = $&vdd_ua"
-  echo "vcas_$label = $&vcas"
   echo "h2_common_$label = $&v(xsummer.xh2.common)"
   echo "h2_tail_$label = $&v(xsummer.xh2.tail)"
-  echo "h2_steer_$label = $&v(xsummer.xh2.steer)"
-  echo "h2_emit_a_$label = $&v(xsummer.xh2.emit_a)"
-  echo "h2_emit_b_$label = $&v(xsummer.xh2.emit_b)"
+  echo "h2_cross_p_$label = $&v(xsummer.xh2.cross_p)"
+  echo "h2_cross_n_$label = $&v(xsummer.xh2.cross_n)"
+  echo "h2_sign_p_$label = $&v(xsummer.xh2.sign_p)"
+  echo "h2_sign_n_$label = $&v(xsummer.xh2.sign_n)"
   echo "h3_common_$label = $&v(xsummer.xh3.common)"
   echo "h3_tail_$label = $&v(xsummer.xh3.tail)"
-  echo "h3_steer_$label = $&v(xsummer.xh3.steer)"
   echo "vbn_$label = $&v(vbn)"
   echo "vbm_$label = $&v(vbm)"
 end
