@@ -196,3 +196,70 @@ def stepping_reports(log_text):
     stepping or a singular matrix; an operating point found by plain
     Newton iteration leaves none."""
     return sum(1 for line in log_text.splitlines() if STEPPING_REPORT.search(line))
+
+
+def compression_point(drive, output, compression_db=1.0):
+    """Smallest input magnitude at which the large-signal gain of a DC
+    transfer falls `compression_db` under its gain at zero, taken on both
+    sides of zero; the drive must rise through zero."""
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if drive.shape != output.shape or drive.size < 5:
+        raise MeasureError("the transfer needs matching drive and output points")
+    if np.any(np.diff(drive) <= 0):
+        raise MeasureError("the drive does not rise")
+    if not drive[0] < 0 < drive[-1]:
+        raise MeasureError("the drive does not span zero")
+    zero = int(np.argmin(np.abs(drive)))
+    if zero == 0 or zero == drive.size - 1:
+        raise MeasureError("no points on both sides of zero")
+    slope = (output[zero + 1] - output[zero - 1]) / (drive[zero + 1] - drive[zero - 1])
+    if slope <= 0:
+        raise MeasureError("the transfer does not rise at zero")
+    centre = np.interp(0.0, drive, output)
+    limit = 10 ** (-compression_db / 20)
+    points = []
+    for side in (slice(zero + 1, None), slice(zero - 1, None, -1)):
+        x = drive[side]
+        keep = np.abs(x) > 0
+        x = x[keep]
+        ratio = (output[side][keep] - centre) / (slope * x)
+        below = np.nonzero(ratio < limit)[0]
+        if below.size == 0:
+            raise MeasureError("the transfer does not compress within the drive")
+        k = below[0]
+        if k == 0:
+            points.append(float(abs(x[0])))
+            continue
+        fraction = (ratio[k - 1] - limit) / (ratio[k - 1] - ratio[k])
+        points.append(float(abs(x[k - 1] + fraction * (x[k] - x[k - 1]))))
+    return min(points)
+
+
+def largest_between(t, v, start, stop):
+    """Largest magnitude of v from start to stop."""
+    if stop <= start or start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run")
+    inside = (t >= start) & (t <= stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    return float(np.max(np.abs(np.interp(grid, t, v))))
+
+
+def lone_bit_cursors(t, v, launch, ui, window, pre=1, post=3):
+    """Cursors of a lone one among zeros launched at `launch`: half the
+    response over the level of the zeros ahead of it, at its peak within
+    `window` after the launch (h0) and whole UI either side, as {index: value}."""
+    if launch - 2 * ui < t[0] or launch + window > t[-1]:
+        raise MeasureError("the run does not hold the lone bit and the zeros around it")
+    baseline = mean_between(t, v, launch - 2 * ui, launch)
+    after = (t > launch) & (t < launch + window)
+    if not np.any(after):
+        raise MeasureError("no time point follows the lone bit")
+    response = v - baseline
+    peak = int(np.argmax(np.where(after, response, -np.inf)))
+    instant = t[peak]
+    if instant + post * ui > t[-1] or instant - pre * ui < launch - 2 * ui:
+        raise MeasureError("the run does not hold every cursor of the lone bit")
+    if response[peak] <= 0:
+        raise MeasureError("the lone bit gives no rise")
+    return {k: float(np.interp(instant + k * ui, t, response) / 2) for k in range(-pre, post + 1)}
