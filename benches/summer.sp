@@ -1182,13 +1182,27 @@ xpad_rx_n rx_n gnd cparasitic c=200f
 .control
 set num_threads=1
 
-* transfer at the top code
+* transfer at the top code, each half stepped out from zero
+* A dc sweep would start its first point without the nodesets, so each point is an op.
 alter vc0 dc = $&high
 alter vc1 dc = $&high
 alter vc2 dc = $&high
 alter vc3 dc = $&high
-dc vdrive -0.8 0.8 0.01
-write summer_dc.raw v(drive) v(sum_p) v(sum_n) v(sin_p) v(sin_n)
+echo transfer begins
+foreach drive 0.000 0.020 0.040 0.060 0.080 0.100 0.120 0.140 0.160 0.180 0.200 0.220 0.240 0.260 0.280 0.300 0.320 0.340 0.360 0.380 0.400 0.420 0.440 0.460 0.480 0.500 0.520 0.540 0.560 0.580 0.600 0.620 0.640 0.660 0.680 0.700 0.720 0.740 0.760 0.780 0.800
+alter vdrive dc = $drive
+op
+let output = v(sum_p) - v(sum_n)
+echo "transfer $drive $&output"
+end
+foreach drive -0.000 -0.020 -0.040 -0.060 -0.080 -0.100 -0.120 -0.140 -0.160 -0.180 -0.200 -0.220 -0.240 -0.260 -0.280 -0.300 -0.320 -0.340 -0.360 -0.380 -0.400 -0.420 -0.440 -0.460 -0.480 -0.500 -0.520 -0.540 -0.560 -0.580 -0.600 -0.620 -0.640 -0.660 -0.680 -0.700 -0.720 -0.740 -0.760 -0.780 -0.800
+alter vdrive dc = $drive
+op
+let output = v(sum_p) - v(sum_n)
+echo "transfer $drive $&output"
+end
+echo transfer ends
+alter vdrive dc = 0
 
 * lone bit at the mid code 8
 alter vc0 dc = 0

@@ -24,8 +24,8 @@ PULSE_STOP = 8.0e-9
 LONE_WINDOW = 2.5e-9
 MID_CODE = 8
 TOP_CODE = 15
-DRIVE = 0.8
-DRIVE_STEP = 0.01
+DRIVE_STEP = 0.02
+DRIVE_POINTS = 40
 OUTPUT = ROOT / "benches" / "summer.sp"
 CHANNEL = ROOT / "benches" / "channel" / "stripline_14db.sp"
 
@@ -147,12 +147,26 @@ def deck():
         ".control",
         "set num_threads=1",
         "",
-        "* transfer at the top code",
+        "* transfer at the top code, each half stepped out from zero",
+        "* A dc sweep would start its first point without the nodesets, so each point is an op.",
     ]
     lines += code_alters(TOP_CODE)
     lines += [
-        f"dc vdrive {-DRIVE} {DRIVE} {DRIVE_STEP}",
-        "write summer_dc.raw v(drive) v(sum_p) v(sum_n) v(sin_p) v(sin_n)",
+        "echo transfer begins",
+    ]
+    for sign in (1, -1):
+        values = " ".join(f"{sign * DRIVE_STEP * k:.3f}" for k in range(DRIVE_POINTS + 1))
+        lines += [
+            f"foreach drive {values}",
+            "alter vdrive dc = $drive",
+            "op",
+            "let output = v(sum_p) - v(sum_n)",
+            'echo "transfer $drive $&output"',
+            "end",
+        ]
+    lines += [
+        "echo transfer ends",
+        "alter vdrive dc = 0",
         "",
         f"* lone bit at the mid code {MID_CODE}",
     ]

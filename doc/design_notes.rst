@@ -467,3 +467,80 @@ Settling in track
    h3 between 1 and 6 over 10,000,000 bits, so the bench's 2 LSB settling
    band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
    to 7 and the same miss. This is open.
+
+Summer repairs
+--------------
+
+The summer's taps now apply the sign at the tap pair's collectors. The tap
+pair takes its data from the input followers through 200 Ω and sinks the
+DAC cells' current through 200 Ω. An HBT quad above its collectors, with
+bases at resistor-ratio levels (on at about vcc − 0.21 V, off at about
+vcc − 0.58 V), passes each collector to one summing node or the other. The
+main pair's degeneration is 200 Ω, for a gain of about 0.8 into the quad's
+100 Ω loads. The figures below come from ``signoff sim`` runs on commit
+e8524b8 (benches op_summer and the others named) and on the summer bench
+as it is committed, unless another run is named.
+
+Sign steering at ff_cold
+   The sign buffer's emitters and the cascode's emitter sat on MOS switches
+   that are off at Newton's first step, with only the 175 kΩ and 275 kΩ
+   keepers as DC paths, and at ff_cold codes −1 and −31 needed gmin
+   stepping. The sign buffer, its NMOS tail and steering switches and the
+   cascode are gone. Every node of a tap now has a conducting HBT or a
+   resistor as its DC path at any code and sign. Equal 175 kΩ bleeds on
+   both collectors carry the idle side of the pair, and their 8 µA reach
+   the summing nodes as common mode at either sign.
+
+   The start is still narrow. From 0 V Newton ran the HBTs' self-heating
+   nodes to NaN at some codes, and the tap now starts near its levels. The
+   sign bases' start decides it: started at their on level (vcc − 0.21 V)
+   every code needed stepping at tt, at vcc − 0.4 V codes ±16 did at
+   ss_cold, and at vcc − 0.3 V codes 0, ±1, ±2, ±7, ±16, ±30 and ±31
+   converged in one pass at tt, ss_cold and ff_cold on the summer's deck.
+   A DC sweep starts its first point without the nodesets and needed gmin
+   stepping, so the summer bench steps its transfer with one op a point.
+   Decks op_summer, op_quad, op_ctle, op_idac, op_err_slicer,
+   op_tap_select, op_clk_buf, ctle, return_loss and summer give no stepping
+   line at tt, ss_cold and ff_cold.
+
+Tap pair Vbc
+   Without the sign buffer the tap pair's base sits one Vbe under level A
+   and its collector one Vbe under the sign quad's on level. At full scale
+   at ss_cold the pair has 0.30 V of forward Vbc (follower 1.52 V, collector
+   1.22 V in op_summer), the edge of the 0.3 V that the design allows, and
+   the sign quad 0.13 V at rest.
+
+Code zero
+   Both DAC kinds keep a defined state at code zero. In the summer's taps
+   the 275 kΩ keep-alive (2 to 3 µA) and the bleeds keep the pair and the
+   quad conducting. The idac's keep-alive of an eighth of an LSB flows
+   through the selected sign transistor (op_idac zero_lsb 0.12 at tt, 0.15
+   at ss_cold, 0.12 at ff_cold).
+
+Summer compression
+   With 85 Ω of degeneration the summer's 1 dB compression point was 305 mV
+   (differential input) at tt, against 449 mV of the CTLE's largest output
+   at its top code with 800 mVppd through the 14 dB stripline (summer bench
+   on commit 92d98af's summer). With 200 Ω and the same 4.5 mA the points
+   are 613, 653 and 546 mV at tt, ss_cold and ff_cold, against 451, 552 and
+   420 mV. The summer bench finds the point from DC steps of the input out
+   to ±0.8 V, past the summer's range, so the reports of tail Vce beyond
+   1.6 V there (22 at ff_cold) are printed apart and not counted in
+   ``soa_reports``.
+
+h0 at the summing node
+   From a lone bit through the stripline, pad, CTLE at code 8 and summer,
+   h0 is 164 mV at tt, 195 mV at ss_cold and 159 mV at ff_cold, against the
+   signal budget's 175 mV, where the first lane's gain put it at 320 mV or
+   more. At code 8 h0 + h1 is 164 to 180 mV (the error threshold's full
+   scale is 300 mV), |h1| at most 15 mV, h2 at most 13 mV and h3 7 mV, while
+   a tap's full scale at the summing node is 62 mV (op_summer, code 31 on
+   both taps, 125 mV). At code 15 |h1| reaches 88 mV at ss_cold against the
+   threshold DAC's 150 mV. The offsets are not estimated here.
+
+Summer current
+   The summer draws 6.84 mA at full taps at tt (op_summer, code 31: 1.03 mA
+   from its vcc pin and 3.52 and 2.29 mA sunk from the summing nodes),
+   against 7.8 mA before. The two sign buffers' 0.5 mA tails and the cascode
+   divider are gone. The main pair keeps its 4.5 mA, because its 1 dB point
+   at the output is bounded by the tail current into the quad's 100 Ω loads.

@@ -157,3 +157,58 @@ def test_summer_deck_pattern_holds_a_lone_one_and_two_prbs_periods():
     assert launch == pytest.approx(module.START + module.LEAD * UI)
     assert stop - start == pytest.approx(module.PERIOD * UI)
     assert launch + module.LONE_WINDOW < module.START + (module.PULSE_BITS + 1) * UI
+
+
+# post
+
+def post_module():
+    spec = importlib.util.spec_from_file_location("summer_post", ROOT / "benches" / "summer_post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+transfer begins
+Instance: q.xsummer.xqtp.qnpn13g2 Model: x |Vce|=1.61 has exceeded Vce_max=1.6
+transfer 0.040 0.032
+transfer 0.000 0.0
+transfer 0.020 0.016
+transfer -0.020 -0.016
+transfer -0.040 -0.031
+transfer -0.000 0.0
+transfer ends
+Instance: q.xsummer.xqtn.qnpn13g2 Model: x |Vce|=1.62 has exceeded Vce_max=1.6
+Instance: q.xsummer.xqtn.qnpn13g2 Model: x |Vce|=1.63 has exceeded Vce_max=1.6
+"""
+
+
+def test_post_reads_the_transfer_in_drive_order():
+    post = post_module()
+    sweep, others = post.transfer_section(LOG)
+    drive, output = post.transfer_points(sweep)
+    assert list(drive) == [-0.04, -0.02, 0.0, 0.02, 0.04]
+    assert list(output) == [-0.031, -0.016, 0.0, 0.016, 0.032]
+    assert measure.soa_reports(sweep) == 1
+    assert measure.soa_reports(others) == 2
+
+
+def test_post_refuses_a_log_without_the_transfer():
+    post = post_module()
+    with pytest.raises(measure.MeasureError):
+        post.transfer_section(LOG.replace("transfer ends\n", ""))
+    with pytest.raises(measure.MeasureError):
+        post.transfer_section("Doing analysis\n")
+
+
+def test_post_refuses_garbled_or_short_transfers():
+    post = post_module()
+    sweep, _ = post.transfer_section(LOG)
+    with pytest.raises(measure.MeasureError):
+        post.transfer_points(sweep.replace("transfer 0.020 0.016", "transfer 0.020 nan?"))
+    with pytest.raises(measure.MeasureError):
+        post.transfer_points(sweep.replace("transfer 0.020 0.016", "transfer 0.020"))
+    with pytest.raises(measure.MeasureError):
+        post.transfer_points(sweep.replace("transfer 0.020 0.016", "transfer 0.020 nan"))
+    with pytest.raises(measure.MeasureError):
+        post.transfer_points("transfer 0.0 0.0\ntransfer 0.02 0.01\n")

@@ -45,8 +45,10 @@ xfollow_h2 h2_p h2_n vbn vcc 0 load_follower
 xfollow_h3 h3_p h3_n vbn vcc 0 load_follower
 
 .subckt load_follower h_p h_n vbn vcc gnd
-xqfp vcc h_p follow_p gnd npn13G2 Nx=1
-xqfn vcc h_n follow_n gnd npn13G2 Nx=1
+xqfp vcc fb_p follow_p gnd npn13G2 Nx=1
+xqfn vcc fb_n follow_n gnd npn13G2 Nx=1
+xrfbp h_p fb_p gnd rppd w=1u l=0.6u b=0
+xrfbn h_n fb_n gnd rppd w=1u l=0.6u b=0
 xrfp follow_p drop_p gnd rppd w=1u l=2.85u b=0
 xrfn follow_n drop_n gnd rppd w=1u l=2.85u b=0
 xqfpt drop_p vbn fte_p gnd npn13G2 Nx=1
