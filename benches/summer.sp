@@ -118,7 +118,7 @@ xwl_p lin_p 0 cparasitic c=20f
 xwl_n lin_n 0 cparasitic c=20f
 
 * differential drive in series with the summer's inputs, zero but in the dc sweep
-vdrive drive 0 0
+vdrive drive 0 pwl(0 0 1 0)
 edrive_p sin_p lin_p drive 0 0.5
 edrive_n sin_n lin_n drive 0 -0.5
 
@@ -1182,27 +1182,6 @@ xpad_rx_n rx_n gnd cparasitic c=200f
 .control
 set num_threads=1
 
-* transfer at the top code, each half stepped out from zero
-* A dc sweep would start its first point without the nodesets, so each point is an op.
-alter vc0 dc = $&high
-alter vc1 dc = $&high
-alter vc2 dc = $&high
-alter vc3 dc = $&high
-echo transfer begins
-foreach drive 0.000 0.020 0.040 0.060 0.080 0.100 0.120 0.140 0.160 0.180 0.200 0.220 0.240 0.260 0.280 0.300 0.320 0.340 0.360 0.380 0.400 0.420 0.440 0.460 0.480 0.500 0.520 0.540 0.560 0.580 0.600 0.620 0.640 0.660 0.680 0.700 0.720 0.740 0.760 0.780 0.800
-alter vdrive dc = $drive
-op
-let output = v(sum_p) - v(sum_n)
-echo "transfer $drive $&output"
-end
-foreach drive -0.000 -0.020 -0.040 -0.060 -0.080 -0.100 -0.120 -0.140 -0.160 -0.180 -0.200 -0.220 -0.240 -0.260 -0.280 -0.300 -0.320 -0.340 -0.360 -0.380 -0.400 -0.420 -0.440 -0.460 -0.480 -0.500 -0.520 -0.540 -0.560 -0.580 -0.600 -0.620 -0.640 -0.660 -0.680 -0.700 -0.720 -0.740 -0.760 -0.780 -0.800
-alter vdrive dc = $drive
-op
-let output = v(sum_p) - v(sum_n)
-echo "transfer $drive $&output"
-end
-echo transfer ends
-alter vdrive dc = 0
 
 * lone bit at the mid code 8
 alter vc0 dc = 0
@@ -1219,6 +1198,17 @@ alter vc2 dc = $&high
 alter vc3 dc = $&high
 tran 2p 3.450e-08 0 10p
 write summer_top.raw v(sum_p) v(sum_n) v(lin_p) v(lin_n)
+
+* transfer at the top code, the transmitter held at its mean
+* A slow fall of the drive stands in for a dc sweep, whose first point would
+* start without the nodesets.
+echo transfer begins
+alter @vtx_p[pwl] = [ 0 -0.0724 1 -0.0724 ]
+alter @vtx_n[pwl] = [ 0 0.0724 1 0.0724 ]
+alter @vdrive[pwl] = [ 0.0000e+00 0.000 5.0000e-10 0.000 4.5000e-09 0.800 1.2500e-08 -0.800 ]
+tran 20p 1.2500e-08 0 20p
+write summer_transfer.raw v(drive) v(sum_p) v(sum_n)
+echo transfer ends
 rusage totiter
 rusage time
 .endc

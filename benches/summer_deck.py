@@ -24,8 +24,10 @@ PULSE_STOP = 8.0e-9
 LONE_WINDOW = 2.5e-9
 MID_CODE = 8
 TOP_CODE = 15
-DRIVE_STEP = 0.02
-DRIVE_POINTS = 40
+DRIVE = 0.8
+RAMP_START = 0.5e-9
+RAMP_TOP = 4.5e-9
+RAMP_STOP = 12.5e-9
 OUTPUT = ROOT / "benches" / "summer.sp"
 CHANNEL = ROOT / "benches" / "channel" / "stripline_14db.sp"
 
@@ -42,7 +44,7 @@ def transmitter(bits):
     START, then the bits with linear edges (20 to 80 % in 30 ps)."""
     amplitude = SWING / 2
     levels = [amplitude * (2 * bit - 1) for bit in bits]
-    mean = sum(levels) / len(levels)
+    mean = mean_level(bits)
     points = [(0.0, mean), (START - EDGE, mean)]
     previous = mean
     for index, level in enumerate(levels):
@@ -52,6 +54,15 @@ def transmitter(bits):
             points.append((edge + EDGE / 2, level))
         previous = level
     return points
+
+
+def mean_level(bits):
+    return sum(SWING / 2 * (2 * bit - 1) for bit in bits) / len(bits)
+
+
+def ramp():
+    """PWL points of the drive: up to DRIVE, then the measured fall to -DRIVE."""
+    return [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_TOP, DRIVE), (RAMP_STOP, -DRIVE)]
 
 
 def pwl(name, node, points, scale):
@@ -82,6 +93,7 @@ def deck():
     bits = pattern()
     points = transmitter(bits)
     stop = START + len(bits) * UI + 2.0e-9
+    mean = mean_level(bits)
     channel = [line for line in CHANNEL.read_text().splitlines() if line.strip()]
     lines = [
         "summer bench: 1 dB compression of the summer and the ctle's largest output, h0 from a lone bit "
@@ -117,7 +129,7 @@ def deck():
         "xwl_n lin_n 0 cparasitic c=20f",
         "",
         "* differential drive in series with the summer's inputs, zero but in the dc sweep",
-        "vdrive drive 0 0",
+        "vdrive drive 0 pwl(0 0 1 0)",
         "edrive_p sin_p lin_p drive 0 0.5",
         "edrive_n sin_n lin_n drive 0 -0.5",
         "",
@@ -147,26 +159,6 @@ def deck():
         ".control",
         "set num_threads=1",
         "",
-        "* transfer at the top code, each half stepped out from zero",
-        "* A dc sweep would start its first point without the nodesets, so each point is an op.",
-    ]
-    lines += code_alters(TOP_CODE)
-    lines += [
-        "echo transfer begins",
-    ]
-    for sign in (1, -1):
-        values = " ".join(f"{sign * DRIVE_STEP * k:.3f}" for k in range(DRIVE_POINTS + 1))
-        lines += [
-            f"foreach drive {values}",
-            "alter vdrive dc = $drive",
-            "op",
-            "let output = v(sum_p) - v(sum_n)",
-            'echo "transfer $drive $&output"',
-            "end",
-        ]
-    lines += [
-        "echo transfer ends",
-        "alter vdrive dc = 0",
         "",
         f"* lone bit at the mid code {MID_CODE}",
     ]
@@ -181,6 +173,17 @@ def deck():
     lines += [
         f"tran 2p {stop:.3e} 0 10p",
         "write summer_top.raw v(sum_p) v(sum_n) v(lin_p) v(lin_n)",
+        "",
+        "* transfer at the top code, the transmitter held at its mean",
+        "* A slow fall of the drive stands in for a dc sweep, whose first point would",
+        "* start without the nodesets.",
+        "echo transfer begins",
+        f"alter @vtx_p[pwl] = [ 0 {mean:.4f} 1 {mean:.4f} ]",
+        f"alter @vtx_n[pwl] = [ 0 {-mean:.4f} 1 {-mean:.4f} ]",
+        "alter @vdrive[pwl] = [ " + " ".join(f"{t:.4e} {v:.3f}" for t, v in ramp()) + " ]",
+        f"tran 20p {RAMP_STOP:.4e} 0 20p",
+        "write summer_transfer.raw v(drive) v(sum_p) v(sum_n)",
+        "echo transfer ends",
         "rusage totiter",
         "rusage time",
         ".endc",

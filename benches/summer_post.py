@@ -21,34 +21,27 @@ def differential(vectors, positive, negative):
 
 
 def transfer_section(text):
-    """The log's transfer steps, and the rest of it."""
+    """The log's transfer run, and the rest of it."""
     begin = re.search(r"^transfer begins$", text, re.MULTILINE)
     end = re.search(r"^transfer ends$", text, re.MULTILINE)
     if begin is None or end is None or end.start() < begin.end():
-        raise measure.MeasureError("the log does not hold the transfer steps")
+        raise measure.MeasureError("the log does not hold the transfer run")
     return text[begin.end():end.start()], text[:begin.end()] + text[end.start():]
 
 
-def transfer_points(section):
-    """Drive and output of every 'transfer DRIVE OUTPUT' line, sorted by drive."""
-    points = {}
-    for line in section.splitlines():
-        if not line.startswith("transfer"):
-            continue
-        fields = line.split()
-        if len(fields) != 3:
-            raise measure.MeasureError(f"garbled transfer line: {line}")
-        try:
-            drive, output = float(fields[1]), float(fields[2])
-        except ValueError as error:
-            raise measure.MeasureError(f"garbled transfer line: {line}") from error
-        if not (np.isfinite(drive) and np.isfinite(output)):
-            raise measure.MeasureError(f"garbled transfer line: {line}")
-        points[drive] = output
-    if len(points) < 5:
-        raise measure.MeasureError("too few transfer points")
-    drive = np.array(sorted(points))
-    return drive, np.array([points[value] for value in drive])
+def falling_transfer(t, drive, output, start, step=0.01):
+    """The transfer over the drive's fall after `start`, in rising drive
+    order on a grid of `step`."""
+    fall = t >= start
+    x, y = drive[fall][::-1], output[fall][::-1]
+    if x.size < 5 or np.any(np.diff(x) < 0):
+        raise measure.MeasureError("the drive does not fall after the ramp's top")
+    keep = np.concatenate(([True], np.diff(x) > 0))
+    x, y = x[keep], y[keep]
+    grid = np.arange(np.ceil(x[0] / step), np.floor(x[-1] / step) + 1) * step
+    if grid.size < 5:
+        raise measure.MeasureError("the drive's fall is too short")
+    return grid, np.interp(grid, x, y)
 
 
 def main():
@@ -60,7 +53,13 @@ def main():
     text = log.read_text(errors="replace")
     try:
         sweep, others = transfer_section(text)
-        drive, output = transfer_points(sweep)
+        transfer = rawfile.read(folder / "summer_transfer.raw")
+        drive, output = falling_transfer(
+            rawfile.vector(transfer, "time"),
+            rawfile.vector(transfer, "v(drive)"),
+            differential(transfer, "sum_p", "sum_n"),
+            summer_deck.RAMP_TOP,
+        )
         compression = measure.compression_point(drive, output)
         mid = rawfile.read(folder / "summer_mid.raw")
         top = rawfile.read(folder / "summer_top.raw")

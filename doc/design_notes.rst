@@ -498,7 +498,9 @@ Sign steering at ff_cold
    ss_cold, and at vcc − 0.3 V codes 0, ±1, ±2, ±7, ±16, ±30 and ±31
    converged in one pass at tt, ss_cold and ff_cold on the summer's deck.
    A DC sweep starts its first point without the nodesets and needed gmin
-   stepping, so the summer bench steps its transfer with one op a point.
+   stepping at ss_cold and ff_cold, and one op a point took over an hour at
+   ss_hot, where every op steps. The summer bench takes the transfer from a
+   slow transient fall of the drive instead (0.2 V/ns).
    Decks op_summer, op_quad, op_ctle, op_idac, op_err_slicer,
    op_tap_select, op_clk_buf, ctle, return_loss and summer give no stepping
    line at tt, ss_cold and ff_cold.
@@ -522,21 +524,24 @@ Summer compression
    (differential input) at tt, against 449 mV of the CTLE's largest output
    at its top code with 800 mVppd through the 14 dB stripline (summer bench
    on commit 92d98af's summer). With 200 Ω and the same 4.5 mA the points
-   are 613, 653 and 546 mV at tt, ss_cold and ff_cold, against 451, 552 and
-   420 mV. The summer bench finds the point from DC steps of the input out
-   to ±0.8 V, past the summer's range, so the reports of tail Vce beyond
-   1.6 V there (22 at ff_cold) are printed apart and not counted in
-   ``soa_reports``.
+   are 610, 685, 651 and 545 mV at tt, ss_hot, ss_cold and ff_cold, against
+   451, 450, 550 and 420 mV. The bench drives the summer's input out to
+   ±0.8 V, past its range, so the reports of tail Vce beyond 1.6 V there
+   (168 at ff_cold) are printed apart as ``transfer_soa_reports`` and not
+   counted in ``soa_reports``.
 
 h0 at the summing node
    From a lone bit through the stripline, pad, CTLE at code 8 and summer,
-   h0 is 164 mV at tt, 195 mV at ss_cold and 159 mV at ff_cold, against the
+   h0 is 164 mV at tt, 161 mV at ss_hot, 195 mV at ss_cold and 159 mV at
+   ff_cold, against the
    signal budget's 175 mV, where the first lane's gain put it at 320 mV or
    more. At code 8 h0 + h1 is 164 to 180 mV (the error threshold's full
    scale is 300 mV), |h1| at most 15 mV, h2 at most 13 mV and h3 7 mV, while
    a tap's full scale at the summing node is 62 mV (op_summer, code 31 on
    both taps, 125 mV). At code 15 |h1| reaches 88 mV at ss_cold against the
-   threshold DAC's 150 mV. The offsets are not estimated here.
+   threshold DAC's 150 mV, and h0 − h1 reaches 370 mV there, beyond the
+   error threshold's range, so the adapted CTLE code must stay under the
+   top. The offsets are not estimated here.
 
 Summer current
    The summer draws 6.84 mA at full taps at tt (op_summer, code 31: 1.03 mA

@@ -169,28 +169,20 @@ def post_module():
 
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
-transfer begins
 Instance: q.xsummer.xqtp.qnpn13g2 Model: x |Vce|=1.61 has exceeded Vce_max=1.6
-transfer 0.040 0.032
-transfer 0.000 0.0
-transfer 0.020 0.016
-transfer -0.020 -0.016
-transfer -0.040 -0.031
-transfer -0.000 0.0
-transfer ends
+transfer begins
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 Instance: q.xsummer.xqtn.qnpn13g2 Model: x |Vce|=1.62 has exceeded Vce_max=1.6
 Instance: q.xsummer.xqtn.qnpn13g2 Model: x |Vce|=1.63 has exceeded Vce_max=1.6
+transfer ends
 """
 
 
-def test_post_reads_the_transfer_in_drive_order():
+def test_post_counts_the_transfer_reports_apart():
     post = post_module()
     sweep, others = post.transfer_section(LOG)
-    drive, output = post.transfer_points(sweep)
-    assert list(drive) == [-0.04, -0.02, 0.0, 0.02, 0.04]
-    assert list(output) == [-0.031, -0.016, 0.0, 0.016, 0.032]
-    assert measure.soa_reports(sweep) == 1
-    assert measure.soa_reports(others) == 2
+    assert measure.soa_reports(sweep) == 2
+    assert measure.soa_reports(others) == 1
 
 
 def test_post_refuses_a_log_without_the_transfer():
@@ -201,14 +193,27 @@ def test_post_refuses_a_log_without_the_transfer():
         post.transfer_section("Doing analysis\n")
 
 
-def test_post_refuses_garbled_or_short_transfers():
+def ramp_run(top=4.5e-9, stop=12.5e-9, drive=0.8):
+    t = np.linspace(0, stop, 2001)
+    x = np.interp(t, [0, 0.5e-9, top, stop], [0, 0, drive, -drive])
+    return t, x
+
+
+def test_post_takes_the_fall_in_rising_order():
     post = post_module()
-    sweep, _ = post.transfer_section(LOG)
+    t, x = ramp_run()
+    y = 0.45 * np.tanh(0.8 * x / 0.45) + 0.003 * (t < 4.5e-9)
+    drive, output = post.falling_transfer(t, x, y, 4.5e-9)
+    assert drive[0] == pytest.approx(-0.8) and drive[-1] == pytest.approx(0.8)
+    assert np.all(np.diff(drive) > 0)
+    assert np.allclose(output, 0.45 * np.tanh(0.8 * drive / 0.45), atol=1e-4)
+    assert measure.compression_point(drive, output) == pytest.approx(tanh_compression(0.8, 0.45), rel=0.01)
+
+
+def test_post_refuses_a_drive_that_does_not_fall():
+    post = post_module()
+    t, x = ramp_run()
     with pytest.raises(measure.MeasureError):
-        post.transfer_points(sweep.replace("transfer 0.020 0.016", "transfer 0.020 nan?"))
+        post.falling_transfer(t, -x, x, 4.5e-9)
     with pytest.raises(measure.MeasureError):
-        post.transfer_points(sweep.replace("transfer 0.020 0.016", "transfer 0.020"))
-    with pytest.raises(measure.MeasureError):
-        post.transfer_points(sweep.replace("transfer 0.020 0.016", "transfer 0.020 nan"))
-    with pytest.raises(measure.MeasureError):
-        post.transfer_points("transfer 0.0 0.0\ntransfer 0.02 0.01\n")
+        post.falling_transfer(t, x, x, 12.49e-9)
