@@ -512,6 +512,14 @@ Tap pair Vbc
    1.22 V in op_summer), the edge of the 0.3 V that the design allows, and
    the sign quad 0.13 V at rest.
 
+Tap speed
+   On the summer's deck at tt with h2 at code 31 and its data stepped with
+   20 ps edges through 206 Ω, the summing node stepped 126 mV with 23 ps of
+   delay and a 27 ps 10 to 90 % rise, against 125 mV, 22 ps and 23 ps with
+   the sign buffer (a scratch transient, not a bench). The sign levels
+   settle in about 1 ns, which matters only at a sign change. The DAC step
+   bench is not built.
+
 Code zero
    Both DAC kinds keep a defined state at code zero. In the summer's taps
    the 275 kΩ keep-alive (2 to 3 µA) and the bleeds keep the pair and the
