@@ -516,9 +516,10 @@ Tap speed
    On the summer's deck at tt with h2 at code 31 and its data stepped with
    20 ps edges through 206 Ω, the summing node stepped 126 mV with 23 ps of
    delay and a 27 ps 10 to 90 % rise, against 125 mV, 22 ps and 23 ps with
-   the sign buffer (a scratch transient, not a bench). The sign levels
-   settle in about 1 ns, which matters only at a sign change. The DAC step
-   bench is not built.
+   the sign buffer (a scratch transient, not a bench). The sign levels'
+   time constant, 35 kΩ into about 25 fF, is about 1 ns (estimated, not
+   simulated), which matters only at a sign change. The DAC step bench is
+   not built.
 
 Code zero
    Both DAC kinds keep a defined state at code zero. In the summer's taps
