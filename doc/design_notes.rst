@@ -503,7 +503,11 @@ Sign steering at ff_cold
    slow transient fall of the drive instead (0.2 V/ns).
    Decks op_summer, op_quad, op_ctle, op_idac, op_err_slicer,
    op_tap_select, op_clk_buf, ctle, return_loss and summer give no stepping
-   line at tt, ss_cold and ff_cold.
+   line at tt, ss_cold and ff_cold, and at ss_hot each gives as many lines
+   as before. The whole lane's operating point, in a copy of the lane
+   bench's deck with its transient replaced by an op and run outside
+   signoff, took one Newton pass at tt, ss_cold and ff_cold (50, 33 and 35
+   iterations). The lane's transient was not run.
 
 Tap pair Vbc
    Without the sign buffer the tap pair's base sits one Vbe under level A
