@@ -495,8 +495,10 @@ Sign steering at ff_cold
    nodes to NaN at some codes, and the tap now starts near its levels. The
    sign bases' start decides it: started at their on level (vcc − 0.21 V)
    every code needed stepping at tt, at vcc − 0.4 V codes ±16 did at
-   ss_cold, and at vcc − 0.3 V codes 0, ±1, ±2, ±7, ±16, ±30 and ±31
-   converged in one pass at tt, ss_cold and ff_cold on the summer's deck.
+   ss_cold. At vcc − 0.3 V the summer's deck, run with one code at a time
+   so that each op starts from Newton's start, converged in one pass at tt,
+   ss_cold and ff_cold for codes 0, ±1 to ±5, ±7, ±9, ±12, ±15, ±16, ±20,
+   ±25 and ±29 to ±31 (on commit 392b9da's summer).
    A DC sweep starts its first point without the nodesets and needed gmin
    stepping at ss_cold and ff_cold, and one op a point took over an hour at
    ss_hot, where every op steps. The summer bench takes the transfer from a
