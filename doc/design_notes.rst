@@ -538,7 +538,7 @@ Summer compression
    With 85 Ω of degeneration the summer's 1 dB compression point was 305 mV
    (differential input) at tt, against 449 mV of the CTLE's largest output
    at its top code with 800 mVppd through the 14 dB stripline (summer bench
-   on commit 92d98af's summer). With 200 Ω and the same 4.5 mA the points
+   in an earlier form, on commit 92d98af's summer). With 200 Ω and the same 4.5 mA the points
    are 610, 685, 651 and 545 mV at tt, ss_hot, ss_cold and ff_cold, against
    451, 450, 550 and 420 mV. The bench drives the summer's input out to
    ±0.8 V, past its range, so the reports of tail Vce beyond 1.6 V there
@@ -548,12 +548,11 @@ Summer compression
 h0 at the summing node
    From a lone bit through the stripline, pad, CTLE at code 8 and summer,
    h0 is 164 mV at tt, 161 mV at ss_hot, 195 mV at ss_cold and 159 mV at
-   ff_cold, against the
-   signal budget's 175 mV, where the first lane's gain put it at 320 mV or
-   more. At code 8 h0 + h1 is 164 to 180 mV (the error threshold's full
-   scale is 300 mV), |h1| at most 15 mV, h2 at most 13 mV and h3 7 mV, while
-   a tap's full scale at the summing node is 62 mV (op_summer, code 31 on
-   both taps, 125 mV). At code 15 |h1| reaches 88 mV at ss_cold against the
+   ff_cold, against the signal budget's 175 mV, where the first lane's gain
+   put it at 320 mV or more. At code 8 h0 + h1 is 156 to 180 mV (the error
+   threshold's full scale is 300 mV), |h1| at most 15 mV, h2 at most 13 mV
+   and h3 7 mV, while a tap's full scale at the summing node is 62 mV
+   (op_summer, code 31 on both taps, 125 mV). At code 15 |h1| reaches 88 mV at ss_cold against the
    threshold DAC's 150 mV, and h0 − h1 reaches 370 mV there, beyond the
    error threshold's range, so the adapted CTLE code must stay under the
    top. The offsets are not estimated here.
