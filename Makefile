@@ -6,12 +6,15 @@ CHANNELS := benches/channel/stripline_14db.sp benches/channel/stripline_18db.sp
 
 .PHONY: all channel model test lane signoff plots clean
 
-all: channel model
+all: channel benches/summer.sp model
 
 channel: $(CHANNELS)
 
 $(CHANNELS) &: benches/channel/stripline.py
 	$(PYTHON) benches/channel/stripline.py benches/channel
+
+benches/summer.sp: benches/summer_deck.py benches/channel/stripline_14db.sp welsor/prbs.py
+	$(PYTHON) benches/summer_deck.py
 
 model:
 	$(MAKE) -C model
