@@ -487,3 +487,99 @@ Settling in track
    band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
    to 7 and the same miss. The mend is the smaller step in track (Training
    logic, Step in track).
+
+Summer repairs
+--------------
+
+The summer's taps now apply the sign at the tap pair's collectors. The tap
+pair takes its data from the input followers through 200 Ω and sinks the
+DAC cells' current through 200 Ω. An HBT quad above its collectors, with
+bases at resistor-ratio levels (on at about vcc − 0.21 V, off at about
+vcc − 0.58 V), passes each collector to one summing node or the other. The
+main pair's degeneration is 200 Ω, for a gain of about 0.8 into the quad's
+100 Ω loads. The figures below come from ``signoff sim`` runs on commit
+e8524b8 (benches op_summer and the others named) and on the summer bench
+as it is committed, unless another run is named.
+
+Sign steering at ff_cold
+   The sign buffer's emitters and the cascode's emitter sat on MOS switches
+   that are off at Newton's first step, with only the 175 kΩ and 275 kΩ
+   keepers as DC paths, and at ff_cold codes −1 and −31 needed gmin
+   stepping. The sign buffer, its NMOS tail and steering switches and the
+   cascode are gone. Every node of a tap now has a conducting HBT or a
+   resistor as its DC path at any code and sign. Equal 175 kΩ bleeds on
+   both collectors carry the idle side of the pair, and their 8 µA reach
+   the summing nodes as common mode at either sign.
+
+   The start is still narrow. From 0 V Newton ran the HBTs' self-heating
+   nodes to NaN at some codes, and the tap now starts near its levels. The
+   sign bases' start decides it: started at their on level (vcc − 0.21 V)
+   every code needed stepping at tt, at vcc − 0.4 V codes ±16 did at
+   ss_cold. At vcc − 0.3 V the summer's deck, run with one code at a time
+   so that each op starts from Newton's start, converged in one pass at tt,
+   ss_cold and ff_cold for codes 0, ±1 to ±5, ±7, ±9, ±12, ±15, ±16, ±20,
+   ±25 and ±29 to ±31 (on commit 392b9da's summer).
+   A DC sweep starts its first point without the nodesets and needed gmin
+   stepping at ss_cold and ff_cold, and one op a point took over an hour at
+   ss_hot, where every op steps. The summer bench takes the transfer from a
+   slow transient fall of the drive instead (0.2 V/ns).
+   Decks op_summer, op_quad, op_ctle, op_idac, op_err_slicer,
+   op_tap_select, op_clk_buf, ctle, return_loss and summer give no stepping
+   line at tt, ss_cold and ff_cold, and at ss_hot each gives as many lines
+   as before. The whole lane's operating point, in a copy of the lane
+   bench's deck with its transient replaced by an op and run outside
+   signoff, took one Newton pass at tt, ss_cold and ff_cold (50, 33 and 35
+   iterations). The lane's transient was not run.
+
+Tap pair Vbc
+   Without the sign buffer the tap pair's base sits one Vbe under level A
+   and its collector one Vbe under the sign quad's on level. At full scale
+   at ss_cold the pair has 0.30 V of forward Vbc (follower 1.52 V, collector
+   1.22 V in op_summer), the edge of the 0.3 V that the design allows, and
+   the sign quad 0.13 V at rest.
+
+Tap speed
+   On the summer's deck at tt with h2 at code 31 and its data stepped with
+   20 ps edges through 206 Ω, the summing node stepped 126 mV with 23 ps of
+   delay and a 27 ps 10 to 90 % rise, against 125 mV, 22 ps and 23 ps with
+   the sign buffer (a scratch transient, not a bench). The sign levels'
+   time constant, 35 kΩ into about 25 fF, is about 1 ns (estimated, not
+   simulated), which matters only at a sign change. The DAC step bench is
+   not built.
+
+Code zero
+   Both DAC kinds keep a defined state at code zero. In the summer's taps
+   the 275 kΩ keep-alive (2 to 3 µA) and the bleeds keep the pair and the
+   quad conducting. The idac's keep-alive of an eighth of an LSB flows
+   through the selected sign transistor (op_idac zero_lsb 0.12 at tt, 0.15
+   at ss_cold, 0.12 at ff_cold).
+
+Summer compression
+   With 85 Ω of degeneration the summer's 1 dB compression point was 305 mV
+   (differential input) at tt, against 449 mV of the CTLE's largest output
+   at its top code with 800 mVppd through the 14 dB stripline (summer bench
+   in an earlier form, on commit 92d98af's summer). With 200 Ω and the same 4.5 mA the points
+   are 610, 685, 651 and 545 mV at tt, ss_hot, ss_cold and ff_cold, against
+   451, 450, 550 and 420 mV. The bench drives the summer's input out to
+   ±0.8 V, past its range, so the reports of tail Vce beyond 1.6 V there
+   (168 at ff_cold) are printed apart as ``transfer_soa_reports`` and not
+   counted in ``soa_reports``.
+
+h0 at the summing node
+   From a lone bit through the stripline, pad, CTLE at code 8 and summer,
+   h0 is 164 mV at tt, 161 mV at ss_hot, 195 mV at ss_cold and 159 mV at
+   ff_cold, against the signal budget's 175 mV, where the first lane's gain
+   put it at 320 mV or more. At code 8 h0 + h1 is 156 to 180 mV (the error
+   threshold's full scale is 300 mV), |h1| at most 15 mV, h2 at most 13 mV
+   and h3 7 mV, while a tap's full scale at the summing node is 62 mV
+   (op_summer, code 31 on both taps, 125 mV). At code 15 |h1| reaches 88 mV at ss_cold against the
+   threshold DAC's 150 mV, and h0 − h1 reaches 370 mV there, beyond the
+   error threshold's range, so the adapted CTLE code must stay under the
+   top. The offsets are not estimated here.
+
+Summer current
+   The summer draws 6.84 mA at full taps at tt (op_summer, code 31: 1.03 mA
+   from its vcc pin and 3.52 and 2.29 mA sunk from the summing nodes),
+   against 7.8 mA before. The two sign buffers' 0.5 mA tails and the cascode
+   divider are gone. The main pair keeps its 4.5 mA, because its 1 dB point
+   at the output is bounded by the tail current into the quad's 100 Ω loads.
