@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+"""Bench offset: static and clocked trip points of the five slicers in one
+mismatch sample, before trim and at the codes of the logic's search rule."""
+
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from welsor import measure, offset, rawfile  # noqa: E402
+from welsor.codes import LIMIT, dac_lines  # noqa: E402
+
+PERIOD = 200e-12
+TRACK = 0.4
+CLOCK_EDGE = 25e-12 / 0.6
+EDGE = 20e-12
+SETTLE = 150e-12
+HOLD = 250e-12
+# The trims of different runs differ, which moves the summing node by a few
+# microvolts at most; another mismatch draw moves it by millivolts.
+START_TOLERANCE = 20e-6
+LSB_GUESS = 1.5e-3
+STEP_MV = 1.0
+STEPS = 9
+LEAD = 2
+CLOCK_START = 0.3e-9
+# The even slicers sample 70 ps after a step reaches the pad and the odd ones
+# 100 ps later, so that both see the step settled at the summing node.
+EVEN_DELAY = 70e-12
+READ_DELAY = 150e-12
+SWING = 0.05
+SWEEP_VOLTS = 0.2
+RAMP = 1.0e-9
+GAIN_VOLTS = 0.02
+CTLE_START = 8
+SEARCH_RUNS = 6
+
+SLICERS = offset.SLICERS
+GROUPS = {"even": ["e1", "e0", "er"], "odd": ["o1", "o0"]}
+TRACK_LEVEL = {"even": -TRACK, "odd": TRACK}
+MASTER = {"e1": "xquad.xe1.m", "e0": "xquad.xe0.m", "o1": "xquad.xo1.m", "o0": "xquad.xo0.m", "er": "xerr.xslice.m"}
+LATCH = {"e1": "xquad.se1", "e0": "xquad.se0", "o1": "xquad.so1", "o0": "xquad.so0", "er": "xerr.s"}
+INJECTION = {"e1": "e1", "e0": "e0", "o1": "o1", "o0": "o0", "er": "ei"}
+UNITS = {"thr_e1": "unit_h1", "thr_e0": "unit_h1", "thr_o1": "unit_h1", "thr_o0": "unit_h1", "thr_er": "unit_er"}
+LINE_NAMES = ["s", "m0"] + [f"t{k}" for k in range(1, 16)]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError("missing environment: " + " ".join(missing))
+    return {name: os.environ[name] for name in needed}
+
+
+def load_units(corner, path=None):
+    path = Path(path or os.environ.get("WELSOR_CODES", ROOT / "benches" / "lane_codes.toml"))
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    if corner not in table:
+        raise BenchError(f"{path} has no codes for corner {corner}")
+    return {key: table[corner][key] for key in ("unit_h1", "unit_trim", "unit_er")}
+
+
+class Plan:
+    """Piecewise-linear input and clock of one run, both starting at zero,
+    and the trim codes, which hold from the operating point on."""
+
+    def __init__(self, codes=None):
+        self.vin = [(0.0, 0.0)]
+        self.vck = [(0.0, 0.0)]
+        self.codes = dict(codes or {slicer: 0 for slicer in SLICERS})
+        for slicer, code in self.codes.items():
+            if abs(code) > LIMIT:
+                raise BenchError(f"code {code} for {slicer} is out of range")
+
+    @staticmethod
+    def _move(points, time, value, edge=EDGE):
+        if time < points[-1][0]:
+            raise BenchError(f"stimulus moves back in time at {time:.4e} s")
+        if value != points[-1][1]:
+            if time > points[-1][0]:
+                points.append((time, points[-1][1]))
+            points.append((time + edge, value))
+
+    def input(self, time, value, edge=EDGE):
+        self._move(self.vin, time, value, edge)
+
+    def clock(self, time, value, edge=CLOCK_EDGE):
+        self._move(self.vck, time, value, edge)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
+
+
+def deck(env, units, plan, stop, saved, raw):
+    vdd = float(env["SIGNOFF_VDD"])
+    lines = [
+        "offset bench",
+        f".include {env['SIGNOFF_HEADER']}",
+        f".include {env['SIGNOFF_NETLIST']}",
+        ".option warn=1 maxwarns=100000",
+        ".param " + " ".join(f"{key}={value}" for key, value in units.items()),
+        "",
+        "* supplies and bias",
+        "vcc vcc 0 {vcc}",
+        "vdd vdd 0 {vdd}",
+        "iref vcc iref 100u",
+        "xbias iref vbn vbm vcc vdd 0 bias",
+        "",
+        "* Input and clock are floating sources behind 50 ohm a side, so that the",
+        "* pad's and the clock buffer's own terminations set the common modes. Both",
+        "* are dc coupled, because the clock is held in either state for the static",
+        "* trip points. Both start at zero: ngspice finds no operating point in one",
+        "* Newton pass with a differential step on either.",
+        f"vin src_p src_n {pwl(plan.vin)}",
+        "rsrc_p src_p pad_p 50",
+        "rsrc_n src_n pad_n 50",
+        "xcpad_p pad_p 0 cparasitic c=200f",
+        "xcpad_n pad_n 0 cparasitic c=200f",
+        f"vck cks_p cks_n {pwl(plan.vck)}",
+        "rck_p cks_p cki_p 50",
+        "rck_n cks_n cki_n 50",
+        "xclk cki_p cki_n ckq_p ckq_n ckx_p ckx_n vbn vcc vdd 0 clk_buf",
+        "xw_ckq_p ckq_p 0 cparasitic c=20f",
+        "xw_ckq_n ckq_n 0 cparasitic c=20f",
+        "xw_ckx_p ckx_p 0 cparasitic c=20f",
+        "xw_ckx_n ckx_n 0 cparasitic c=20f",
+        "",
+        "* front end with the short on and the ctle at the calibration start code",
+        "xpad pad_p pad_n in_p in_n vcc vdd 0 rx_pad",
+        "xctle in_p in_n lin_p lin_n vdd " + " ".join("vdd" if CTLE_START >> k & 1 else "0" for k in range(4)) + " vbn vcc vdd 0 ctle",
+        "xw_in_p in_p 0 cparasitic c=10f",
+        "xw_in_n in_n 0 cparasitic c=10f",
+        "xw_lin_p lin_p 0 cparasitic c=20f",
+        "xw_lin_n lin_n 0 cparasitic c=20f",
+        "",
+        "* summer with both taps at zero, fed by the tap select",
+        "xsummer lin_p lin_n h2_p h2_n h3_p h3_n",
+        "+ " + " ".join(["0"] * 17),
+        "+ " + " ".join(["0"] * 17),
+        "+ vbm sum_p sum_n vbn vcc vdd 0 summer",
+        "xw_sum_p sum_p 0 cparasitic c=20f",
+        "xw_sum_n sum_n 0 cparasitic c=20f",
+        "xw_h2_p h2_p 0 cparasitic c=20f",
+        "xw_h2_n h2_n 0 cparasitic c=20f",
+        "xw_h3_p h3_p 0 cparasitic c=20f",
+        "xw_h3_n h3_n 0 cparasitic c=20f",
+        "",
+        "* slicers",
+        "xquad sum_p sum_n ckq_p ckq_n ev_p ev_n od_p od_n e1_p e1_n e0_p e0_n o1_p o1_n o0_p o0_n vbn vcc vdd 0 quad",
+        "xerr sum_p sum_n ckq_p ckq_n dv2_p dv2_n dv4_p dv4_n 0 0 0 ei_p ei_n er_p er_n vbn vcc vdd 0 err_slicer",
+        "xw_ev_p ev_p 0 cparasitic c=20f",
+        "xw_ev_n ev_n 0 cparasitic c=20f",
+        "xw_od_p od_p 0 cparasitic c=20f",
+        "xw_od_n od_n 0 cparasitic c=20f",
+        "xw_er_p er_p 0 cparasitic c=10f",
+        "xw_er_n er_n 0 cparasitic c=10f",
+        "xc2mos_er er_p er_n er vbn vcc vdd 0 c2mos",
+        "",
+        "* next stages of the quad",
+        "xtaps ev_p ev_n od_p od_n ckx_p ckx_n h2_p h2_n h3_p h3_n vbn vcc vdd 0 tap_select",
+        "xdemux ev_p ev_n od_p od_n ckx_p ckx_n",
+        "+ " + " ".join(f"d{k}_p d{k}_n" for k in range(8)),
+        "+ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n vbn vcc vdd 0 demux_cml",
+        "xw_dv2_p dv2_p 0 cparasitic c=20f",
+        "xw_dv2_n dv2_n 0 cparasitic c=20f",
+        "xw_dv4_p dv4_p 0 cparasitic c=20f",
+        "xw_dv4_n dv4_n 0 cparasitic c=20f",
+        "",
+        "* threshold dacs at zero",
+    ]
+    for dac, unit in UNITS.items():
+        node = INJECTION[dac.split("_")[1]]
+        lines.append(f"x{dac} {node}_p {node}_n " + " ".join(["0"] * 17) + f" vbm vcc vdd 0 idac unit={{{unit}}}")
+    lines += ["", "* trim dacs, each segmented line on its own source (welsor.codes)"]
+    for slicer in SLICERS:
+        node = INJECTION[slicer]
+        names = [f"l_{slicer}_{line}" for line in LINE_NAMES]
+        lines.append(f"xtrim_{slicer} {node}_p {node}_n " + " ".join(names) + " vbm vcc vdd 0 idac unit={unit_trim}")
+        for name, level in zip(names, dac_lines(plan.codes[slicer])):
+            lines.append(f"v{name} {name} 0 {vdd if level else 0}")
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v({node})" for node in saved),
+        f"tran 2p {stop:.5e} 0 10p",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name):
+    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    shutil.copy(init, folder / ".spiceinit")
+    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted|timestep too small", text, re.IGNORECASE | re.MULTILINE):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise BenchError(f"ngspice failed in {name} (exit {result.returncode}):\n{tail}")
+    return text
+
+
+class Runner:
+    """Runs the decks of one sample in its folder. Each run starts from its
+    own operating point, and the summing node there must agree with the
+    first run's, which shows that every run drew the same mismatch."""
+
+    def __init__(self, env, units):
+        self.env = env
+        self.units = units
+        self.folder = Path(env["SIGNOFF_DIR"])
+        self.logs = []
+        self.start = None
+        self.start_difference = 0.0
+        self.cpu = {}
+
+    def run(self, name, plan, stop, saved):
+        text = deck(self.env, self.units, plan, stop, saved, f"{name}.raw")
+        (self.folder / f"{name}.sp").write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        self.logs.append(run_ngspice(self.folder, name))
+        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        vectors = rawfile.read(self.folder / f"{name}.raw")
+        if rawfile.vector(vectors, "time")[-1] < stop * 0.999:
+            raise BenchError(f"{name} stopped before {stop:.4e} s")
+        start = differential(vectors, "sum")[0]
+        if self.start is None:
+            self.start = start
+        self.start_difference = max(self.start_difference, abs(start - self.start))
+        if self.start_difference > START_TOLERANCE:
+            raise BenchError(f"{name} starts {1e6 * (start - self.start):.1f} uV away from the first run, so its mismatch differs")
+        return vectors
+
+
+def differential(vectors, node):
+    return rawfile.vector(vectors, f"v({node}_p)") - rawfile.vector(vectors, f"v({node}_n)")
+
+
+MASTERS = ["sum_p", "sum_n"] + [f"{MASTER[slicer]}_{side}" for slicer in SLICERS for side in "pn"]
+
+
+def static_run(runner):
+    """Trip points at code 0 with the clock held in track: a hold at zero,
+    holds at plus and minus GAIN_VOLTS for the gains, then a slow ramp up
+    and down over the sweep, for each phase in turn."""
+    plan = Plan()
+    time = 100e-12
+    marks = {}
+    for group in GROUPS:
+        plan.clock(time, TRACK_LEVEL[group])
+        time += 150e-12 + SETTLE
+        mark = marks[group] = {"zero": time - 10e-12}
+        plan.input(time, GAIN_VOLTS)
+        time += EDGE + HOLD
+        mark["plus"] = time - 10e-12
+        plan.input(time, -GAIN_VOLTS)
+        time += EDGE + HOLD
+        mark["minus"] = time - 10e-12
+        plan.input(time, -SWEEP_VOLTS, edge=100e-12)
+        time += 100e-12 + SETTLE
+        plan.input(time, SWEEP_VOLTS, edge=RAMP)
+        mark["up"] = (time, time + RAMP)
+        time += RAMP
+        plan.input(time, -SWEEP_VOLTS, edge=RAMP)
+        mark["down"] = (time, time + RAMP)
+        time += RAMP
+        plan.input(time, 0.0, edge=100e-12)
+        time += 100e-12 + 50e-12
+    vectors = runner.run("static", plan, time, MASTERS)
+
+    t = rawfile.vector(vectors, "time")
+    summed = differential(vectors, "sum")
+    result = {"trip": {}, "slope": {}, "zero": {}, "gain": {}}
+    for group, members in GROUPS.items():
+        mark = marks[group]
+        plus = offset.value_at(t, summed, mark["plus"])
+        minus = offset.value_at(t, summed, mark["minus"])
+        result["gain"][group] = (plus - minus) / (2 * GAIN_VOLTS)
+        for slicer in members:
+            master = differential(vectors, MASTER[slicer])
+            result["trip"][slicer] = offset.static_trip(t, summed, master, mark["up"], mark["down"], mark["zero"])
+            result["slope"][slicer] = (offset.value_at(t, master, mark["plus"]) - offset.value_at(t, master, mark["minus"])) / (plus - minus)
+            result["zero"][slicer] = offset.value_at(t, master, mark["zero"])
+    return result
+
+
+def decision_run(runner, codes, index):
+    """Master outputs at zero input with every slicer at its code, the
+    clock held in the even slicers' track state and then in the odd
+    ones'."""
+    plan = Plan(codes)
+    time = 100e-12
+    reads = {}
+    for group, members in GROUPS.items():
+        plan.clock(time, TRACK_LEVEL[group])
+        time += CLOCK_EDGE + HOLD
+        for slicer in members:
+            reads[slicer] = time - 10e-12
+    vectors = runner.run(f"search{index}", plan, time, MASTERS)
+    t = rawfile.vector(vectors, "time")
+    return {slicer: offset.value_at(t, differential(vectors, MASTER[slicer]), reads[slicer]) for slicer in SLICERS}
+
+
+def next_step(asked, trip, slope, measured):
+    """Step (from 0, in the search's direction) to simulate next: the
+    expected first changed code from the trim step seen so far, kept
+    strictly between the bounds of the missing decision."""
+    lsb = LSB_GUESS
+    steps = [(code, level) for code, level in measured.items() if code != 0]
+    if steps:
+        code, level = max(steps, key=lambda item: abs(item[0]))
+        moved = abs((level - measured[0]) / slope)
+        if moved > 0:
+            lsb = moved / abs(code)
+    guess = int(abs(trip) // lsb) + 1
+    return min(max(guess, asked.lower + 1), asked.upper - 1)
+
+
+def trims(runner, static):
+    measured = {slicer: {0: static["zero"][slicer]} for slicer in SLICERS}
+    for index in range(SEARCH_RUNS + 1):
+        codes, results = {}, {}
+        for slicer in SLICERS:
+            known = {code: level > 0 for code, level in measured[slicer].items()}
+            try:
+                results[slicer] = offset.resolve(known)
+                codes[slicer] = results[slicer][0]
+            except offset.NeedCode as asked:
+                step = next_step(asked, static["trip"][slicer], static["slope"][slicer], measured[slicer])
+                codes[slicer] = asked.direction * step
+        if len(results) == len(SLICERS):
+            return results
+        if index == SEARCH_RUNS:
+            break
+        levels = decision_run(runner, codes, index)
+        for slicer in SLICERS:
+            if slicer not in results:
+                measured[slicer][codes[slicer]] = levels[slicer]
+    raise BenchError(f"the trim search did not finish in {SEARCH_RUNS} runs")
+
+
+def staircase_run(runner, codes, gain):
+    """Every slicer at its trim code, clocked, with the input stepped by
+    STEP_MV at the summing node each clock period up over the staircase
+    and back."""
+    levels = offset.staircase(STEPS, STEP_MV)
+    plan = Plan(codes)
+    first_rise = CLOCK_START + PERIOD / 2
+    rises = first_rise + PERIOD * np.arange(LEAD + len(levels))
+    starts = rises - EVEN_DELAY
+    scale = 1e-3 / gain
+    plan.input(100e-12, levels[0] * scale)
+    for start, level in zip(starts[LEAD:], levels):
+        plan.input(start - EDGE / 2, level * scale)
+    edge = CLOCK_START
+    level = -TRACK
+    stop = rises[-1] + PERIOD / 2 + READ_DELAY + 10e-12
+    while edge < stop:
+        plan.clock(edge - CLOCK_EDGE / 2, level)
+        level = -level
+        edge += PERIOD / 2
+    saved = ["sum_p", "sum_n", "ckq_p", "ckq_n"] + [f"{LATCH[slicer]}_{side}" for slicer in SLICERS for side in "pn"]
+    vectors = runner.run("staircase", plan, stop, saved)
+    t = rawfile.vector(vectors, "time")
+    out = {}
+    for slicer in SLICERS:
+        shift = PERIOD / 2 if slicer in ("o1", "o0") else 0.0
+        decisions = offset.decisions_at(t, differential(vectors, LATCH[slicer]), rises[LEAD:] + shift + READ_DELAY, SWING)
+        out[slicer] = (levels, decisions)
+    return out
+
+
+def main():
+    try:
+        env = environment()
+        runner = Runner(env, load_units(env["SIGNOFF_CORNER"]))
+        static = static_run(runner)
+        codes = trims(runner, static)
+        gain = static["gain"]["even"]
+        clocked = staircase_run(runner, {slicer: codes[slicer][0] for slicer in SLICERS}, gain)
+
+        figures = {}
+        name, value = offset.worst(static["trip"])
+        figures["untrimmed_mv"] = 1e3 * value
+        figures["untrimmed_worst"] = SLICERS.index(name)
+        residuals = {slicer: offset.clocked_residual(*clocked[slicer]) for slicer in SLICERS}
+        name, value = offset.worst(residuals)
+        figures["trimmed_mv"] = value
+        figures["trimmed_worst"] = SLICERS.index(name)
+        figures["range_failures"] = sum(1 for slicer in SLICERS if codes[slicer][1])
+        for slicer in SLICERS:
+            up, down = offset.staircase_trips(*clocked[slicer])
+            figures[f"untrimmed_{slicer}_mv"] = 1e3 * static["trip"][slicer]
+            figures[f"trim_{slicer}"] = codes[slicer][0]
+            figures[f"trimmed_{slicer}_mv"] = residuals[slicer]
+            figures[f"trip_up_{slicer}_mv"] = up if up is not None else float("nan")
+            figures[f"trip_down_{slicer}_mv"] = down if down is not None else float("nan")
+            figures["gain_even"] = static["gain"]["even"]
+        figures["gain_odd"] = static["gain"]["odd"]
+        figures["search_runs"] = sum(1 for name in runner.cpu if name.startswith("search"))
+        figures["start_difference_uv"] = 1e6 * runner.start_difference
+        for name, seconds in runner.cpu.items():
+            figures[f"cpu_{name}_seconds"] = seconds
+        log = "\n".join(runner.logs)
+        figures["soa_reports"] = measure.soa_reports(log)
+        figures["stepping_reports"] = measure.stepping_reports(log)
+        figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    except (BenchError, offset.OffsetError, measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
