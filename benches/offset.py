@@ -20,7 +20,8 @@ from welsor import measure, offset, rawfile  # noqa: E402
 from welsor.codes import LIMIT, dac_lines  # noqa: E402
 
 PERIOD = 200e-12
-TRACK = 0.4
+TRACK = 0.2
+CLOCK_MIDDLE = 0.8
 CLOCK_EDGE = 25e-12 / 0.6
 EDGE = 20e-12
 SETTLE = 150e-12
@@ -38,8 +39,11 @@ CLOCK_START = 0.3e-9
 EVEN_DELAY = 70e-12
 READ_DELAY = 150e-12
 SWING = 0.05
-SWEEP_VOLTS = 0.2
+SWEEP_VOLTS = 0.15
 RAMP = 1.0e-9
+# The clock moves slowly between its held states: with its 25 ps edge
+# ngspice stopped with timestep too small in the error slicer's clock gate.
+HELD_EDGE = 200e-12
 GAIN_VOLTS = 0.02
 CTLE_START = 8
 SEARCH_RUNS = 6
@@ -80,8 +84,9 @@ class Plan:
     and the trim codes, which hold from the operating point on."""
 
     def __init__(self, codes=None):
+        # ck_p starts high, the parked state that every latch's start assumes
         self.vin = [(0.0, 0.0)]
-        self.vck = [(0.0, 0.0)]
+        self.vck = [(0.0, TRACK)]
         self.codes = dict(codes or {slicer: 0 for slicer in SLICERS})
         for slicer, code in self.codes.items():
             if abs(code) > LIMIT:
@@ -107,8 +112,15 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
 
 
+def clock_side(points, vcc, side):
+    """One side of a clock at level b (high at vcc - 0.70 V, low at
+    vcc - 0.90 V) from its differential."""
+    return [(time, vcc - CLOCK_MIDDLE + side * value / 2) for time, value in points]
+
+
 def deck(env, units, plan, stop, saved, raw):
     vdd = float(env["SIGNOFF_VDD"])
+    vcc = float(env["SIGNOFF_VCC"])
     lines = [
         "offset bench",
         f".include {env['SIGNOFF_HEADER']}",
@@ -122,20 +134,27 @@ def deck(env, units, plan, stop, saved, raw):
         "iref vcc iref 100u",
         "xbias iref vbn vbm vcc vdd 0 bias",
         "",
-        "* Input and clock are floating sources behind 50 ohm a side, so that the",
-        "* pad's and the clock buffer's own terminations set the common modes. Both",
-        "* are dc coupled, because the clock is held in either state for the static",
-        "* trip points. Both start at zero: ngspice finds no operating point in one",
-        "* Newton pass with a differential step on either.",
+        "* The input is a floating source behind 50 ohm a side, so that the pad's own",
+        "* termination sets the common mode, and it starts at zero: with a",
+        "* differential step at the operating point ngspice needs gmin stepping.",
         f"vin src_p src_n {pwl(plan.vin)}",
         "rsrc_p src_p pad_p 50",
         "rsrc_n src_n pad_n 50",
         "xcpad_p pad_p 0 cparasitic c=200f",
         "xcpad_n pad_n 0 cparasitic c=200f",
-        f"vck cks_p cks_n {pwl(plan.vck)}",
-        "rck_p cks_p cki_p 50",
-        "rck_n cks_n cki_n 50",
-        "xclk cki_p cki_n ckq_p ckq_n ckx_p ckx_n vbn vcc vdd 0 clk_buf",
+        "",
+        "* The clocks come at the clock buffer's output levels through 50 ohm, ckq to",
+        "* the slicers and ckx to the tap select and the demultiplexer, parked with",
+        "* ck_p high. With clk_buf in the deck a mismatch sample or 40 mV of dc at its",
+        "* input opened the operating point with VBIC's NaN line.",
+        f"vckq_p ckqs_p 0 {pwl(clock_side(plan.vck, vcc, 1))}",
+        f"vckq_n ckqs_n 0 {pwl(clock_side(plan.vck, vcc, -1))}",
+        "rckq_p ckqs_p ckq_p 50",
+        "rckq_n ckqs_n ckq_n 50",
+        f"vckx_p ckxs_p 0 {pwl(clock_side(plan.vck, vcc, 1))}",
+        f"vckx_n ckxs_n 0 {pwl(clock_side(plan.vck, vcc, -1))}",
+        "rckx_p ckxs_p ckx_p 50",
+        "rckx_n ckxs_n ckx_n 50",
         "xw_ckq_p ckq_p 0 cparasitic c=20f",
         "xw_ckq_n ckq_n 0 cparasitic c=20f",
         "xw_ckx_p ckx_p 0 cparasitic c=20f",
@@ -259,43 +278,67 @@ def differential(vectors, node):
 MASTERS = ["sum_p", "sum_n"] + [f"{MASTER[slicer]}_{side}" for slicer in SLICERS for side in "pn"]
 
 
-def static_run(runner):
-    """Trip points at code 0 with the clock held in track: a hold at zero,
-    holds at plus and minus GAIN_VOLTS for the gains, then a slow ramp up
-    and down over the sweep, for each phase in turn."""
+def level_run(runner):
+    """Summing node at zero input and the gain from the pad, with the
+    clock held in the even slicers' track state."""
+    plan = Plan()
+    time = 100e-12
+    plan.clock(time, TRACK_LEVEL["even"], edge=HELD_EDGE)
+    time += HELD_EDGE + SETTLE
+    zero = time - 10e-12
+    plan.input(time, GAIN_VOLTS)
+    time += EDGE + HOLD
+    plus = time - 10e-12
+    plan.input(time, -GAIN_VOLTS)
+    time += EDGE + HOLD
+    minus = time - 10e-12
+    vectors = runner.run("level", plan, time, ["sum_p", "sum_n"])
+    t = rawfile.vector(vectors, "time")
+    summed = differential(vectors, "sum")
+    gain = (offset.value_at(t, summed, plus) - offset.value_at(t, summed, minus)) / (2 * GAIN_VOLTS)
+    if gain <= 0:
+        raise BenchError(f"gain from the pad to the summing node is {gain:.4g}")
+    return offset.value_at(t, summed, zero), gain
+
+
+def static_run(runner, centre):
+    """Trip points at code 0 with the clock held in track, for each phase
+    in turn: a hold at zero input, holds either side of the input that
+    brings the summing node to zero (for the master's slope), then a slow
+    ramp up and down over SWEEP_VOLTS about that input."""
     plan = Plan()
     time = 100e-12
     marks = {}
     for group in GROUPS:
-        plan.clock(time, TRACK_LEVEL[group])
-        time += 150e-12 + SETTLE
+        plan.clock(time, TRACK_LEVEL[group], edge=HELD_EDGE)
+        time += HELD_EDGE + SETTLE
         mark = marks[group] = {"zero": time - 10e-12}
-        plan.input(time, GAIN_VOLTS)
-        time += EDGE + HOLD
+        plan.input(time, centre + GAIN_VOLTS, edge=100e-12)
+        time += 100e-12 + HOLD
         mark["plus"] = time - 10e-12
-        plan.input(time, -GAIN_VOLTS)
+        plan.input(time, centre - GAIN_VOLTS)
         time += EDGE + HOLD
         mark["minus"] = time - 10e-12
-        plan.input(time, -SWEEP_VOLTS, edge=100e-12)
+        plan.input(time, centre - SWEEP_VOLTS, edge=100e-12)
         time += 100e-12 + SETTLE
-        plan.input(time, SWEEP_VOLTS, edge=RAMP)
+        plan.input(time, centre + SWEEP_VOLTS, edge=RAMP)
         mark["up"] = (time, time + RAMP)
         time += RAMP
-        plan.input(time, -SWEEP_VOLTS, edge=RAMP)
+        plan.input(time, centre - SWEEP_VOLTS, edge=RAMP)
         mark["down"] = (time, time + RAMP)
         time += RAMP
         plan.input(time, 0.0, edge=100e-12)
-        time += 100e-12 + 50e-12
+        time += 100e-12 + SETTLE
     vectors = runner.run("static", plan, time, MASTERS)
 
     t = rawfile.vector(vectors, "time")
     summed = differential(vectors, "sum")
-    result = {"trip": {}, "slope": {}, "zero": {}, "gain": {}}
+    result = {"trip": {}, "slope": {}, "zero": {}, "level": {}}
     for group, members in GROUPS.items():
         mark = marks[group]
         plus = offset.value_at(t, summed, mark["plus"])
         minus = offset.value_at(t, summed, mark["minus"])
-        result["gain"][group] = (plus - minus) / (2 * GAIN_VOLTS)
+        result["level"][group] = offset.value_at(t, summed, mark["zero"])
         for slicer in members:
             master = differential(vectors, MASTER[slicer])
             result["trip"][slicer] = offset.static_trip(t, summed, master, mark["up"], mark["down"], mark["zero"])
@@ -312,8 +355,8 @@ def decision_run(runner, codes, index):
     time = 100e-12
     reads = {}
     for group, members in GROUPS.items():
-        plan.clock(time, TRACK_LEVEL[group])
-        time += CLOCK_EDGE + HOLD
+        plan.clock(time, TRACK_LEVEL[group], edge=HELD_EDGE)
+        time += HELD_EDGE + HOLD
         for slicer in members:
             reads[slicer] = time - 10e-12
     vectors = runner.run(f"search{index}", plan, time, MASTERS)
@@ -394,9 +437,9 @@ def main():
     try:
         env = environment()
         runner = Runner(env, load_units(env["SIGNOFF_CORNER"]))
-        static = static_run(runner)
+        level, gain = level_run(runner)
+        static = static_run(runner, -level / gain)
         codes = trims(runner, static)
-        gain = static["gain"]["even"]
         clocked = staircase_run(runner, {slicer: codes[slicer][0] for slicer in SLICERS}, gain)
 
         figures = {}
@@ -415,8 +458,8 @@ def main():
             figures[f"trimmed_{slicer}_mv"] = residuals[slicer]
             figures[f"trip_up_{slicer}_mv"] = up if up is not None else float("nan")
             figures[f"trip_down_{slicer}_mv"] = down if down is not None else float("nan")
-            figures["gain_even"] = static["gain"]["even"]
-        figures["gain_odd"] = static["gain"]["odd"]
+            figures["gain"] = gain
+        figures["path_offset_mv"] = 1e3 * level
         figures["search_runs"] = sum(1 for name in runner.cpu if name.startswith("search"))
         figures["start_difference_uv"] = 1e6 * runner.start_difference
         for name, seconds in runner.cpu.items():
