@@ -4,7 +4,7 @@ CONFIG := signoff/welsor.toml
 
 CHANNELS := benches/channel/stripline_14db.sp benches/channel/stripline_18db.sp
 
-.PHONY: all channel model test lane signoff plots clean
+.PHONY: all channel model test lane offset signoff plots clean
 
 all: channel model
 
@@ -23,6 +23,9 @@ test:
 
 lane:
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+
+offset:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt -j 2
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
