@@ -467,3 +467,151 @@ Settling in track
    h3 between 1 and 6 over 10,000,000 bits, so the bench's 2 LSB settling
    band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
    to 7 and the same miss. This is open.
+
+Offset bench
+------------
+
+The offset bench (``benches/offset.py``) holds rx_pad, the CTLE with its
+short on at the calibration start code 8, the summer with both taps at
+zero, the quad, the error slicer with its c2mos, the ten idacs, the tap
+select and the CML demultiplexer, with every threshold at zero. Each
+mismatch sample is a set of ngspice runs of one netlist, so every run draws
+the same mismatch, and each run starts from the parked operating point
+(input at zero, ck_p high). A slicer's trip point is the summing-node level
+at which its master latch, held in track, changes sign, less the level at
+zero input, so it holds the offset of the CTLE and the summer as well as
+the slicer's own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what it gives
+   * - level
+     - summing node at zero input and the gain from the pad, which centre
+       the ramps
+   * - static
+     - for each phase, the clock held in track, a ramp of the input up and
+       down over plus and minus 0.15 V at the pad (about 32 mV at the
+       summing node) in 1 ns each way; the trip point is the mean of the
+       two crossings, which cancels the path's lag (``untrimmed_mv``)
+   * - search0 to search5
+     - every slicer's master output at zero input at one trim code, the
+       clock held in each track state in turn; the codes of the logic's
+       search rule are resolved from these decisions
+   * - staircase
+     - every slicer at its code, clocked at 5 GHz, the input stepped by
+       1 mV at the summing node every clock period from -9 mV to +9 mV and
+       back, each slicer read at its own latch output 150 ps after its
+       edge (``trimmed_mv``: the largest level decided on the wrong side,
+       plus half a step)
+
+Figures at tt from ``signoff sim signoff/welsor.toml offset --corner tt``
+follow. The 30-sample run was stopped after nine samples had finished or
+failed, because eight of them stopped in the staircase (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - untrimmed_mv
+     - trimmed_mv
+     - run
+   * - nominal
+     - 2.41 (er)
+     - 8.5 (er)
+     - commit ba07d65, clock through clk_buf, codes -1 and -2 (er)
+   * - 2
+     - 26.2 (e0)
+     - 9.5 (er did not trip within the staircase)
+     - commit 3fec328, 174.6 CPU seconds
+   * - 1, 3 to 9
+     - 48.7, 94.6, 58.8, 37.0, 11.0, 48.2, 12.5, 13.3
+     - none, the staircase stopped
+     - commit 3fec328, read from the stored level, static and search runs
+
+Held clock at the operating point
+   The plan's DC sweeps were dropped. An operating point with the clock
+   held away from the parked state (40 mV or more of differential at
+   clk_buf's input), or with the input away from zero, opened with VBIC's
+   NaN line and took minutes of gmin stepping, and a DC sweep from the
+   parked point into the track state did too. Every run now starts at zero
+   input with ck_p high and moves the clock and the input in a transient.
+
+Clock buffer under mismatch
+   With clk_buf in the deck every mismatch sample's operating point (seeds
+   1 and 2) needed gmin stepping, although the nominal one did not, and
+   one transient then stopped at 165 ps in the bias block's replica HBT.
+   The bench now drives ckq and ckx at the buffer's output levels (level b,
+   0.2 V swing) through 50 ohm, and the operating points of the same
+   samples converge in one pass. The cause inside clk_buf is not traced.
+
+idac step from code zero
+   A trim DAC stepped from code 0 to 8 took about 2.5 ns to settle,
+   because its common node slews by 150 mV on the cells' own current. A
+   search that steps codes in a transient would need several nanoseconds a
+   code, so no run changes a code. Each search run sets its codes at the
+   operating point, and the search rule's code is resolved from decisions
+   at a few codes, relying on the monotonic segmented DAC (a decision out
+   of order fails the bench).
+
+Start check between runs
+   Runs at code 0 start within 0.02 uV of each other. In one sample a run
+   with large trims started 1.07 mV away on the summing node (not traced),
+   so runs at other codes are held to 3 mV, still far below the path
+   offset that another draw gives.
+
+Path offset beyond the trim range
+   With the short on, the CTLE and the summer give the summing node an
+   offset of their own (``path_offset_mv``) of -0.5 mV nominal but 39.8,
+   -13.7, -77.9, -45.5, 33.2, -7.5, 43.9, 1.4 and -6.4 mV in mismatch
+   samples 1 to 9 at tt, about 40 mV rms, against a trim range of about
+   plus and minus 50 mV. Before trim the worst slicer's trip point was
+   48.7, 26.2, 94.6, 58.8, 37.0, 11.0, 48.2, 12.5 and 13.3 mV, and the
+   search ended at the range in samples 1 (o1), 3 (all five slicers), 4
+   (e0, o0) and 7 (e1). In sample 3 the first CTLE stage gave 12.6 mV, the
+   CTLE's output -29.2 mV and the summing node -78.0 mV: both CTLE stages
+   and the summer have split tails, so each tail's mismatch (the kit draws
+   npn13G2 area with 10% sigma) reaches the output as a differential
+   current. A common tail or a wider trim range is needed; neither is
+   made here.
+
+Clocked trip points
+   At every code found, the static trip point lies within one trim step of
+   zero, but the clocked staircase does not trip there. In the nominal tt
+   run (clock through clk_buf) e1 and e0 tripped at +0.5 mV going up and
+   -7.5 mV coming down, o1 and o0 at +3.5 and -4.5 mV and er at +0.5 and
+   -8.5 mV, so ``trimmed_mv`` was 8.5 mV against the specification's 8 mV.
+   In sample 2 e1 tripped at +7.5 and +0.5 mV, e0 at -0.5 and -8.5 mV, and
+   er did not trip within plus and minus 9 mV (9.5 mV reported). The
+   summing node at the sampling instants followed the staircase to within
+   0.3 mV in both directions, apart from kicks of about 1 mV in the period
+   after a slicer changed its decision, so the offset arises inside the
+   slicers. Its cause (latch memory or clock feedthrough) is not traced.
+
+Transient stops in the error slicer's trim DAC
+   In eight of the nine samples whose staircase was run, ngspice stopped
+   with timestep too small, seven times in the trim DAC of the error slicer
+   (``xtrim_er.xqn``, the sign transistor, after VBIC's NaN line) between
+   0.3 and 8.0 ns, and once in the bias block's follower (``xbias.xqf``) at
+   the first clock edge. With nominal models and the codes of sample 4
+   (error slicer at -29) it stopped in the same transistor both with the
+   clock through clk_buf and with the bench's own clock, at a bias point
+   (Vce 1.07 V, Vbe 0.78 V) with no fast excursion on its nodes. It is not
+   traced, and the error slicer and the idac are not changed here.
+
+Simulation cost
+   A sample costs about 175 CPU seconds (sample 2: level 9.6, static 28.0,
+   three search runs 29.5, staircase 107.4), against the plan's one CPU
+   minute, so 30 samples take about 90 CPU minutes. The staircase alone is
+   7.9 ns of clocked transient for the specification's plus and minus
+   9 mV and back, and the tap select and the CML demultiplexer, the quad's
+   loads, switch in every period.
+
+Operating points at large trims
+   Every level and static run and most search runs reached their
+   operating points in one Newton pass. With every trim at -31 (sample 3)
+   and at 13 to 24 (sample 5) the first search run's operating point
+   opened with VBIC's NaN line and needed gmin stepping, and so did sample
+   3's staircase at the same codes. The row ``offset_stepping`` holds the
+   count to zero and stays open.
