@@ -587,7 +587,23 @@ Clocked trip points
    summing node at the sampling instants followed the staircase to within
    0.3 mV in both directions, apart from kicks of about 1 mV in the period
    after a slicer changed its decision, so the offset arises inside the
-   slicers. Its cause (latch memory or clock feedthrough) is not traced.
+   slicers.
+
+   The likely cause is self-heating that the bench's start leaves in the
+   latches. At the parked operating point every even master holds one with
+   its hold pair's left transistor carrying the full tail, and the VBIC
+   thermal nodes of e1's master hold pair read 3.55 K and 0.02 K there.
+   Once clocked, the difference fell only to 2.2 K after 8 ns (the nominal
+   staircase deck of commit ba07d65 with those nodes saved), a thermal
+   time constant of tens of nanoseconds, far longer than the 7.4 ns
+   staircase. A difference of a few kelvin on the hold pair is a few
+   millivolts of Vbe where the latch regenerates, which drifts during the
+   staircase and separates the rising and falling trip points. A long run
+   of equal decisions, as in calibration with the input shorted, heats one
+   side in the same way at half the duty, so the trip point in use depends
+   on the recent decisions. To measure it the bench must clock the slicers
+   for several thermal time constants before the staircase, which costs
+   about 6 CPU seconds a nanosecond and is not done yet.
 
 Transient stops in the error slicer's trim DAC
    In eight of the nine samples whose staircase was run, ngspice stopped
