@@ -529,6 +529,10 @@ failed, because eight of them stopped in the staircase (below).
      - 48.7, 94.6, 58.8, 37.0, 11.0, 48.2, 12.5, 13.3
      - none, the staircase stopped
      - commit 3fec328, read from the stored level, static and search runs
+   * - nominal
+     - 2.41 (er)
+     - 8.5 (er), e1 7.5, e0 5.5, o1 and o0 4.5
+     - clock through 100 ohm (this commit's bench), codes as above
 
 Held clock at the operating point
    The plan's DC sweeps were dropped. An operating point with the clock
@@ -543,8 +547,9 @@ Clock buffer under mismatch
    1 and 2) needed gmin stepping, although the nominal one did not, and
    one transient then stopped at 165 ps in the bias block's replica HBT.
    The bench now drives ckq and ckx at the buffer's output levels (level b,
-   0.2 V swing) through 50 ohm, and the operating points of the same
-   samples converge in one pass. The cause inside clk_buf is not traced.
+   0.2 V swing) through the buffer's 100 ohm output resistance, and the
+   operating points of the same samples converge in one pass. The cause
+   inside clk_buf is not traced.
 
 idac step from code zero
    A trim DAC stepped from code 0 to 8 took about 2.5 ns to settle,
@@ -610,7 +615,11 @@ Transient stops in the error slicer's trim DAC
    with timestep too small, seven times in the trim DAC of the error slicer
    (``xtrim_er.xqn``, the sign transistor, after VBIC's NaN line) between
    0.3 and 8.0 ns, and once in the bias block's follower (``xbias.xqf``) at
-   the first clock edge. With nominal models and the codes of sample 4
+   the first clock edge. With the clock through 100 ohm rather than 50 ohm
+   the nominal staircase finished, where it had stopped in the same
+   transistor at 0.5 ns, but all four samples of a second run stopped,
+   three times in the same transistor and once in a summer tap's
+   transistor (``xsummer.xh2.xqfp``); sample 2 had finished through 50 ohm. With nominal models and the codes of sample 4
    (error slicer at -29) it stopped in the same transistor both with the
    clock through clk_buf and with the bench's own clock, at a bias point
    (Vce 1.07 V, Vbe 0.78 V) with no fast excursion on its nodes. It is not
