@@ -584,8 +584,6 @@ Summer current
    divider are gone. The main pair keeps its 4.5 mA, because its 1 dB point
    at the output is bounded by the tail current into the quad's 100 Ω loads.
 
-   to 7 and the same miss. This is open.
-
 Offset bench
 ------------
 
