@@ -238,7 +238,9 @@ Summer tap
    200 Ω in each switch source and a second inverter each moved the
    failure to other codes or corners, and were not kept. The mend needs a
    DC level for those emitters that does not rest on MOS conduction, or
-   sign steering that is not an HBT pair on MOS switches. This is open.
+   sign steering that is not an HBT pair on MOS switches. The taps now
+   steer the sign with an HBT quad on the tap pair's collectors (Summer
+   repairs).
 
 Clock park
    With the clock AC-coupled, the clock buffer's inputs sit at the same
