@@ -487,3 +487,86 @@ Settling in track
    band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
    to 7 and the same miss. The mend is the smaller step in track (Training
    logic, Step in track).
+
+Review benches
+--------------
+
+Four benches cover rows R1, R3, R4 and R5 of the design review. Each uses
+only the blocks' ports, and each reports its CPU seconds with its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - blocks
+     - stimulus
+     - figures
+   * - ``wander``
+     - rx_pad, ctle (code 0), summer, quad, err_slicer, bias
+     - transmitter at its mean, then 31 ones and 31 zeros through the
+       14 dB stripline and 10 nF coupling
+     - ``wander_mv``, the largest difference at the summing node's bit
+       centres from the same run with 10 µF coupling
+   * - ``dac_step``
+     - summer (h2 stepped, h3 at zero) loaded as in its operating-point
+       deck, and an h1 threshold idac among the lane's other idacs on the
+       quad
+     - code steps 15 to 16 and back, 0 to -1 and back, 0 to 1 and back,
+       with the two switching lines at 0 and 200 ps of skew in both orders
+     - ``summer_glitch_lsb`` and ``idac_glitch_lsb``, the worst excursion
+       beyond the end values in LSB of codes 0 to 16
+   * - ``timing_sweep``
+     - clk_buf, summer, quad, err_slicer, idacs, bias
+     - data edges moved across the clock edges in three narrowing rounds of
+       six delays, with the other phase's bits fixed so that the select
+       shows each slicer in turn
+     - ``capture_*_ps`` and ``spread_ps``
+   * - ``strobe_sweep``
+     - clk_buf, demux_cml, c2mos, demux_cmos, err_slicer, idacs, bias
+     - one strobe a word at 0.5, 1.2 and 1.9 ns after its ck312 edge
+     - ``index_changes``, ``runt_pulses``
+
+Wander reference
+   A reference run with 1 F of coupling made no progress in over two CPU
+   minutes. With 10 µF the reference wanders a thousandth as much and runs
+   as fast as the coupled run.
+
+Wander deck at the top code
+   With the CTLE at code 15 the wander deck's operating point opened with
+   the NaN line and needed gmin stepping at tt. The same deck with 50 Ω
+   tap sources, or with the pads on the source without the channel,
+   converged in one pass. The bench runs at code 0, because wander lies at
+   microseconds, where the switched degeneration caps do not act.
+
+Floating injection pairs
+   The idac step deck first held only the stepped idac and its trim on the
+   quad. The other injection pairs floated, and the operating point opened
+   with the NaN line and gmin stepping at tt. Every idac of the lane is now
+   in the deck, at code 0 where it is not stepped.
+
+idac glitch
+   The h1 threshold idac misses the one-LSB glitch row at every corner run
+   (5.5 LSB at tt, 4.9 at ss_cold, 8.8 at ff_cold). Every step overshoots,
+   even 0 to -1 with both lines switching together, and the setup step
+   from 15 to 0 drove the injection pair 130 mV past its end value. The
+   idac's code lines switch its cells without the 0.5 ns RC that the
+   summer's tap lines carry (Summer, Carry glitch), which is the likely
+   mend.
+
+Summer tap at the sign change
+   Every step from -1 to 0 drives the h2 tap pair's HBTs past vce_max for
+   tens of picoseconds: 1.607 V at tt, up to 1.74 V at ss_cold (51 reports
+   in one run). The operating points at both codes are within the limit.
+
+Clock gate without divider edges
+   The error slicer's arm is retimed on dv4, so with dv2 and dv4 held the
+   gate never opens. The timing bench drives both as square waves 80 ps
+   after each rising clock edge, and holds arm high, so that the slicer
+   fires once every 800 ps.
+
+Bias replica in the timing deck
+   With a 10 ps step limit the timing deck stopped at 3.76 ns at tt with
+   timestep too small in the bias block's replica HBT, the symptom that the
+   lane shows at ff_cold (design review, L2). Nothing at vbn or in the bias
+   block moved before the stop. With a 5 ps limit the deck runs through,
+   and the capture instants need the finer step anyway.
