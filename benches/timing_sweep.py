@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from welsor import rawfile, review  # noqa: E402
+from welsor.codes import dac_lines  # noqa: E402
 from welsor.measure import MeasureError, soa_reports, stepping_reports  # noqa: E402
 
 UI = 100e-12
@@ -152,12 +153,17 @@ def deck(env, stop, bits, moments, name):
         "rh3_n tap_low h3_n 206",
         f"xsummer lin_p lin_n h2_p h2_n h3_p h3_n {zero} {zero} vbm sum_p sum_n vbn vcc vdd 0 summer",
         "",
-        "* quad and its idacs at code 0",
+        "* quad and its idacs",
         "xquad sum_p sum_n ckq_p ckq_n ev_p ev_n od_p od_n e1_p e1_n e0_p e0_n o1_p o1_n o0_p o0_n vbn vcc vdd 0 quad",
     ]
+    # Threshold +5 (50 uA) against trim -18 (50.4 uA) leaves each slicer within
+    # a fraction of a millivolt of zero. With all eight at code 0 the
+    # operating point opened with the NaN line and needed gmin stepping.
+    threshold = " ".join("vdd" if line else "0" for line in dac_lines(5))
+    trim = " ".join("vdd" if line else "0" for line in dac_lines(-18))
     for pair in ("e1", "e0", "o1", "o0"):
-        lines.append(f"xthr_{pair} {pair}_p {pair}_n {zero} vbm vcc vdd 0 idac unit=5")
-        lines.append(f"xtrim_{pair} {pair}_p {pair}_n {zero} vbm vcc vdd 0 idac unit=1.4")
+        lines.append(f"xthr_{pair} {pair}_p {pair}_n {threshold} vbm vcc vdd 0 idac unit=5")
+        lines.append(f"xtrim_{pair} {pair}_p {pair}_n {trim} vbm vcc vdd 0 idac unit=1.4")
     lines += [
         "",
         "* error slicer armed at position 0, dividers as the demultiplexer drives them",
@@ -180,7 +186,7 @@ def deck(env, stop, bits, moments, name):
         lines.append(f"xw_{node} {node} 0 cparasitic c=20f")
     lines += [
         "",
-        ".save v(ev_p) v(ev_n) v(od_p) v(od_n) v(er_p) v(er_n)",
+        ".save v(ev_p) v(ev_n) v(od_p) v(od_n) v(er_p) v(er_n) v(sum_p) v(sum_n)",
         f".tran 2p {stop:.4e} 0 5p",
         ".control",
         "set num_threads=1",
@@ -206,7 +212,9 @@ def run_ngspice(folder, name):
 
 
 def decisions(vectors, bits, probes):
-    """(slicer, delay, early) for every probe, read from ev, od and er.
+    """(slicer, source delay, delay, early) for every probe, read from ev, od
+    and er, where the delay is that of the data's zero crossing at the
+    summing node.
 
     Each output's polarity and latency come from the header's step at
     instant HEADER, and every reading is taken 100 ps after the output's own
@@ -231,9 +239,17 @@ def decisions(vectors, bits, probes):
         else:
             latency[name] = (after[0] - instant(first), first)
 
+    # each probe's delay is taken where the slicers see it, at the summing node
+    summing = rawfile.vector(vectors, "v(sum_p)") - rawfile.vector(vectors, "v(sum_n)")
+    passes = np.sort(np.concatenate([review.edges(t, summing, 0.0, True), review.edges(t, summing, 0.0, False)]))
+
     found = []
     fired = latency["er"][1]
-    for n, delay in probes:
+    for n, source_delay in probes:
+        near = passes[np.abs(passes - instant(n) - source_delay - 20e-12) < 60e-12]
+        if len(near) != 1:
+            raise BenchError(f"the summing node crosses zero {len(near)} times near instant {n}")
+        delay = near[0] - instant(n)
         output = "ev" if n % 2 == 0 else "od"
         slicer = output[0] + ("1" if bits[n - 1] > 0 else "0")
         readings = [(slicer, output)]
@@ -244,7 +260,7 @@ def decisions(vectors, bits, probes):
             if moment > t[-1]:
                 raise BenchError(f"{output} is read after the end of the run")
             level = np.interp(moment, t, outputs[output]) * polarity[output]
-            found.append((slicer, delay, (level > 0) == (bits[n] > 0)))
+            found.append((slicer, source_delay, delay, (level > 0) == (bits[n] > 0)))
     return found
 
 
@@ -258,6 +274,7 @@ def main():
         folder = Path(env["SIGNOFF_DIR"])
 
         logs = []
+        sources = {slicer: [] for slicer in SLICERS}
         results = {slicer: [] for slicer in SLICERS}
         delays = FIRST_DELAYS
         for round_number in range(ROUNDS):
@@ -267,9 +284,10 @@ def main():
             (folder / f"{name}.sp").write_text(deck(env, stop, bits, moments, name))
             logs.append(run_ngspice(folder, name))
             vectors = rawfile.read(folder / f"{name}.raw")
-            for slicer, delay, early in decisions(vectors, bits, probes):
+            for slicer, source_delay, delay, early in decisions(vectors, bits, probes):
+                sources[slicer].append((source_delay, early))
                 results[slicer].append((delay, early))
-            brackets = [review.capture_bracket(*zip(*results[slicer])) for slicer in SLICERS]
+            brackets = [review.capture_bracket(*zip(*sources[slicer])) for slicer in SLICERS]
             low = min(bracket[0] for bracket in brackets)
             high = max(bracket[1] for bracket in brackets)
             delays = np.linspace(low, high, GROUPS + 2)[1:-1]

@@ -564,6 +564,25 @@ Clock gate without divider edges
    after each rising clock edge, and holds arm high, so that the slicer
    fires once every 800 ps.
 
+idacs at code 0 in the timing deck
+   With the eight idacs of the quad at code 0 (or all at code 1) the timing
+   deck's operating point opened with the NaN line and gmin stepping at tt.
+   Without them, or at the lane's codes, it converged in one pass. The
+   thresholds now sit at +5 (50 µA at unit 5) against trims at -18
+   (50.4 µA at unit 1.4), which leaves every quad slicer within a fraction
+   of a millivolt of zero and converges in one pass.
+
+Edge asymmetry of the summer
+   Falling data edges leave the summer about 1.2 ps later than rising ones
+   at tt. The quad's +h1 slicers see only falling probes and the -h1
+   slicers only rising ones, so every probe's delay is taken at the
+   summing node's zero crossing rather than at the source.
+
+Error threshold idac at ss_cold
+   With a 20 ps step limit the strobe deck stopped at 3.85 ns at ss_cold
+   with timestep too small in the error threshold's trim idac (code 0).
+   With the lane's 10 ps limit it runs through.
+
 Bias replica in the timing deck
    With a 10 ps step limit the timing deck stopped at 3.76 ns at tt with
    timestep too small in the bias block's replica HBT, the symptom that the
