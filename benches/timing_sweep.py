@@ -29,8 +29,9 @@ DATA_EDGE = 50e-12
 DATA_SWING = 0.1
 # transitions that no slicer is meant to catch late come this far before an instant
 EARLY = 50e-12
-HEADER = 16
-EVEN_START = 24
+# the header's +1 part holds at least one firing of the error slicer after its start
+HEADER = 24
+EVEN_START = 32
 # a group is four even instants, one firing of the error slicer
 GROUPS = 6
 FIRST_DELAYS = np.linspace(-36e-12, 24e-12, GROUPS)
