@@ -526,6 +526,57 @@ only the blocks' ports, and each reports its CPU seconds with its figures.
      - one strobe a word at 0.5, 1.2 and 1.9 ns after its ck312 edge
      - ``index_changes``, ``runt_pulses``
 
+The figures below came from ``signoff sim`` of each bench at one corner,
+on the commit named in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_cold
+     - ss_hot
+     - limit
+   * - ``wander_mv`` (a640832)
+     - 1.21
+     - 1.30
+     - 1.30
+     - 1.09
+     - 2
+   * - ``summer_glitch_lsb`` (a640832)
+     - 0.93
+     - 1.06
+     - 1.10
+     - 0.82
+     - 1
+   * - ``idac_glitch_lsb`` (a640832)
+     - 5.5
+     - 4.9
+     - 8.8
+     - 3.7
+     - 1
+   * - ``spread_ps`` (4db3fda)
+     - 3.75
+     - 4.29
+     - 3.10
+     - 4.74
+     - 2
+   * - ``index_changes``, ``runt_pulses`` (b6d8242)
+     -
+     - 0, 0
+     - 0, 0
+     -
+     - 0, 0
+
+CPU seconds a corner: wander 28 to 112, dac_step 46 to 177, timing_sweep
+287 (tt) to 635 (ss_hot), strobe_sweep 2,742 at ss_cold and 770 at
+ff_cold. The strobe sweep needs a word of 6.4 ns for each strobe position
+and a first run of 4.5 ns that finds ck312's phase, and its blocks run at
+about 90 CPU seconds a nanosecond at ss_cold, so it has three positions
+(0.5, 1.2 and 1.9 ns) and a cap of 75 minutes. At ss_hot every deck counts
+gmin-stepping lines (Operating points, Start at 125 °C).
+
 Wander reference
    A reference run with 1 F of coupling made no progress in over two CPU
    minutes. With 10 µF the reference wanders a thousandth as much and runs
@@ -546,7 +597,8 @@ Floating injection pairs
 
 idac glitch
    The h1 threshold idac misses the one-LSB glitch row at every corner run
-   (5.5 LSB at tt, 4.9 at ss_cold, 8.8 at ff_cold). Every step overshoots,
+   (5.5 LSB at tt, 4.9 at ss_cold, 8.8 at ff_cold, 3.7 at ss_hot). Every
+   step overshoots,
    even 0 to -1 with both lines switching together, and the setup step
    from 15 to 0 drove the injection pair 130 mV past its end value. The
    idac's code lines switch its cells without the 0.5 ns RC that the
