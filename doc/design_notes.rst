@@ -598,12 +598,11 @@ Floating injection pairs
 idac glitch
    The h1 threshold idac misses the one-LSB glitch row at every corner run
    (5.5 LSB at tt, 4.9 at ss_cold, 8.8 at ff_cold, 3.7 at ss_hot). Every
-   step overshoots,
-   even 0 to -1 with both lines switching together, and the setup step
-   from 15 to 0 drove the injection pair 130 mV past its end value. The
-   idac's code lines switch its cells without the 0.5 ns RC that the
-   summer's tap lines carry (Summer, Carry glitch), which is the likely
-   mend.
+   step overshoots, even 0 to -1 with both lines switching together, and
+   the setup step from 15 to 0 drove the injection pair 130 mV past its end
+   value at tt. The idac's code lines switch its cells without the 0.5 ns
+   RC that the summer's tap lines carry (Summer, Carry glitch), which is
+   the likely mend.
 
 Summer tap at the sign change
    Every step from -1 to 0 drives the h2 tap pair's HBTs past vce_max for
