@@ -467,3 +467,54 @@ Settling in track
    h3 between 1 and 6 over 10,000,000 bits, so the bench's 2 LSB settling
    band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
    to 7 and the same miss. This is open.
+
+Characterisation
+----------------
+
+The figures below come from bench model (14 dB stripline) and model_18db
+through `signoff sim` at the corner named, on the commit that adds this
+section, unless a note names another run.
+
+Error threshold out of reach
+   At 31 codes the error slicer's threshold DAC (unit_er 10, about 14.4 mV
+   an LSB at the summing node at tt) injects more current than its preamp's
+   0.5 mA tail can answer, so no input reaches that trip point: with ±1 V at
+   the pad its preamp output stayed between 0.08 and 0.39 V at code −31.
+   Code 15 is reached at 0.21 V. The error slicer's LSB is therefore measured
+   between codes 8 and 15, and the model still takes its threshold as linear
+   up to 31 codes, which is optimistic above about code 20. h0 + h1 through
+   the summer is 322 mV at tt (code 22). The error DAC's full scale must
+   stay inside the preamp's current, or its unit must drop with the gain
+   ahead of the summing node; neither is done here.
+
+Even slicers' sensitivity
+   In the clocked timing deck at tt the even slicers (e1, e0, er) decided
+   +1 for summing-node inputs down to −12 mV once they had decided +1, and
+   resolved only from 26 mV, while the odd slicers resolved down to 1.8 mV.
+   The even and odd latch clocks differ by 4 ps in duty cycle (102.5 and
+   98.2 ps high), too little to explain it, and the cause is not traced.
+   The model then leaves e1, e0 and er up to 18 mV off after calibration
+   at 90 % of the trim range (trims −16, 14 and −13 where −28 and 28 are
+   needed), because their decisions are random inside the band, and still
+   counts no PRBS-31 error at tt.
+
+Summer compression
+   The summer's 1 dB compression point is 304 mV at its input (419 mV at
+   the summing node) at tt, and the CTLE's output reaches 495 mV in the DC
+   sweep and 468 mV of linear peak over a PRBS at its best code, so the
+   CTLE can drive the summer about 4 dB past its 1 dB point (design review
+   L4). The model passes the measured transfer.
+
+Separate DC sweeps
+   Each DC sweep in ngspice begins with a new operating point. With a code
+   set, or with the first point at a large input, those points needed gmin
+   stepping at ss_cold (108 lines in the first model run there), and the
+   stepping took most of its 620 CPU seconds. Two replacements were tried
+   and dropped. A transient that swept the input slowly read the tap and
+   threshold steps 18 % and 57 % high, because a code change kicks vbm,
+   which settles with a time constant of about 12 ns. One DC sweep of a
+   schedule variable, in which the input moved and each code walked one
+   LSB a step from a single operating point, still needed gmin stepping as
+   the trim DACs left code zero (6 lines at tt, 13 at ss_cold before it was
+   stopped) and took more than three times the CPU time. The separate
+   sweeps stay, and the count is open.

@@ -84,6 +84,70 @@ stops the model with the file and the key named and exit code 1.
 `tests/cases/model_synthetic.json` is a hand-written file with numbers chosen
 for known answers. It is not a characterisation of the circuits.
 
+## Characterisation from the transistor benches
+
+`benches/characterise.py` writes the file at one corner from ngspice decks on
+the transistor schematics, which `signoff` gives the bench through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Every deck runs in the bench's own
+folder, one ngspice thread, and counts NaN, gmin-stepping, source-stepping and
+singular-matrix lines in its log (`stepping_reports`).
+
+| deck | blocks | gives |
+|---|---|---|
+| ac | transmitter (50 Ω, 10 nF), stripline with its pads, rx_pad, ctle, summer, quad and error slicer as its loads, tap inputs held | AC from 100 MHz to 40 GHz in 100 MHz steps at each CTLE code, then the pulse response by inverse FFT in 5 ps steps; the same with the short on at code 8; .noise at the summing node at codes 0 and 15 |
+| dc | rx_pad driven at DC through 50 Ω a side, ctle at code 8, summer, quad, error slicer and the ten idacs, clock parked | one DC sweep of a schedule variable that sets each code and ramps the input: the trip point of each slicer at the summing node (zero crossing of its preamp output) at codes 0, trims ±15 and ±31, thresholds ±15 and ±31 (±8 and ±15 for the error slicer), and the CTLE's output up to ±2 V at code 15 |
+| summer | summer at the CTLE's output common mode through 175 Ω, loaded by quad and error slicer | the large-signal transfer over ±0.4 V, and the summing node at tap codes ±15 and ±31 |
+| timing | clock buffer from a 5 GHz source, summer driven through 175 Ω, quad, tap select, error slicer | each slicer's clock delay (clock input to its latch clock), the quad's clock-to-Q at ev and od, and each slicer's sensitivity over a ladder of inputs from 32 mV to 1 mV |
+| h2, h3 | clock buffer, tap select driven at ev and od with the decision streams timed by the measured clock-to-Q, summer with one tap at code 31, quad and error slicer | the tap's delay from the decision's sampling instant to the middle of its step, and its 10 to 90 % time over 0.8 |
+
+The file's keys come from these measurements as follows.
+
+| key | measurement |
+|---|---|
+| pulse.codes | half of it is each cursor; the record runs from 3 UI before the peak of the reference code to 40 UI after it |
+| summer_transfer | the summer deck's sweep on 161 even input steps, held non-falling |
+| taps.*.lsb_v | the tap's step between codes 15 and 31, both signs, which leaves out the keep-alive's extra step across zero |
+| taps.*.delay_s, settle_s | the h2 and h3 decks |
+| slicers.*.offset_v | trip point at codes zero |
+| slicers.*.trim_lsb_v, threshold_lsb_v | trip-point steps as for the taps |
+| slicers.*.instant_s | the reference code's peak, moved by the slicer's clock delay less the mean of the four data slicers' |
+| slicers.*.sensitivity_v | the largest ladder input above which every input was decided right and reached half of the latch's swing 0.9 UI after the instant |
+| short_attenuation_db | peak of the pulse at code 8 over its peak with the short on |
+| noise_v_rms | the larger of the integrated output noise at codes 0 and 15, 1 MHz to 40 GHz |
+| jitter_s_rms | 1 ps, assumed |
+
+The reference code is the CTLE code that leaves the least ISI outside h1 to
+h3 at its own peak, where the CTLE loop, which adapts on d[n−4], drives it.
+The data slicers' mean instant is put on that peak, because the bench sets
+the clock phase (`phase_ps` prints the equivalent phase of the lane bench's
+clock source). The script prints every figure of the file, the cursors of
+the reference code, each level against its DAC's full scale (h0 + h1
+through the summer against 31 error-threshold LSB, h1 against 31 threshold
+LSB, h2 and h3 against 31 tap LSB, each offset against 31 trim LSB) and
+the worst of them, the summer's 1 dB compression point and the CTLE's
+largest output.
+
+The demultiplexer and the idacs are left out of the timing decks, each
+replaced by its wire load, because with them the timing run took about 200
+CPU seconds at tt.
+
+`tests/cases/model_tt.json` was written by the script in bench model at tt.
+Its generator field names the script, the reference code and its h0 and h1.
+
+## Benches model and model_18db
+
+`benches/model.py` runs the characterisation over the 14 dB or the 18 dB
+stripline, builds `model/bench/model_bench` with the product's logic
+(Verilator, default parameters) and runs it once with seed 1. The bench
+sets every slicer's offset to 90 % of its trim range, e1, o1 and er positive
+and e0 and o0 negative, holds reset for 8 cycles and runs the host's
+training sequence, then counts 10,000,000 bits of PRBS-31 with the logic's
+checker. It prints the characterisation's figures, then `settle_ui`,
+`bit_errors`, `bits_checked`, `ber_log10` with the noise and jitter that it
+assumes, `snr_db` and its parts, the eye, `ui_per_cpu_second` and the CPU
+seconds of the model and of the whole bench. A deck, the build or the model
+that fails, or a figure that is missing, ends the bench with exit code 1.
+
 ## Logic interface
 
 `LogicPorts` holds the ports of `welsor_logic` with Verilator's integer
@@ -245,7 +309,7 @@ means a usage error and 1 a failed run.
 
 ## Tests
 
-`make -C model test` runs 34 cases in `model/tests/test_model.cpp`. Each
+`make -C model test` runs 35 cases in `model/tests/test_model.cpp`. Each
 prints PASS or FAIL and the last line gives the counts. The cases that
 compare with the project's Python code run `python3` with NumPy from the
 project's root, and fail when it cannot run.
@@ -269,9 +333,10 @@ project's root, and fail when it cannot run.
 | host | one write cycle each for count enable, clear and the read, the 48-bit and 32-bit counters read low word first |
 | faults | missing file, cut JSON, wrong type, unknown and missing keys, short pulse, falling transfer, instant outside the record, negative noise; codes file faults; a logic driving a broken thermometer; the command's exit codes |
 | command | the synthetic file with its cancelling codes: no errors, snr_db 18.84, eye 350 mV |
+| transistor characterisation | `tests/cases/model_tt.json`: h0 and h1 of its reference code at the data slicers' mean instant within 0.5 mV of those that the script printed into its generator field; the codes that the trained logic held at the end of the model bench at tt give no errors in 300,000 bits and snr_db above 19.5 |
 | CPU | 2,000,000 UI of training and 10,000,000 checked bits in under a CPU minute |
 
-The last run gave `34 passed, 0 failed`. The full run of the last case took
+The last run gave `35 passed, 0 failed`. The full run of the last case took
 3.2 to 4.5 CPU seconds (2.7 to 3.7 million UI per CPU second) on the
 synthetic file, which has 5 cursors. A response of 98 cursors at 1 ps steps
 ran at 1.36 million UI per CPU second, 8.8 CPU seconds for the same run.
@@ -279,7 +344,8 @@ ran at 1.36 million UI per CPU second, 8.8 CPU seconds for the same run.
 ## Not done yet
 
 `welsor_model` still runs with the fixed-code stand-in, so its settle_ui,
-bit_errors and failure figures show nothing of training. The Verilated logic
-and the host run only in the logic's closed-loop bench, on the synthetic
-file. No characterisation from transistor benches exists yet. The model has
-not been compared with the transistor lane.
+bit_errors and failure figures show nothing of training; training runs in
+the model bench and the logic's closed-loop bench. The model takes every
+threshold as linear in its code, although the error slicer's trip point at
+31 codes lies beyond what its preamp can reach (design notes,
+Characterisation). The model has not been compared with the transistor lane.
