@@ -297,8 +297,9 @@ def summer_deck(env, lin_cm):
         "",
         "* input at the ctle's common mode through its output resistance",
         f"vcm cm 0 {lin_cm:.5f}",
+        "* the negative side mirrors the positive one, so the common mode stays put",
         "vin_p drv_p cm dc 0",
-        "vin_n cm drv_n dc 0",
+        "ein_n drv_n cm drv_p cm -1",
         "rin_p drv_p lin_p 175",
         "rin_n drv_n lin_n 175",
         "xw_lin_p lin_p 0 cparasitic c=20f",
@@ -306,12 +307,15 @@ def summer_deck(env, lin_cm):
     ]
     lines += code_sources("h2", 0, vdd) + code_sources("h3", 0, vdd)
     lines += [""] + static_taps() + [""] + summer(lines_of("h2"), lines_of("h3")) + [""] + static_clock() + [""] + slicers()
-    body = [
-        "dc vin_p -0.4 0.4 0.005",
-        "let vs = v(sum_p) - v(sum_n)",
-        "let vi = v(lin_p) - v(lin_n)",
-        "wrdata summer_transfer.txt vi vs",
-    ]
+    # each half of the sweep starts at zero input, because a start at -0.4 V needed gmin stepping
+    body = []
+    for name, end, step in (("up", 0.4, 0.005), ("down", -0.4, -0.005)):
+        body += [
+            f"dc vin_p 0 {end:g} {step:g}",
+            "let vs = v(sum_p) - v(sum_n)",
+            "let vi = v(lin_p) - v(lin_n)",
+            f"wrdata summer_{name}.txt vi vs",
+        ]
     for tap in ("h2", "h3"):
         for value in (-31, -15, 15, 31):
             body += alter_code(tap, value, vdd) + [
@@ -559,7 +563,12 @@ def main_characterise(channel, output):
     trip = trips(folder)
     ctle = ch.read_table(folder / "dc_ctle.txt", ["vl", "vs"])
     logs["summer"] = run_ngspice(folder, "summer", summer_deck(env, lin_cm))
-    transfer = ch.read_table(folder / "summer_transfer.txt", ["vi", "vs"])
+    halves = [ch.read_table(folder / f"summer_{name}.txt", ["vi", "vs"]) for name in ("up", "down")]
+    transfer = {key: np.concatenate([half[key] for half in halves]) for key in ("vi", "vs")}
+    order = np.argsort(transfer["vi"])
+    transfer = {key: value[order] for key, value in transfer.items()}
+    keep = np.concatenate(([True], np.diff(transfer["vi"]) > 0))
+    transfer = {key: value[keep] for key, value in transfer.items()}
     taps = {}
     for tap in ("h2", "h3"):
         levels = {value: echoed(logs["summer"], f"{tap}_{value}") for value in (-31, -15, 15, 31)}

@@ -505,6 +505,12 @@ Summer compression
    CTLE can drive the summer about 4 dB past its 1 dB point (design review
    L4). The model passes the measured transfer.
 
+Summer sweep common mode
+   The first summer deck swept one side of its input, so the input common
+   mode moved by 0.2 V at the ends, and at ff_cold the main pair's tail
+   passed vce_max (23 reports). The negative side now mirrors the positive
+   one.
+
 Separate DC sweeps
    Each DC sweep in ngspice begins with a new operating point. With a code
    set, or with the first point at a large input, those points needed gmin
