@@ -307,9 +307,10 @@ def summer_deck(env, lin_cm):
     ]
     lines += code_sources("h2", 0, vdd) + code_sources("h3", 0, vdd)
     lines += [""] + static_taps() + [""] + summer(lines_of("h2"), lines_of("h3")) + [""] + static_clock() + [""] + slicers()
-    # each half of the sweep starts at zero input, because a start at -0.4 V needed gmin stepping
+    # each half of the sweep starts at zero input, because a start at the end needed gmin stepping
     body = []
-    for name, end, step in (("up", 0.4, 0.005), ("down", -0.4, -0.005)):
+    # half the differential a side: 0.5 V, just past the ctle's largest output
+    for name, end, step in (("up", 0.25, 0.0025), ("down", -0.25, -0.0025)):
         body += [
             f"dc vin_p 0 {end:g} {step:g}",
             "let vs = v(sum_p) - v(sum_n)",

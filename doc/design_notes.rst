@@ -509,7 +509,9 @@ Summer sweep common mode
    The first summer deck swept one side of its input, so the input common
    mode moved by 0.2 V at the ends, and at ff_cold the main pair's tail
    passed vce_max (23 reports). The negative side now mirrors the positive
-   one.
+   one. Driven so to 0.57 V a side, the tails passed vce_max again at
+   ff_cold (44 reports), beyond the CTLE's largest output of 476 mV there,
+   so the sweep now ends at 0.5 V differential.
 
 Separate DC sweeps
    Each DC sweep in ngspice begins with a new operating point. With a code

@@ -747,9 +747,9 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
          // codes that the trained logic held at the end of the model bench at tt
          Codes codes;
          codes.ctle = 13;
-         codes.h2 = 9;
+         codes.h2 = 6;
          codes.h3 = 6;
-         codes.threshold = {-6, 6, -6, 6, 21};
+         codes.threshold = {-7, 7, -7, 7, 20};
          codes.trim = {-1, -1, -1, -1, -1};
          FixedCodeLogic logic(codes);
          RunOptions options;
