@@ -518,8 +518,8 @@ def trips(folder):
     return found
 
 
-def timing(folder, vectors, stop, trip):
-    """Clock path delay of every slicer, tap timing and sensitivity."""
+def clock_delays(vectors, stop):
+    """Delay from the clock input to each slicer's latch clock."""
     t = rawfile.vector(vectors, "time")
     if t[-1] < stop * 0.999:
         raise BenchError(f"the timing run stopped at {t[-1]:.3e} s of {stop:.3e} s")
@@ -534,12 +534,6 @@ def timing(folder, vectors, stop, trip):
         reference = rising if EVEN[slicer] else falling
         delay[slicer] = ch.edge_delay(reference[reference < t[-1] - UI], ch.clock_edges(t, gate, True), UI)
     return delay
-
-
-def instants_of(t, slicer, delay, count):
-    """Sampling instants of bits 0 .. count - 1 of the timing pattern."""
-    first = TIMING_LEAD + delay[slicer]
-    return [first + m * UI for m in range(count) if (m % 2 == 0) == EVEN[slicer]]
 
 
 def main_characterise(channel, output):
@@ -580,7 +574,7 @@ def main_characterise(channel, output):
     stop = TIMING_LEAD + SAMPLE_GUESS + len(levels) * UI
     logs["timing"] = run_ngspice(folder, "timing", timing_deck(env, lin_cm, stop))
     vectors = rawfile.read(folder / "timing.raw")
-    delay = timing(folder, vectors, stop, trip)
+    delay = clock_delays(vectors, stop)
     t_run = rawfile.vector(vectors, "time")
     node = rawfile.vector(vectors, "v(sum_p)") - rawfile.vector(vectors, "v(sum_n)")
     mean_even = np.mean([delay[s] for s in SLICERS if EVEN[s]])

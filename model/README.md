@@ -111,7 +111,7 @@ The file's keys come from these measurements as follows.
 | slicers.*.offset_v | trip point at codes zero |
 | slicers.*.trim_lsb_v, threshold_lsb_v | trip-point steps as for the taps |
 | slicers.*.instant_s | the reference code's peak, moved by the slicer's clock delay less the mean of the four data slicers' |
-| slicers.*.sensitivity_v | the largest ladder input above which every input was decided right and reached half of the latch's swing 0.9 UI after the instant |
+| slicers.*.sensitivity_v | the smallest ladder input from which every larger input was decided right and reached half of the latch's swing 0.9 UI after the instant |
 | short_attenuation_db | peak of the pulse at code 8 over its peak with the short on |
 | noise_v_rms | the larger of the integrated output noise at codes 0 and 15, 1 MHz to 40 GHz |
 | jitter_s_rms | 1 ps, assumed |
