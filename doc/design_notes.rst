@@ -525,4 +525,8 @@ Separate DC sweeps
    LSB a step from a single operating point, still needed gmin stepping as
    the trim DACs left code zero (6 lines at tt, 13 at ss_cold before it was
    stopped) and took more than three times the CPU time. The separate
-   sweeps stay, and the count is open.
+   sweeps stay, and the count is open: 0 lines at tt, 118 at ss_cold and
+   158 at ff_cold, where the characterisation took 115, 798 and 1,126 CPU
+   seconds against the plan's 120. At ss_hot every operating point needs
+   gmin stepping (see Operating points), and the bench stopped at its
+   30-minute cap in the dc deck.
