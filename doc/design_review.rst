@@ -28,7 +28,11 @@ covering part is not built yet, the part is named and the item stands in
      - The lane prints the mean differential at the pad and at the clock
        input over the settling and the compared bits, and rows
        ``lane_pad_offset`` and ``lane_clock_offset`` hold it to 2 mV at
-       every corner. The 31-ones, 31-zeros wander bench is not built yet.
+       every corner. Bench ``wander`` (31 ones and 31 zeros through the
+       14 dB stripline and the 10 nF coupling, against a 10 µF reference
+       run) holds the wander at the summing node to 2 mV (row ``wander``):
+       0.65 mV at tt on the repaired summer, 1.30 mV at ss_cold and
+       ff_cold and 1.09 mV at ss_hot on the summer before its repair.
    * - R2
      - The input short leaves 15 to 35 % of a live signal at the summer, so a
        trim search with the far end sending finds the data's 50 % point.
@@ -49,7 +53,11 @@ covering part is not built yet, the part is named and the item stands in
        (C1). CTLE bank nodes carry bias resistors. The CTLE code is frozen
        after adaptation.
      - ``tests/test_codes.py`` shows that a step of one switches at most two
-       lines. The DAC step bench with 200 ps of skew is not built yet.
+       lines. Bench ``dac_step`` steps 15 to 16, -1 to 0 and 0 to 1 with 0
+       and 200 ps of skew in both orders. On a summer tap the glitch is
+       0.93 LSB at tt, 0.91 at ss_hot, 1.07 at ss_cold and 0.98 at ff_cold;
+       on the h1 idac it is 3.7 to 8.8 LSB, because its code lines lack the
+       summer's RC. Both misses stand in ``signoff/pending``.
    * - R4
      - The error slicer's strobe crosses about 1 to 2 ns of CMOS delay, so
        temperature moves the sampled bit after align.
@@ -60,15 +68,23 @@ covering part is not built yet, the part is named and the item stands in
        error slicer retimes on dv4 (C2).
      - The error slicer's own deck at tt gave the same sampled position for
        arm delays of 200, 300, 400 and 600 ps, for all four position codes
-       (16 words), and at ss_cold for two codes (8 words). The strobe-delay
-       sweep bench with the real demultiplexers is not built yet.
+       (16 words), and at ss_cold for two codes (8 words). Bench
+       ``strobe_sweep`` (err_slicer, demux_cml, c2mos and demux_cmos, the
+       strobe 0.5, 1.2 and 1.9 ns after ck312) gives no change of the
+       sampled index and no runt pulse at ss_cold and ff_cold. The logic
+       case that moves the error sample by 2 UI is in the logic bench.
    * - R5
      - The error slicer's clock passes a gate that the data slicers' clocks
        do not, 6 to 18 ps of skew, so LMS sets h1 5 to 10 mV off.
      - degrades margin
      - All five slicers are clocked from ckq through identical gates (the
        quad's always enabled).
-     - The timing-sweep bench of the five capture instants is not built yet.
+     - Bench ``timing_sweep`` finds each slicer's 50 % capture instant at
+       the summing node. The spread is 3.10 to 4.74 ps at the four corners
+       against 2 ps, and row ``capture_spread`` stands in
+       ``signoff/pending``. The odd slicers capture 2 to 3 ps late, and the
+       ±h1 slicers of a phase differ by up to 2.2 ps; the cause is not
+       traced.
    * - R6
      - A CTLE bench loaded by the summer alone saturates the summer, so the
        boost it reports is meaningless.
@@ -108,7 +124,10 @@ covering part is not built yet, the part is named and the item stands in
      - blocks the offset rows and CI
      - The offset bench bisects each trip point at its own latch output and
        applies the search rule with one decision a step.
-     - The offset bench is not built yet.
+     - Bench ``offset`` finds static trip points with the clock held in
+       track, applies the search rule to decisions at a few codes and reads
+       one clocked staircase. It costs about 175 CPU seconds a sample
+       against the plan's 60 (design notes, Offset bench).
    * - R11
      - The energy budget left out about 28 mW.
      - degrades margin on the energy row
@@ -126,7 +145,7 @@ covering part is not built yet, the part is named and the item stands in
      - ``tests/test_codes.py``. On the summer's own deck, 200 ps of skew
        across the 15 to 16 carry of a tap moved the summing node at most
        0.87 LSB beyond the end values, and a sign flip at zero magnitude
-       1.0 LSB. The same step on the idac is not run yet.
+       1.0 LSB. Bench ``dac_step`` now runs both DACs (R3).
    * - C2
      - With only ck312 in the logic, which of the eight groups of a word the
        error slicer samples depends on CMOS delay.
@@ -157,12 +176,60 @@ covering part is not built yet, the part is named and the item stands in
        offset, so an idle clock parks every latch in a defined state, and
        the latches, dividers and registers start at their parked levels. At
        125 °C ngspice starts every npn13G2 far forward, which no block
-       change reaches.
-     - Rows ``op_*_stepping``, ``ctle_stepping``, ``return_loss_stepping``
-       and ``lane_stepping`` count the stepping lines in each log. The
-       summer's deck (and the quad's, which holds it) still steps at
-       ff_cold, and ss_hot stays open for the simulator (design notes,
-       Operating points).
+       change reaches. The summer's taps apply the sign with an HBT quad
+       on the tap pair's collectors, so no emitter rests on a MOS switch,
+       and equal bleeds keep the idle side on a DC path.
+     - Rows ``op_*_stepping``, ``ctle_stepping``, ``return_loss_stepping``,
+       ``summer_stepping`` and ``lane_stepping`` count the stepping lines in
+       each log. Every deck that holds the summer gives none at tt, ss_cold
+       and ff_cold, and an op-only copy of the lane deck converged in one
+       pass there. The tap's start rests on nodesets with a narrow window
+       (design notes, Summer repairs), and ss_hot stays open for the
+       simulator. The characterisation decks of bench ``model`` still step
+       at ss_cold and ff_cold (row ``model_stepping``).
+   * - L3
+     - A DAC at code zero leaves its sign pair's emitters without a DC
+       path: a drifted node in silicon, a near-singular row in ngspice.
+     - degrades tracking, blocks convergence
+     - The idac carries a keep-alive of an eighth of an LSB through the
+       selected sign transistor. The summer's taps carry a 275 kΩ
+       keep-alive and equal collector bleeds.
+     - ``op_idac`` prints ``zero_lsb`` of 0.12 to 0.15 LSB at tt, ss_cold
+       and ff_cold, and ``op_summer`` runs code 0. Bench ``dac_step`` steps
+       0 to 1 on both DACs (R3).
+   * - L4
+     - The summing node carried a 641 mV conditioned eye. The summer's
+       1 dB point was 305 mV at its input, against 449 mV of CTLE output
+       at the top code.
+     - blocks model agreement
+     - The summer's main pair is degenerated by 200 Ω in place of 85 Ω at
+       the same 4.5 mA, and the model passes the summer's measured
+       large-signal transfer.
+     - Bench ``summer``, row ``summer_compression``: 610, 685, 651 and
+       545 mV of 1 dB point against 451, 450, 550 and 420 mV of CTLE
+       output (tt, ss_hot, ss_cold, ff_cold).
+   * - L5
+     - h0 of 320 mV or more put the data level beyond the error threshold's
+       0 to 300 mV.
+     - blocks settling and every adapted row
+     - The summer's gain is 0.8 in place of 1.49.
+     - Bench ``summer`` prints h-1 to h3 from a lone bit at CTLE codes 8
+       and 15: h0 at code 8 is 164, 161, 195 and 159 mV (tt, ss_hot,
+       ss_cold, ff_cold), but at code 15 h0 - h1 reaches 370 mV at ss_cold.
+       Bench ``model`` prints each level against its DAC's full scale, and
+       row ``model_levels`` holds the worst under 80 %.
+   * - L7
+     - A static trip point found with the clock held misses kickback,
+       clock-gate feedthrough and latch memory.
+     - blocks the meaning of ``offset_trimmed``
+     - Static trip points with the clock held in track give the search
+       rule's codes, and one clocked 1 mV staircase at those codes is read
+       at each slicer's latch output.
+     - Bench ``offset`` at tt: 8.5 mV nominal. With the short on, the CTLE
+       and the summer give the summing node about 40 mV rms of offset in
+       mismatch, beyond the trim range in four of nine samples, and ngspice
+       stops most samples' staircases in the error slicer's trim DAC.
+       ``offset_trimmed`` stands in ``signoff/pending``.
    * - L10
      - The plan's CPU budget took the lane at about one CPU second a bit.
        The whole transistor lane at tt took 4.6 (5,559 CPU seconds for
