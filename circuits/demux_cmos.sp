@@ -1,84 +1,97 @@
-.subckt demux_cmos_lane d clock load q0 q1 q2 q3 vdd gnd
+.subckt demux_cmos_lane d open0 open1 open2 open3 q0 q1 q2 q3 vdd gnd
 
 * data delay
-* Two buffers delay the data by about as much as the ck125 tree delays the clock (145 ps at tt, 200 ps at ss_cold), which puts the sampling edge back in the middle of the bit.
+* Two buffers delay the data by about as much as the root buffer and the window gates delay the capture edge, which puts that edge back in the middle of the bit.
 xdelay0 delayed0 d vdd gnd sg13g2_buf_1
 xdelay1 delayed1 delayed0 vdd gnd sg13g2_buf_1
 xwdelay0 delayed0 gnd cparasitic c=2f
 xwdelay1 delayed1 gnd cparasitic c=5f
 
-* shift on ck125
-xs0 s0 clock delayed1 vdd vdd gnd sg13g2_dfrbpq_1
-xs1 s1 clock s0 vdd vdd gnd sg13g2_dfrbpq_1
-xs2 s2 clock s1 vdd vdd gnd sg13g2_dfrbpq_1
-xs3 s3 clock s2 vdd vdd gnd sg13g2_dfrbpq_1
-xws0 s0 gnd cparasitic c=5f
-xws1 s1 gnd cparasitic c=5f
-xws2 s2 gnd cparasitic c=5f
-xws3 s3 gnd cparasitic c=5f
-
-* load on ck312, s3 holds the earliest bit
-xq0 q0 load s3 vdd vdd gnd sg13g2_dfrbpq_1
-xq1 q1 load s2 vdd vdd gnd sg13g2_dfrbpq_1
-xq2 q2 load s1 vdd vdd gnd sg13g2_dfrbpq_1
-xq3 q3 load s0 vdd vdd gnd sg13g2_dfrbpq_1
+* capture latches, one a ck125 cycle, q0 the earliest
+xq0 q0 delayed1 open0 vdd gnd sg13g2_dlhq_1
+xq1 q1 delayed1 open1 vdd gnd sg13g2_dlhq_1
+xq2 q2 delayed1 open2 vdd gnd sg13g2_dlhq_1
+xq3 q3 delayed1 open3 vdd gnd sg13g2_dlhq_1
 
 * start state
-* With the clock parked (ck125 and ck312 low) every register holds a zero in
-* its slave, and the masters of s1 to s3 and q0 to q3 pass that zero on. A
-* register that holds has no defined DC state, and Newton from 0 V does not
-* find one in the kit's flip-flops, so each starts there. The parked
-* demux_cml leaves every data input high, and the data delay and s0's master
-* start there. At ss_cold Newton does not reach that state from a start at
-* the other data level.
+* With the clock parked (ck125 low) and the divider in reset, the window of q3
+* is open and the other three latches hold. A latch that holds has no defined
+* DC state, so each starts at zero, and q3 starts at the high level that the
+* parked demux_cml gives every data input.
 .nodeset v(delayed0)={vdd} v(delayed1)={vdd} v(xdelay0.net1)=0 v(xdelay1.net1)=0
-.nodeset v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0
-.nodeset v(xs0.clkneg)={vdd} v(xs0.clkpos)=0 v(xs0.net5)=0 v(xs0.net2)={vdd} v(xs0.net1)={vdd} v(xs0.db)=0 v(xs0.net6)=0 v(xs0.net4)={vdd}
-.nodeset v(xs1.clkneg)={vdd} v(xs1.clkpos)=0 v(xs1.net5)=0 v(xs1.net2)={vdd} v(xs1.net1)={vdd} v(xs1.db)={vdd} v(xs1.net6)={vdd} v(xs1.net4)=0
-.nodeset v(xs2.clkneg)={vdd} v(xs2.clkpos)=0 v(xs2.net5)=0 v(xs2.net2)={vdd} v(xs2.net1)={vdd} v(xs2.db)={vdd} v(xs2.net6)={vdd} v(xs2.net4)=0
-.nodeset v(xs3.clkneg)={vdd} v(xs3.clkpos)=0 v(xs3.net5)=0 v(xs3.net2)={vdd} v(xs3.net1)={vdd} v(xs3.db)={vdd} v(xs3.net6)={vdd} v(xs3.net4)=0
-.nodeset v(xq0.clkneg)={vdd} v(xq0.clkpos)=0 v(xq0.net5)=0 v(xq0.net2)={vdd} v(xq0.net1)={vdd} v(xq0.db)={vdd} v(xq0.net6)={vdd} v(xq0.net4)=0
-.nodeset v(xq1.clkneg)={vdd} v(xq1.clkpos)=0 v(xq1.net5)=0 v(xq1.net2)={vdd} v(xq1.net1)={vdd} v(xq1.db)={vdd} v(xq1.net6)={vdd} v(xq1.net4)=0
-.nodeset v(xq2.clkneg)={vdd} v(xq2.clkpos)=0 v(xq2.net5)=0 v(xq2.net2)={vdd} v(xq2.net1)={vdd} v(xq2.db)={vdd} v(xq2.net6)={vdd} v(xq2.net4)=0
-.nodeset v(xq3.clkneg)={vdd} v(xq3.clkpos)=0 v(xq3.net5)=0 v(xq3.net2)={vdd} v(xq3.net1)={vdd} v(xq3.db)={vdd} v(xq3.net6)={vdd} v(xq3.net4)=0
+.nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)={vdd}
+.nodeset v(xq0.qint)=0 v(xq0.qint_b)={vdd} v(xq0.gate_b)={vdd} v(xq0.gate_bb)=0 v(xq0.db)=0 v(xq0.net8)=0 v(xq0.net9)=0 v(xq0.net4)={vdd}
+.nodeset v(xq1.qint)=0 v(xq1.qint_b)={vdd} v(xq1.gate_b)={vdd} v(xq1.gate_bb)=0 v(xq1.db)=0 v(xq1.net8)=0 v(xq1.net9)=0 v(xq1.net4)={vdd}
+.nodeset v(xq2.qint)=0 v(xq2.qint_b)={vdd} v(xq2.gate_b)={vdd} v(xq2.gate_bb)=0 v(xq2.db)=0 v(xq2.net8)=0 v(xq2.net9)=0 v(xq2.net4)={vdd}
+.nodeset v(xq3.qint)={vdd} v(xq3.qint_b)=0 v(xq3.gate_b)=0 v(xq3.gate_bb)={vdd} v(xq3.db)=0 v(xq3.net8)={vdd} v(xq3.net4)={vdd}
 .ends
 
 .subckt demux_cmos d0 d1 d2 d3 d4 d5 d6 d7 ck125 rst_n strobe q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 ck312 arm vcc vdd gnd
 
-* ck125 tree
+* ck125 root
 xroot clock_root ck125 vdd gnd sg13g2_buf_4
-xbranch0 clock0 clock_root vdd gnd sg13g2_buf_4  $ lanes 0 and 1
-xbranch1 clock1 clock_root vdd gnd sg13g2_buf_4  $ lanes 2 and 3
-xbranch2 clock2 clock_root vdd gnd sg13g2_buf_4  $ lanes 4 and 5
-xbranch3 clock3 clock_root vdd gnd sg13g2_buf_4  $ lanes 6 and 7
 xwroot clock_root gnd cparasitic c=20f
-xwclock0 clock0 gnd cparasitic c=10f
-xwclock1 clock1 gnd cparasitic c=10f
-xwclock2 clock2 gnd cparasitic c=10f
-xwclock3 clock3 gnd cparasitic c=10f
 
-* divide by four
-* The divider runs on the falling edge of ck125, so ck312 loads the output registers half a cycle away from the shift edge.
+* divide by four on the falling edge
 xinvert clock_fall clock_root vdd gnd sg13g2_inv_2
-xdiva phase_a clock_fall phase_b_n rst_n vdd gnd sg13g2_dfrbpq_2
+xdiva phase_a clock_fall phase_b_n rst_n vdd gnd sg13g2_dfrbpq_1
 xdivb phase_b clock_fall phase_a rst_n vdd gnd sg13g2_dfrbpq_1
 xdivn phase_b_n phase_b vdd gnd sg13g2_inv_1
-xck312 ck312 phase_a vdd gnd sg13g2_buf_8  $ 32 clock pins and the logic's tree
 xwclock_fall clock_fall gnd cparasitic c=5f
 xwphase_a phase_a gnd cparasitic c=5f
 xwphase_b phase_b gnd cparasitic c=5f
 xwphase_b_n phase_b_n gnd cparasitic c=5f
+
+* divider state moved to the rising edge
+* The latches take ck125 ahead of the root buffer and pass the state while
+* ck125 is high, so the state that selects a window is settled well before
+* the next low half, with about 0.25 ns to spare at ss_cold.
+xsela select_a phase_a ck125 vdd gnd sg13g2_dlhq_1
+xselb select_b phase_b ck125 vdd gnd sg13g2_dlhq_1
+xsela_n select_a_n select_a vdd gnd sg13g2_inv_1
+xselb_n select_b_n select_b vdd gnd sg13g2_inv_1
+xwselect_a select_a gnd cparasitic c=5f
+xwselect_b select_b gnd cparasitic c=5f
+xwselect_a_n select_a_n gnd cparasitic c=5f
+xwselect_b_n select_b_n gnd cparasitic c=5f
+
+* capture windows
+* Each window is the low half of ck125 in one cycle of four and closes on the
+* rising edge, in the middle of the bit. The decode moves only while ck125 is
+* high, so no window opens twice.
+xdecode0 decode0 select_a_n select_b vdd gnd sg13g2_nor2_1
+xdecode1 decode1 select_a_n select_b_n vdd gnd sg13g2_nor2_1
+xdecode2 decode2 select_a select_b_n vdd gnd sg13g2_nor2_1
+xdecode3 decode3 select_a select_b vdd gnd sg13g2_nor2_1
+xopen0 open0 clock_fall decode0 vdd gnd sg13g2_and2_2
+xopen1 open1 clock_fall decode1 vdd gnd sg13g2_and2_2
+xopen2 open2 clock_fall decode2 vdd gnd sg13g2_and2_2
+xopen3 open3 clock_fall decode3 vdd gnd sg13g2_and2_2
+xwdecode0 decode0 gnd cparasitic c=2f
+xwdecode1 decode1 gnd cparasitic c=2f
+xwdecode2 decode2 gnd cparasitic c=2f
+xwdecode3 decode3 gnd cparasitic c=2f
+xwopen0 open0 gnd cparasitic c=10f
+xwopen1 open1 gnd cparasitic c=10f
+xwopen2 open2 gnd cparasitic c=10f
+xwopen3 open3 gnd cparasitic c=10f
+
+* word clock
+* ck312 rises with select_a, just after q3 has captured the last bit of the
+* word, so every latch holds from its rising edge to the next falling edge of
+* ck125.
+xck312 ck312 select_a vdd gnd sg13g2_buf_8
 xwck312 ck312 gnd cparasitic c=20f
 
 * lanes, q(8j+i) is d_i of cycle j
-xlane0 d0 clock0 ck312 q0 q8 q16 q24 vdd gnd demux_cmos_lane
-xlane1 d1 clock0 ck312 q1 q9 q17 q25 vdd gnd demux_cmos_lane
-xlane2 d2 clock1 ck312 q2 q10 q18 q26 vdd gnd demux_cmos_lane
-xlane3 d3 clock1 ck312 q3 q11 q19 q27 vdd gnd demux_cmos_lane
-xlane4 d4 clock2 ck312 q4 q12 q20 q28 vdd gnd demux_cmos_lane
-xlane5 d5 clock2 ck312 q5 q13 q21 q29 vdd gnd demux_cmos_lane
-xlane6 d6 clock3 ck312 q6 q14 q22 q30 vdd gnd demux_cmos_lane
-xlane7 d7 clock3 ck312 q7 q15 q23 q31 vdd gnd demux_cmos_lane
+xlane0 d0 open0 open1 open2 open3 q0 q8 q16 q24 vdd gnd demux_cmos_lane
+xlane1 d1 open0 open1 open2 open3 q1 q9 q17 q25 vdd gnd demux_cmos_lane
+xlane2 d2 open0 open1 open2 open3 q2 q10 q18 q26 vdd gnd demux_cmos_lane
+xlane3 d3 open0 open1 open2 open3 q3 q11 q19 q27 vdd gnd demux_cmos_lane
+xlane4 d4 open0 open1 open2 open3 q4 q12 q20 q28 vdd gnd demux_cmos_lane
+xlane5 d5 open0 open1 open2 open3 q5 q13 q21 q29 vdd gnd demux_cmos_lane
+xlane6 d6 open0 open1 open2 open3 q6 q14 q22 q30 vdd gnd demux_cmos_lane
+xlane7 d7 open0 open1 open2 open3 q7 q15 q23 q31 vdd gnd demux_cmos_lane
 xwd0 d0 gnd cparasitic c=5f
 xwd1 d1 gnd cparasitic c=5f
 xwd2 d2 gnd cparasitic c=5f
@@ -89,9 +102,8 @@ xwd6 d6 gnd cparasitic c=5f
 xwd7 d7 gnd cparasitic c=5f
 
 * arm
-* The arm register runs on the falling edge with the divider, because a rising-edge register would see the decode only half a cycle after the divider moves, which fails at ss_cold.
-* It samples the strobe on the falling edge where the divider shows (0, 0), the edge just before ck312 next rises and about 2.6 ns after it last rose.
-* That edge is mid-strobe for any logic delay from 0 to 2.4 ns.
+* The arm register runs on the falling edge with the divider, because a rising-edge register would see the decode only half a cycle after it moves, which fails at ss_cold.
+* It samples the strobe on the falling edge where the divider shows (0, 0).
 xstrobe_n strobe_n strobe vdd gnd sg13g2_inv_1
 xdecode arm_next phase_a phase_b strobe_n vdd gnd sg13g2_nor3_1
 xarm arm clock_fall arm_next rst_n vdd gnd sg13g2_dfrbpq_1
@@ -99,13 +111,17 @@ xwstrobe_n strobe_n gnd cparasitic c=5f
 xwarm_next arm_next gnd cparasitic c=5f
 
 * start state
-* The clock tree starts parked with ck125 low, and the divider and the arm
-* register in reset. Newton from 0 V throws the buffers' inner nodes and the
-* flip-flops far off and needs gmin stepping without this start.
+* The clock tree starts parked with ck125 low, the divider and the arm
+* register in reset, and the select latches holding the reset state. Newton
+* from 0 V throws the buffers' inner nodes and the flip-flops far off and
+* needs gmin stepping without this start.
 .nodeset v(clock_root)=0 v(xroot.net1)={vdd} v(clock_fall)={vdd}
-.nodeset v(clock0)=0 v(clock1)=0 v(clock2)=0 v(clock3)=0
-.nodeset v(xbranch0.net1)={vdd} v(xbranch1.net1)={vdd} v(xbranch2.net1)={vdd} v(xbranch3.net1)={vdd}
 .nodeset v(phase_a)=0 v(phase_b)=0 v(phase_b_n)={vdd} v(ck312)=0 v(xck312.net1)={vdd}
+.nodeset v(select_a)=0 v(select_b)=0 v(select_a_n)={vdd} v(select_b_n)={vdd}
+.nodeset v(decode0)=0 v(decode1)=0 v(decode2)=0 v(decode3)={vdd}
+.nodeset v(open0)=0 v(open1)=0 v(open2)=0 v(open3)={vdd}
+.nodeset v(xsela.qint)=0 v(xsela.qint_b)={vdd} v(xsela.gate_b)={vdd} v(xsela.gate_bb)=0 v(xsela.db)={vdd} v(xsela.net8)=0 v(xsela.net9)=0
+.nodeset v(xselb.qint)=0 v(xselb.qint_b)={vdd} v(xselb.gate_b)={vdd} v(xselb.gate_bb)=0 v(xselb.db)={vdd} v(xselb.net8)=0 v(xselb.net9)=0
 .nodeset v(arm)=0 v(arm_next)=0 v(strobe_n)={vdd}
 .nodeset v(xdiva.clkneg)=0 v(xdiva.clkpos)={vdd} v(xdiva.db)={vdd} v(xdiva.net6)={vdd} v(xdiva.net4)=0 v(xdiva.net5)=0 v(xdiva.net2)={vdd} v(xdiva.net1)={vdd}
 .nodeset v(xdivb.clkneg)=0 v(xdivb.clkpos)={vdd} v(xdivb.db)={vdd} v(xdivb.net6)={vdd} v(xdivb.net4)=0 v(xdivb.net5)=0 v(xdivb.net2)={vdd} v(xdivb.net1)={vdd}

@@ -72,21 +72,64 @@ def test_align_rejects_empty_input():
         measure.align([], prbs(7, 100))
 
 
+def staggered_outputs(t, words, period=3.2e-9):
+    """Outputs that change one after another, 0.6 ns after a rising clock
+    edge and then every 0.8 ns, as the capture latches do."""
+    outputs = []
+    for position in range(len(words[0])):
+        trace = np.zeros_like(t)
+        change = 0.6e-9 + position * 0.8e-9
+        for cycle in range(8):
+            value = words[cycle % len(words)][position]
+            start = cycle * period + change
+            trace[(t >= start) & (t < start + period)] = value * 1.2
+        outputs.append(trace)
+    return outputs
+
+
 def test_read_words_orders_outputs_in_time():
     vdd = 1.2
     t = np.arange(0, 20e-9, 10e-12)
     clock = np.where((t % 3.2e-9) < 1.6e-9, vdd, 0.0)
-    words = [[1, 0, 0, 1], [0, 1, 1, 0]]
-    outputs = []
-    for position in range(4):
-        trace = np.zeros_like(t)
-        for cycle in range(7):
-            value = words[cycle % 2][position]
-            trace[(t >= cycle * 3.2e-9) & (t < (cycle + 1) * 3.2e-9)] = value * vdd
-        outputs.append(trace)
-    bits, unknown = measure.read_words(t, clock, outputs, vdd)
+    bits, unknown = measure.read_words(t, clock, staggered_outputs(t, [[1, 0, 0, 1], [0, 1, 1, 0]]), vdd)
     assert unknown == 0
     assert list(bits[:8]) == [1, 0, 0, 1, 0, 1, 1, 0]
+
+
+def test_read_words_reads_at_the_rising_edge():
+    vdd = 1.2
+    t = np.arange(0, 20e-9, 10e-12)
+    clock = np.where((t % 3.2e-9) < 1.6e-9, vdd, 0.0)
+    outputs = staggered_outputs(t, [[1, 1, 1, 1], [0, 0, 0, 0]])
+    bits, _ = measure.read_words(t, clock, outputs, vdd)
+    assert list(bits[:8]) == [1, 1, 1, 1, 0, 0, 0, 0]
+    inverted, _ = measure.read_words(t, vdd - clock, outputs, vdd)
+    assert list(inverted[:8]) == [1, 1, 0, 0, 0, 0, 1, 1]
+
+
+def test_edge_margins_known_answer():
+    edges = [1.0, 3.0, 5.0]
+    transitions = [0.7, 1.4, 2.5, 3.9, 4.6]
+    setup, hold = measure.edge_margins(edges, transitions)
+    assert setup == pytest.approx(0.3)
+    assert hold == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("transitions, setup, hold", [([0.8, 1.5], 0.2, 0.5), ([0.5, 1.2], 0.5, 0.2)])
+def test_edge_margins_keep_setup_and_hold_apart(transitions, setup, hold):
+    assert measure.edge_margins([1.0], transitions) == pytest.approx((setup, hold))
+
+
+def test_edge_margins_take_the_worst_edge_in_either_order():
+    transitions = [0.9, 1.8, 2.5, 3.3]
+    assert measure.edge_margins([1.0, 3.0], transitions) == pytest.approx((0.1, 0.3))
+    assert measure.edge_margins([3.0, 1.0], transitions) == pytest.approx((0.1, 0.3))
+
+
+@pytest.mark.parametrize("edges, transitions", [([], [1.0]), ([1.0], []), ([1.0], [2.0]), ([2.0], [1.0])])
+def test_edge_margins_need_both_sides(edges, transitions):
+    with pytest.raises(measure.MeasureError):
+        measure.edge_margins(edges, transitions)
 
 
 def test_read_words_counts_mid_rail_samples():

@@ -21,21 +21,44 @@ def crossings(t, v, level, rising=True):
 
 
 def read_words(t, clock, outputs, vdd, margin=0.2):
-    """Bits in time order from the parallel outputs, read at each falling
-    clock edge (the outputs change just after the rising edge).
+    """Bits in time order from the parallel outputs, read at each rising
+    clock edge, where the logic reads them.
 
     Returns (bits, unknown) where unknown counts samples that lay between
     margin * vdd and (1 - margin) * vdd.
     """
     if len(outputs) == 0:
         raise MeasureError("no outputs to read")
-    edges = crossings(t, clock, vdd / 2, rising=False)
+    edges = crossings(t, clock, vdd / 2, rising=True)
     if len(edges) < 2:
-        raise MeasureError(f"the word clock has {len(edges)} falling edges")
+        raise MeasureError(f"the word clock has {len(edges)} rising edges")
     samples = np.array([np.interp(edges, t, q) for q in outputs])
     unknown = int(np.count_nonzero((samples > margin * vdd) & (samples < (1 - margin) * vdd)))
     bits = (samples > vdd / 2).astype(np.uint8)
     return bits.T.reshape(-1), unknown
+
+
+def edge_margins(edges, transitions):
+    """Smallest setup and hold of a signal around clock edges.
+
+    Setup is the time from the last transition before an edge to the edge,
+    hold the time from the edge to the first transition after it. Edges with
+    no transition on one side give no figure on that side.
+    """
+    edges = np.asarray(edges, dtype=float)
+    transitions = np.sort(np.asarray(transitions, dtype=float))
+    if edges.size == 0:
+        raise MeasureError("no clock edges to measure margins at")
+    if transitions.size == 0:
+        raise MeasureError("the signal never changes")
+    index = np.searchsorted(transitions, edges)
+    before = index > 0
+    after = index < transitions.size
+    if not before.any() or not after.any():
+        raise MeasureError("no transition on one side of every edge")
+    setup = edges[before] - transitions[index[before] - 1]
+    hold = transitions[index[after]] - edges[after]
+    return float(setup.min()), float(hold.min())
 
 
 def align(received, sent, skip=0, max_lag=None, min_agreement=0.9):
