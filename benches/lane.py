@@ -23,7 +23,7 @@ from welsor.prbs import prbs  # noqa: E402
 UI = 100e-12
 BIT_RATE = 1 / UI
 # The least that the specification allows: 1,100 bits simulated, of which
-# 1,000 are compared after 100 settling bits. The lane costs about 4.6 CPU
+# 1,000 are compared after 100 settling bits. The lane costs about 2.2 CPU
 # seconds a bit at tt, so every bit over that costs CI time.
 SENT_BITS = 1100
 SETTLE_BITS = 100

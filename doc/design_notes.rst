@@ -467,3 +467,123 @@ Settling in track
    h3 between 1 and 6 over 10,000,000 bits, so the bench's 2 LSB settling
    band is missed (settle_ui 10,264,064 UI). A 64-sample vote gave h2 from 3
    to 7 and the same miss. This is open.
+
+Lane start and cost
+-------------------
+
+CMOS demultiplexer
+   The demultiplexer first held eight kit flip-flops a lane (four shifting
+   on ck125, four loading on ck312), 2,244 transistors in all and about half
+   of the lane's device load. Each lane now has four capture latches
+   (``sg13g2_dlhq_1``), one a ck125 cycle, and the block holds 836
+   transistors. A latch's window is the low half of ck125 in its cycle of
+   four and closes on the rising edge, in the middle of the bit. The windows
+   are decoded from the ÷4 divider's state, which two latches move to the
+   rising edge. The select latches take ck125 ahead of the root buffer, so
+   the decode settles before the next low half even at ss_cold. ck312
+   follows the first select latch and rises just after the last bit of a
+   word is captured, when every latch holds. The words are read at the
+   rising edge of ck312, where the logic reads them. The arm register and
+   its decode are unchanged, so arm keeps its place against dv4.
+
+   The ``cmos_timing`` bench drives c2mos and demux_cmos from level-a
+   sources at 1.25 GHz and measures the margins around the closing windows
+   and around ck312. At tt the old register set gave a read setup of
+   3,011 ps and a hold of 183 ps, and a capture setup of 453 ps and hold of
+   326 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure (ps)
+        - tt
+        - ss_cold
+        - ff_cold
+      * - capture setup
+        - 492
+        - 545
+        - 459
+      * - capture hold
+        - 290
+        - 252
+        - 318
+      * - read setup
+        - 221
+        - 289
+        - 258
+      * - read hold
+        - 574
+        - 569
+        - 536
+
+   Because ck312 now rises about 0.25 ns later against the divider, the arm
+   register samples the strobe 2.64 ns after ck312 rises at tt, 2.44 ns at
+   ss_cold and 2.70 ns at ff_cold (2.89 ns at tt before). With 0.2 ns to
+   spare on either side, the strobe is taken inside its window for logic
+   delays from 0 to 2.2 ns at ss_cold, where the old register set was meant
+   for 0 to 2.4 ns. The word boundary moved one ck125 cycle against the CML
+   demultiplexer: the lane's latency fell from 44 to 36 bits at tt, so the
+   error sample sits 8 bits earlier in its word.
+
+Pace at ss_cold
+   On the c2mos and demux_cmos deck the old register set cost about 120 ms
+   a Newton iteration at ss_cold against 24 ms at tt, while the new one
+   costs 8.9 ms at ss_cold and 9.3 ms at tt. The 64 kit flip-flops alone
+   added about 100 ms an iteration at ss_cold to a lane iteration of about
+   27 ms, which accounts for the lane's fivefold slowdown there. Why the
+   flip-flops are so much dearer to evaluate at -40 °C was not traced. With
+   the latches, 4 ns of the ss_cold lane took 94 CPU seconds against 75 at
+   tt, with the same 667 time points and 23 % more iterations.
+
+Cost of the lane
+   Short lanes at tt (15 ns, 150 bits sent, the bench's 10 ps step limit,
+   the same machine) took 413 CPU seconds with the old register
+   set and 289 with the latches: 16,053 circuit equations against 21,003,
+   about 2,790 time points and 4.4 iterations a point in both. The whole tt
+   lane with the latches, run to the end by the bench's own command on the
+   header and netlist that ``signoff sim`` wrote (commit 77d0dfe, outside
+   signoff's cap), took 2,450 CPU seconds, 2.2 a bit for the 1,100 bits
+   simulated, and 44.5 minutes of wall time on a shared machine. It gave 0
+   bit errors over 1,000 compared bits, a conditioned eye of 650 mV and
+   0.56 UI at the summing node, 15.60 pJ/bit (cmos 0.09 against 0.27), a
+   mean differential of 0.20 mV at the pad and 0.47 mV at the clock input
+   over the compared bits, no SOA report and no stepping line. The plan's
+   figure of 1.5 CPU seconds a bit is not reached. What remains is spread
+   over the idacs (390 transistors), the CMOS demultiplexer (836), the ten
+   c2mos converters (260), 576 HBTs and 531 rppd, and a larger step limit
+   waits on the clock start.
+
+   KLU stops the transient at its first step (40 fs) with either register
+   set. Without the CMOS demultiplexer it ran, but crept at about 160 ps of
+   lane time in four CPU minutes, so it was dropped. The step limit stays at
+   10 ps (Clock start).
+
+Clock start
+   At ff_cold the lane stopped 1.25 ns into the run with VBIC's NaN line
+   and timestep too small, and at tt it did the same with a 20 ps step
+   limit. The HBT that ngspice names (the bias replica at ff_cold, the error
+   bit's c2mos follower at tt) is only the first device it checks once the
+   solution holds NaN. vbn, sense and the replica stayed within 1 mV up to
+   the failure, so the vbn loop is not the cause, and its phase margin (59
+   to 65 degrees with the lane's load, Bias start) was not measured again.
+
+   On 1.6 ns of the tt lane with a 20 ps limit the failure stayed at
+   1.25 ns with self-heating off (a copy of the kit's HBT library with
+   selft=0), with ideal resistors for rppd, with 1 GΩ from every node to
+   ground, with the clock's amplitude ramped over eight edges, without the
+   CMOS demultiplexer, and with the CML demultiplexer's or the error
+   slicer's clock held at its parked levels. It went away with no clock and
+   with the quad's clock held. A deck of bias, clock buffer and quad alone,
+   with ideal sinks on the summing node and the injection nodes, fails the
+   same way in four seconds. It passes with ideal level-b clocks of 40 to
+   120 ps edges in place of the clock buffer, and with two of the four
+   slicers removed. No HBT is out of range at the last accepted point
+   (largest forward Vbc 0.28 V), so the NaN comes from a Newton iterate
+   rather than from the circuit's state. On that deck a trapezoidal
+   damping of xmu=0.3 passes while Gear, a tighter reltol, abstol, vntol or
+   more iterations a point do not. xmu is a solver option that moves every
+   figure, so it was not taken. Removing the bypass capacitors of the quad's
+   clock gates or of the clock buffer's branches, the quad's vbn capacitor
+   or the MIM capacitors' series resistance did not help either. No circuit
+   change was found, so this is open: the lane keeps its 10 ps limit, which
+   passes at tt, and ff_cold stays pending.
