@@ -107,6 +107,7 @@ def deck(env, bits):
     saved += [f"q{k}" for k in range(32)]
     saved += [f"xcmos.xlane{lane}.delayed1" for lane in range(LANES)]
     saved += [f"xcmos.open{k}" for k in range(4)]
+    saved += [f"xcmos.select_{name}" for name in ("a", "a_n", "b", "b_n")]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved),
               f".tran 2p {stop:.4e} 0 10p",
               ".control", "set num_threads=1", "run", "write cmos_timing.raw", ".endc", ".end"]
@@ -152,6 +153,14 @@ def analyse(vectors, bits, vdd, stop):
     figures["capture_setup_ps"] = 1e12 * min(setups)
     figures["capture_hold_ps"] = 1e12 * min(holds)
 
+    # window state: settled before a window opens, held until it closes
+    clock_fall = rawfile.vector(vectors, "v(xcmos.clock_fall)")
+    opening = measure.crossings(t, clock_fall, level, True)
+    closing_all = measure.crossings(t, clock_fall, level, False)
+    state = np.concatenate([changes(f"xcmos.select_{name}") for name in ("a", "a_n", "b", "b_n")])
+    figures["select_setup_ps"] = 1e12 * measure.edge_margins(opening[opening > SETTLE], state)[0]
+    figures["select_hold_ps"] = 1e12 * measure.edge_margins(closing_all[closing_all > SETTLE], state)[1]
+
     # read: every output around every rising edge of ck312
     word_clock = rawfile.vector(vectors, "v(ck312)")
     rising = measure.crossings(t, word_clock, level, True)
@@ -161,7 +170,7 @@ def analyse(vectors, bits, vdd, stop):
     figures["read_hold_ps"] = 1e12 * hold
 
     # the arm register's edge, where the divider shows (0, 0)
-    falling = measure.crossings(t, rawfile.vector(vectors, "v(xcmos.clock_fall)"), level, True)
+    falling = opening
     phase_a = rawfile.vector(vectors, "v(xcmos.phase_a)")
     phase_b = rawfile.vector(vectors, "v(xcmos.phase_b)")
     delays = []

@@ -43,34 +43,29 @@ xwphase_b phase_b gnd cparasitic c=5f
 xwphase_b_n phase_b_n gnd cparasitic c=5f
 
 * divider state moved to the rising edge
-* The latches take ck125 ahead of the root buffer and pass the state while
-* ck125 is high, so the state that selects a window is settled well before
-* the next low half, with about 0.25 ns to spare at ss_cold.
-xsela select_a phase_a ck125 vdd gnd sg13g2_dlhq_1
-xselb select_b phase_b ck125 vdd gnd sg13g2_dlhq_1
-xsela_n select_a_n select_a vdd gnd sg13g2_inv_1
-xselb_n select_b_n select_b vdd gnd sg13g2_inv_1
+* The latches pass the state while ck125 is high, so the state that selects a
+* window holds through every low half. Each polarity has a latch of its own
+* and feeds the window gates directly, because at ss_cold the state arrives
+* late in the high half.
+xphase_a_n phase_a_n phase_a vdd gnd sg13g2_inv_1
+xsela select_a phase_a clock_root vdd gnd sg13g2_dlhq_1
+xsela_n select_a_n phase_a_n clock_root vdd gnd sg13g2_dlhq_1
+xselb select_b phase_b clock_root vdd gnd sg13g2_dlhq_1
+xselb_n select_b_n phase_b_n clock_root vdd gnd sg13g2_dlhq_1
+xwphase_a_n phase_a_n gnd cparasitic c=2f
 xwselect_a select_a gnd cparasitic c=5f
-xwselect_b select_b gnd cparasitic c=5f
 xwselect_a_n select_a_n gnd cparasitic c=5f
+xwselect_b select_b gnd cparasitic c=5f
 xwselect_b_n select_b_n gnd cparasitic c=5f
 
 * capture windows
 * Each window is the low half of ck125 in one cycle of four and closes on the
-* rising edge, in the middle of the bit. The decode moves only while ck125 is
+* rising edge, in the middle of the bit. The state moves only while ck125 is
 * high, so no window opens twice.
-xdecode0 decode0 select_a_n select_b vdd gnd sg13g2_nor2_1
-xdecode1 decode1 select_a_n select_b_n vdd gnd sg13g2_nor2_1
-xdecode2 decode2 select_a select_b_n vdd gnd sg13g2_nor2_1
-xdecode3 decode3 select_a select_b vdd gnd sg13g2_nor2_1
-xopen0 open0 clock_fall decode0 vdd gnd sg13g2_and2_2
-xopen1 open1 clock_fall decode1 vdd gnd sg13g2_and2_2
-xopen2 open2 clock_fall decode2 vdd gnd sg13g2_and2_2
-xopen3 open3 clock_fall decode3 vdd gnd sg13g2_and2_2
-xwdecode0 decode0 gnd cparasitic c=2f
-xwdecode1 decode1 gnd cparasitic c=2f
-xwdecode2 decode2 gnd cparasitic c=2f
-xwdecode3 decode3 gnd cparasitic c=2f
+xopen0 open0 clock_fall select_a select_b_n vdd gnd sg13g2_and3_2
+xopen1 open1 clock_fall select_a select_b vdd gnd sg13g2_and3_2
+xopen2 open2 clock_fall select_a_n select_b vdd gnd sg13g2_and3_2
+xopen3 open3 clock_fall select_a_n select_b_n vdd gnd sg13g2_and3_2
 xwopen0 open0 gnd cparasitic c=10f
 xwopen1 open1 gnd cparasitic c=10f
 xwopen2 open2 gnd cparasitic c=10f
@@ -117,11 +112,12 @@ xwarm_next arm_next gnd cparasitic c=5f
 * needs gmin stepping without this start.
 .nodeset v(clock_root)=0 v(xroot.net1)={vdd} v(clock_fall)={vdd}
 .nodeset v(phase_a)=0 v(phase_b)=0 v(phase_b_n)={vdd} v(ck312)=0 v(xck312.net1)={vdd}
-.nodeset v(select_a)=0 v(select_b)=0 v(select_a_n)={vdd} v(select_b_n)={vdd}
-.nodeset v(decode0)=0 v(decode1)=0 v(decode2)=0 v(decode3)={vdd}
+.nodeset v(phase_a_n)={vdd} v(select_a)=0 v(select_b)=0 v(select_a_n)={vdd} v(select_b_n)={vdd}
 .nodeset v(open0)=0 v(open1)=0 v(open2)=0 v(open3)={vdd}
 .nodeset v(xsela.qint)=0 v(xsela.qint_b)={vdd} v(xsela.gate_b)={vdd} v(xsela.gate_bb)=0 v(xsela.db)={vdd} v(xsela.net8)=0 v(xsela.net9)=0
 .nodeset v(xselb.qint)=0 v(xselb.qint_b)={vdd} v(xselb.gate_b)={vdd} v(xselb.gate_bb)=0 v(xselb.db)={vdd} v(xselb.net8)=0 v(xselb.net9)=0
+.nodeset v(xsela_n.qint)={vdd} v(xsela_n.qint_b)=0 v(xsela_n.gate_b)={vdd} v(xsela_n.gate_bb)=0 v(xsela_n.db)=0 v(xsela_n.net8)={vdd}
+.nodeset v(xselb_n.qint)={vdd} v(xselb_n.qint_b)=0 v(xselb_n.gate_b)={vdd} v(xselb_n.gate_bb)=0 v(xselb_n.db)=0 v(xselb_n.net8)={vdd}
 .nodeset v(arm)=0 v(arm_next)=0 v(strobe_n)={vdd}
 .nodeset v(xdiva.clkneg)=0 v(xdiva.clkpos)={vdd} v(xdiva.db)={vdd} v(xdiva.net6)={vdd} v(xdiva.net4)=0 v(xdiva.net5)=0 v(xdiva.net2)={vdd} v(xdiva.net1)={vdd}
 .nodeset v(xdivb.clkneg)=0 v(xdivb.clkpos)={vdd} v(xdivb.db)={vdd} v(xdivb.net6)={vdd} v(xdivb.net4)=0 v(xdivb.net5)=0 v(xdivb.net2)={vdd} v(xdivb.net1)={vdd}

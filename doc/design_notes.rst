@@ -475,14 +475,16 @@ CMOS demultiplexer
    The demultiplexer first held eight kit flip-flops a lane (four shifting
    on ck125, four loading on ck312), 2,244 transistors in all and about half
    of the lane's device load. Each lane now has four capture latches
-   (``sg13g2_dlhq_1``), one a ck125 cycle, and the block holds 836
+   (``sg13g2_dlhq_1``), one a ck125 cycle, and the block holds 862
    transistors. A latch's window is the low half of ck125 in its cycle of
    four and closes on the rising edge, in the middle of the bit. The windows
-   are decoded from the ÷4 divider's state, which two latches move to the
-   rising edge. The select latches take ck125 ahead of the root buffer, so
-   the decode settles before the next low half even at ss_cold. ck312
-   follows the first select latch and rises just after the last bit of a
-   word is captured, when every latch holds. The words are read at the
+   are decoded from the ÷4 divider's state, which four latches (both
+   polarities of both bits) move to the rising edge and feed straight into
+   the window gates. At ss_cold the divider's state reaches these latches
+   late in the high half, and a first version that decoded their outputs
+   through an inverter and a nor2 settled only 16 ps before a window
+   opened. ck312 follows the first select latch and rises just after the
+   last bit of a word is captured, when every latch holds. The words are read at the
    rising edge of ck312, where the logic reads them. The arm register and
    its decode are unchanged, so arm keeps its place against dv4.
 
@@ -500,25 +502,33 @@ CMOS demultiplexer
         - ss_cold
         - ff_cold
       * - capture setup
-        - 492
-        - 545
-        - 459
+        - 507
+        - 565
+        - 470
       * - capture hold
-        - 290
-        - 252
-        - 318
+        - 276
+        - 234
+        - 308
+      * - window state, before a window opens
+        - 256
+        - 170
+        - 303
+      * - window state, after a window closes
+        - 131
+        - 183
+        - 92
       * - read setup
-        - 221
-        - 289
-        - 258
+        - 261
+        - 238
+        - 285
       * - read hold
-        - 574
-        - 569
-        - 536
+        - 534
+        - 557
+        - 509
 
-   Because ck312 now rises about 0.25 ns later against the divider, the arm
-   register samples the strobe 2.64 ns after ck312 rises at tt, 2.44 ns at
-   ss_cold and 2.70 ns at ff_cold (2.89 ns at tt before). With 0.2 ns to
+   Because ck312 now rises about 0.3 ns later against the divider, the arm
+   register samples the strobe 2.56 ns after ck312 rises at tt, 2.44 ns at
+   ss_cold and 2.64 ns at ff_cold (2.89 ns at tt before). With 0.2 ns to
    spare on either side, the strobe is taken inside its window for logic
    delays from 0 to 2.2 ns at ss_cold, where the old register set was meant
    for 0 to 2.4 ns. The word boundary moved one ck125 cycle against the CML
@@ -536,10 +546,12 @@ Pace at ss_cold
    tt, with the same 667 time points and 23 % more iterations.
 
 Cost of the lane
-   Short lanes at tt (15 ns, 150 bits sent, the bench's 10 ps step limit,
-   the same machine) took 413 CPU seconds with the old register
-   set and 289 with the latches: 16,053 circuit equations against 21,003,
-   about 2,790 time points and 4.4 iterations a point in both. The whole tt
+   The lane figures below were taken with the first version of the latches
+   (836 transistors, commit 77d0dfe), which differs from the present one
+   only in the select path. Short lanes at tt (15 ns, 150 bits sent, the
+   bench's 10 ps step limit, the same machine) took 413 CPU seconds with the
+   old register set and 289 with the latches: 16,053 circuit equations
+   against 21,003, about 2,790 time points and 4.4 iterations a point in both. The whole tt
    lane with the latches, run to the end by the bench's own command on the
    header and netlist that ``signoff sim`` wrote (commit 77d0dfe, outside
    signoff's cap), took 2,450 CPU seconds, 2.2 a bit for the 1,100 bits
@@ -549,7 +561,7 @@ Cost of the lane
    mean differential of 0.20 mV at the pad and 0.47 mV at the clock input
    over the compared bits, no SOA report and no stepping line. The plan's
    figure of 1.5 CPU seconds a bit is not reached. What remains is spread
-   over the idacs (390 transistors), the CMOS demultiplexer (836), the ten
+   over the idacs (390 transistors), the CMOS demultiplexer (862), the ten
    c2mos converters (260), 576 HBTs and 531 rppd, and a larger step limit
    waits on the clock start.
 
