@@ -551,7 +551,12 @@ Cost of the lane
    only in the select path. Short lanes at tt (15 ns, 150 bits sent, the
    bench's 10 ps step limit, the same machine) took 413 CPU seconds with the
    old register set and 289 with the latches: 16,053 circuit equations
-   against 21,003, about 2,790 time points and 4.4 iterations a point in both. The whole tt
+   against 21,003, about 2,790 time points and 4.4 iterations a point in
+   both. Run side by side with the present latches, the same two lanes took
+   646 and 388 CPU seconds (11,594 and 11,593 iterations, 2,767 time points
+   each), so the latches cut the lane's CPU time by 40 %. CPU seconds on
+   this shared machine moved by half between runs of the same deck, so
+   only figures from one run time are compared. The whole tt
    lane with the latches, run to the end by the bench's own command on the
    header and netlist that ``signoff sim`` wrote (commit 77d0dfe, outside
    signoff's cap), took 2,450 CPU seconds, 2.2 a bit for the 1,100 bits
@@ -559,8 +564,12 @@ Cost of the lane
    bit errors over 1,000 compared bits, a conditioned eye of 650 mV and
    0.56 UI at the summing node, 15.60 pJ/bit (cmos 0.09 against 0.27), a
    mean differential of 0.20 mV at the pad and 0.47 mV at the clock input
-   over the compared bits, no SOA report and no stepping line. The plan's
-   figure of 1.5 CPU seconds a bit is not reached. What remains is spread
+   over the compared bits, no SOA report and no stepping line. The same run
+   at ss_cold (tt codes) took 3,455 CPU seconds (3.1 a bit) and 61 minutes,
+   and gave 0 bit errors over 1,000 compared bits, a conditioned eye of
+   765 mV and 0.535 UI, 14.11 pJ/bit, 0.20 mV at the pad and 0.48 mV at the
+   clock input, no SOA report and no stepping line. The plan's figure of
+   1.5 CPU seconds a bit is not reached. What remains is spread
    over the idacs (390 transistors), the CMOS demultiplexer (862), the ten
    c2mos converters (260), 576 HBTs and 531 rppd, and a larger step limit
    waits on the clock start.
