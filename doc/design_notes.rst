@@ -1115,3 +1115,23 @@ Clock start
    or the MIM capacitors' series resistance did not help either. No circuit
    change was found, so this is open: the lane keeps its 10 ps limit, which
    passes at tt, and ff_cold stays pending.
+
+Faults
+------
+
+Each planted fault is a patch in ``tests/faults`` that the sign-off applies
+to a copy of the project. The figures below come from ``signoff sim`` at tt
+on a copy of commit 62a03d4 with the patch applied.
+
+ctle_bank_plate_digit
+   The second CTLE stage's plate size loses a digit (0.65 µm for 6.5 µm).
+   The boost at the top code falls from 15.06 to 8.80 dB, so row
+   ``ctle_boost`` is missed. In bench model the same patch moves snr from
+   28.81 to 23.71 dB, and the model still trains and checks its
+   10,000,000 bits without error, so no model row fails and the fault is
+   judged on ``ctle_boost``.
+
+pad_termination_length
+   The n side's termination is drawn 17 µm long in place of 1.7 µm. The
+   worst return loss from 50 MHz to 5 GHz falls from 11.07 to 3.71 dB.
+
