@@ -60,9 +60,7 @@ int main(int argc, char** argv) {
         std::vector<uint64_t> row_cycles;
         host.watch = [&] {
             if (loop.cycles() % snapshot_cycles) return;
-            const Codes& k = loop.codes();
-            rows.push_back({k.ctle, k.h2, k.h3, k.threshold[e1], k.threshold[e0], k.threshold[o1], k.threshold[o0],
-                            k.threshold[er], k.trim[e1], k.trim[e0], k.trim[o1], k.trim[o0], k.trim[er]});
+            rows.push_back(settling_columns(loop.codes(), host.read_signed(address::level_one), host.read_signed(address::level_zero)));
             row_cycles.push_back(loop.cycles());
         };
 
@@ -100,7 +98,7 @@ int main(int argc, char** argv) {
         std::printf("final codes: ctle %d, h2 %d, h3 %d, thr %d %d %d %d %d, trim %d %d %d %d %d\n", codes.ctle, codes.h2, codes.h3,
                     codes.threshold[e1], codes.threshold[e0], codes.threshold[o1], codes.threshold[o0], codes.threshold[er],
                     codes.trim[e1], codes.trim[e0], codes.trim[o1], codes.trim[o0], codes.trim[er]);
-        figure("settle_ui", settle_ui, "%.0f", "model, from the release of reset until every code stays within 2 LSB");
+        figure("settle_ui", settle_ui, "%.0f", "model, from the release of reset until every code and both data levels stay within 2 LSB");
         figure("reached_track", t.reached_track, "%.0f", "model");
         figure("failure", logic.ports.failure & 1, "%.0f", "model, the logic's failure port");
         figure("prbs_lock", count.lock, "%.0f", "model, the logic's PRBS-31 checker");

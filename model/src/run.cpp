@@ -46,6 +46,12 @@ size_t settled_row(const std::vector<std::vector<int>>& rows, int band) {
     return row;
 }
 
+std::vector<int> settling_columns(const Codes& codes, int level_one, int level_zero) {
+    return {codes.ctle, codes.h2, codes.h3, codes.threshold[e1], codes.threshold[e0], codes.threshold[o1],
+            codes.threshold[o0], level_one, level_zero, codes.trim[e1], codes.trim[e0], codes.trim[o1], codes.trim[o0],
+            codes.trim[er]};
+}
+
 uint64_t settled_word(const std::vector<Codes>& words, int band) {
     std::vector<std::vector<int>> rows;
     rows.reserve(words.size());

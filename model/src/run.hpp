@@ -98,4 +98,8 @@ uint64_t settled_word(const std::vector<Codes>& words, int band);
 // first row after which every column stays within the band, peak to peak, up to the last row
 size_t settled_row(const std::vector<std::vector<int>>& rows, int band);
 
+// columns of settled_row for the trained logic; the error threshold alternates between the two data levels by
+// design, 2 h1 apart, so the levels stand in its place
+std::vector<int> settling_columns(const Codes& codes, int level_one, int level_zero);
+
 }

@@ -545,6 +545,23 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
          CHECK(settled_row({{4, 0}, {4, 3}, {4, 1}, {5, 2}}, 2) == 1);
          thrown<std::invalid_argument>([] { settled_row({{0, 1}, {0}}, 2); });
 
+         // the error threshold alternating 11 and 18 with steady levels is settled; a level or trim step is not
+         auto rows = [](int level_at, int trim_at) {
+             std::vector<std::vector<int>> out;
+             for (int r = 0; r < 20; ++r) {
+                 Codes codes;
+                 codes.threshold[er] = r % 2 ? 18 : 11;
+                 codes.trim[er] = r >= trim_at ? -20 : -17;
+                 out.push_back(settling_columns(codes, 11, r >= level_at ? 18 : 15));
+             }
+             return out;
+         };
+         CHECK(settled_row(rows(30, 30), 2) == 0);
+         CHECK(settled_row(rows(5, 30), 2) == 5);
+         CHECK(settled_row(rows(5, 12), 2) == 12);
+         CHECK(settled_row(rows(12, 5), 2) == 12);
+         CHECK(settled_row(rows(5, 30), 3) == 0);
+
          Characterisation c = bench();
          cursor(c, 0, 0.175);
          CHECK(quick_run(c, Codes{}, 10000).settle_ui == 0);
