@@ -75,6 +75,9 @@ module lms
   logic signed [6:0]                 level_difference;
   logic signed [31:0]                h1_wanted;
   logic signed [5:0]                 h1_target;
+  logic [TRACK_FRACTION_BITS-1:0]    h1_fraction;
+  logic signed [FINE_WIDTH-1:0]      h1_fine;
+  logic signed [FINE_WIDTH-1:0]      h1_fine_target;
 
   // the error threshold sits at the level of the previous bit under test
   assign threshold = phase_bit ? code[LEVEL_ONE] : code[LEVEL_ZERO];
@@ -122,6 +125,10 @@ module lms
   assign level_difference = $signed(code[LEVEL_ONE]) - $signed(code[LEVEL_ZERO]);
   assign h1_wanted = 32'(level_difference) * H1_NUMERATOR / H1_DENOMINATOR;
   assign h1_target = h1_wanted > 31 ? CODE_MAX : h1_wanted < -31 ? CODE_MIN : 6'(h1_wanted);
+
+  // in track h1 moves a fraction of an lsb toward the target, because the target carries the dither of both levels
+  assign h1_fine = {h1, h1_fraction};
+  assign h1_fine_target = {h1_target, HALF};
 
   // a loop settles by turning, by a tied vote or by pressing on a rail
   for (genvar k = 0; k < LOOPS; k++) begin : loop
@@ -174,6 +181,7 @@ module lms
       last_up <= '0;
       events <= '0;
       h1 <= '0;
+      h1_fraction <= HALF;
       phase_bit <= 1'b1;
       ready_count <= '0;
       accepted <= '0;
@@ -191,6 +199,7 @@ module lms
       last_up <= '0;
       events <= '0;
       h1 <= '0;
+      h1_fraction <= HALF;
       phase_bit <= 1'b1;
       ready_count <= '0;
       accepted <= '0;
@@ -211,7 +220,9 @@ module lms
         phase_bit <= !phase_bit;
         if (!phase_bit) begin
           pairs <= pairs == PAIR_WIDTH'(CTLE_PAIRS - 1) ? '0 : pairs + 1'b1;
-          h1 <= step_toward(h1, h1_target);
+          if (!tracking) h1 <= step_toward(h1, h1_target);
+          else if (h1_fine < h1_fine_target) {h1, h1_fraction} <= h1_fine + FINE_WIDTH'(1);
+          else if (h1_fine > h1_fine_target) {h1, h1_fraction} <= h1_fine - FINE_WIDTH'(1);
         end
       end
 

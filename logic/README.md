@@ -148,6 +148,11 @@ that adaptation reached, and from a whole code 8 updates up or 9 down move
 the code by one LSB. The small step averages the votes, which near the
 optimum are mostly noise.
 
+In track h1 keeps the same fraction and moves one step of it after each pair
+of phases toward the middle of its target code. Its target is the difference
+of two codes that each dither by an LSB, so a whole-LSB step would pass the
+dither of both levels on to the h1 thresholds.
+
 ## Code bank
 
 The targets are the trims from calibration (or the forcing codes while it

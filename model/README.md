@@ -148,6 +148,11 @@ assumes, `snr_db` and its parts, the eye, `ui_per_cpu_second` and the CPU
 seconds of the model and of the whole bench. A deck, the build or the model
 that fails, or a figure that is missing, ends the bench with exit code 1.
 
+Its `settle_ui` holds the CTLE code, h2, h3, the four data thresholds, the
+five trims and the two data levels (read from their registers) to a 2 LSB
+band, peak to peak. The error threshold's own code is left out, because it
+alternates between the two levels, 2 h1 apart, by design.
+
 ## Logic interface
 
 `LogicPorts` holds the ports of `welsor_logic` with Verilator's integer
