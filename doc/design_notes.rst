@@ -975,6 +975,32 @@ Separate DC sweeps
    gmin stepping (see Operating points), and the bench stopped at its
    30-minute cap in the dc deck.
 
+Error threshold and settling
+   Bench model at tt (commit 62a03d4) gave settle_ui 10,394,880 UI against
+   the specification's 2,000,000 UI. Every code stayed inside its 2 LSB band
+   from early in track except the error threshold, which moved between 11
+   and 18. It does not wander. The logic places it at level_one in one
+   phase and at level_zero in the next (Training logic, h1 from two data
+   levels), and here the two levels lie 6 LSB apart, because h1 is −47 mV
+   at CTLE code 14 (about −39 mV at the summing node). In a scratch trace
+   at seed 1, level_one stayed within 11 to 12 and level_zero within 17 to
+   18 from 640,000 UI on. The logic's closed-loop bench already held the two
+   levels, read from their registers, to the band in place of the error
+   threshold's code, and bench model now does the same. That alone gave
+   372,480 UI at seed 1 (commit 4c79fc6, bench run directly).
+
+   The model bench run directly at seeds 1 to 10 then put two seeds past
+   the band (7,166,464 and 2,022,144 UI), both on the h1 thresholds, which
+   spanned −9 to −6 in track. h1 stepped a whole LSB toward the difference
+   of the two level codes, so it took the dither of both levels. Each level
+   dithers by about an LSB, because the error slicer's 14 mV sensitivity is
+   close to one LSB of its threshold and its decisions are random inside
+   that band. In track h1 now moves 1/16 LSB toward its target, as the
+   other loops do (Training logic, Step in track). All ten seeds then
+   settled within 363,008 to 775,680 UI with no PRBS-31 error, and h1 kept
+   within 2 LSB in track at every seed. Bench model at tt on commit b44eef7
+   gave settle_ui 363,008 UI. The other corners were not rerun.
+
 Lane start and cost
 -------------------
 
