@@ -1142,6 +1142,24 @@ Clock start
    change was found, so this is open: the lane keeps its 10 ps limit, which
    passes at tt, and ff_cold stays pending.
 
+Even slicers at ss_cold
+   With the summer repaired (commit 62a03d4), the characterisation at
+   ss_cold gives the even slicers (e1, e0 and er) a sensitivity of 118 mV,
+   against 15 mV at tt and 16 mV at ff_cold; the odd slicers reach 2.6 mV.
+   The model then decides those slicers almost at random, h1 adapts to the
+   wrong sign, and the PRBS-31 checker does not lock (100,491 errors in
+   4,263,680 counted bits). The same asymmetry, smaller, is in the timing
+   sweep's capture instants. Whether the latch itself or the timing deck's
+   clock placement causes it is not traced.
+
+Lane stop at tt after the summer's repair
+   The whole tt lane on commit 62a03d4, run by the bench's own command
+   outside signoff's cap, stopped at 14.85 ns with timestep too small in
+   xlane.xc2mos_er.xqn, the error path's CML-to-CMOS converter. That is the
+   symptom of the clock-start failure (design review, L2) that the lane
+   showed at ff_cold and with a 20 ps step limit. The same lane with the
+   summer before its repair ran to the end (commit 77d0dfe).
+
 Faults
 ------
 
