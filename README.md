@@ -34,12 +34,12 @@ CI prints.
 | CTLE boost at the top code | 10 dB or more | 15.06 dB | 15.29 dB | 16.76 dB | 13.94 dB | bench ctle, commit e8524b8 |
 | return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | 9.98 dB | 10.18 dB | 12.05 dB | bench return_loss, commit e8524b8 |
 | summer 1 dB point over the CTLE's largest output | above it | 610 over 451 mV | 685 over 450 mV | 651 over 550 mV | 545 over 420 mV | bench summer, commit 21d5c99 |
-| baseline wander, 31 ones and 31 zeros | 2 mV or less | 0.65 mV | 1.09 mV | 1.30 mV | 1.30 mV | bench wander; tt on commit 0e0abbd, the others on the summer before its repair (a640832) |
+| baseline wander, 31 ones and 31 zeros | 2 mV or less | 0.65 mV | 0.60 mV | 0.70 mV | 0.70 mV | bench wander; tt on commit 0e0abbd, the others on c264851 |
 | DAC step glitch, summer tap | 1 LSB or less | 0.93 | 0.91 | 1.07 | 0.98 | bench dac_step, commit 0e0abbd |
 | DAC step glitch, h1 idac | 1 LSB or less | 5.5 | 3.7 | 4.9 | 8.8 | bench dac_step, commit 0e0abbd |
-| spread of the five capture instants | 2 ps or less | 3.75 ps | 4.74 ps | 4.29 ps | 3.10 ps | bench timing_sweep, commit 1f6055c |
-| strobe swept over 0.7 ns either way: index changes, runts | 0, 0 | | | 0, 0 | 0, 0 | bench strobe_sweep; ss_cold on commit 62a03d4, ff_cold on the flip-flop demultiplexer (1f6055c) |
-| CMOS demultiplexer capture setup / hold | more than 0 | 507 / 276 ps | | 565 / 234 ps | 470 / 308 ps | bench cmos_timing, commit dd1fd62 |
+| spread of the five capture instants | 2 ps or less | 4.61 ps | 4.74 ps | 4.29 ps | 3.10 ps | bench timing_sweep; tt on commit c264851, the others on the summer before its repair (1f6055c) |
+| strobe swept over 0.7 ns either way: index changes, runts | 0, 0 | | | 0, 0 | 0, 0 | bench strobe_sweep; ss_cold on commit 62a03d4, ff_cold on c264851 |
+| CMOS demultiplexer capture setup / hold | 150 ps or more | 507 / 276 ps | 561 / 236 ps | 565 / 234 ps | 470 / 308 ps | bench cmos_timing; ss_hot on commit c264851, the others on dd1fd62 |
 | residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | 8.5 mV nominal, 9.5 mV in the one sample of nine that finished | | | | bench offset, commit 63bceb6 (summer before its repair) |
 | model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 100,491 over 4,263,680, checker not locked | 0 | bench model, tt on commit b44eef7, ss_cold and ff_cold on 62a03d4 |
 | model: SNR at the data slicer | 19.5 dB or more | 28.81 dB | stops at its cap | 23.1 dB | 27.75 dB | as above |
