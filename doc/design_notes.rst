@@ -1160,6 +1160,39 @@ Lane stop at tt after the summer's repair
    showed at ff_cold and with a 20 ps step limit. The same lane with the
    summer before its repair ran to the end (commit 77d0dfe).
 
+Crossed corners
+---------------
+
+Each block's shortest benches (the op decks, ctle, return_loss and, on the
+second pass, summer) were run once outside CI at five crossings of the
+specification's ranges, from a configuration written outside the project
+with the same benches and its own corners: ff_hot_low (ff, bcs passives
+and HBTs, 125 °C, 1.14 V and 2.375 V), ss_cold_high (ss, wcs, -40 °C,
+1.26 V and 2.625 V), ff_wcs_cold (ff transistors with wcs passives,
+-40 °C, high supply), ss_bcs_hot (ss transistors with bcs passives,
+125 °C, low supply) and tt_wcs_cold (tt with wcs passives, -40 °C, nominal
+supply). The first pass ran on commit 92d98af, the second on 3760f2f
+(the summer repaired, the latch demultiplexer).
+
+First pass
+   The summer's deck stepped at ss_cold_high (17 lines) and ff_wcs_cold (5),
+   the quad's at ff_wcs_cold (5), and demux_cmos's flip-flops at
+   tt_wcs_cold (4). The summer's repair (Summer repairs) removed the first
+   three.
+
+Second pass
+   At the cold crossings every op deck, ctle and return_loss reached its
+   operating point in one Newton pass with no SOA report, except demux_cmos
+   at tt_wcs_cold, whose latch version still needs gmin stepping (5
+   lines). The summer bench at ff_wcs_cold misses its compression row: the
+   CTLE's largest output is 669 mV against the summer's 641 mV 1 dB point,
+   and the overdriven transfer sweep gave 60 SOA reports (counted apart
+   from the row's). The CTLE boost is 12.8 dB or more and the return loss
+   10.2 dB or more at every crossing. At the two 125 °C crossings every
+   deck with an npn13G2 steps, as at ss_hot, and the error slicer's deck
+   finds no operating point. These cases stand in ``signoff/pending``
+   (crossed_corners).
+
 Faults
 ------
 
