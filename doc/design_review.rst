@@ -230,6 +230,19 @@ covering part is not built yet, the part is named and the item stands in
        mismatch, beyond the trim range in four of nine samples, and ngspice
        stops most samples' staircases in the error slicer's trim DAC.
        ``offset_trimmed`` stands in ``signoff/pending``.
+   * - L2
+     - At ff_cold, and at tt with a 20 ps step limit or KLU, the lane's
+       transient stops soon after the clocks start, with NaN in the
+       solution and timestep too small in an HBT (the bias replica, the
+       error path's CML-to-CMOS converter).
+     - blocks the lane rows at ff_cold, and a larger step limit
+     - Open. The vbn loop is ruled out (the bias nodes move less than 1 mV
+       up to the failure). The failure needs the clock buffer driving the
+       quad's four slicer gates and is reproduced on a deck of bias, clock
+       buffer and quad; no circuit change has cleared it yet.
+     - The lane rows at ff_cold in ``signoff/pending``. With the summer
+       repaired the whole tt lane stops the same way at 14.85 ns (design
+       notes, Lane stop at tt after the summer's repair).
    * - L10
      - The plan's CPU budget took the lane at about one CPU second a bit.
        The whole transistor lane at tt took 4.6 (5,559 CPU seconds for
@@ -239,12 +252,15 @@ covering part is not built yet, the part is named and the item stands in
        under half a core, so the lane at four corners does not fit the
        plan's 200 CPU minutes or CI's 120 minutes.
      - blocks every lane row in CI
-     - Open. The CMOS demultiplexer is about half of the device load
-       (design notes, Simulation cost), so a leaner register set there
-       gains at most a factor of two, and the rest must come from fewer
-       Newton iterations a time point (three to four now) or fewer devices
-       in the lane. The bench already simulates the least number of bits
-       that the specification allows.
-     - The lane bench prints its CPU seconds at every corner. Every lane
-       row stands in ``signoff/pending`` with the figures of the tt run
-       made outside signoff's cap.
+     - demux_cmos captures its bits in phase latches (862 transistors
+       against 2,244), 40 % less lane CPU side by side. The ss_cold
+       slowdown came from the kit's flip-flops at -40 °C and is gone. The
+       lane costs 2.2 CPU seconds a bit at tt and 3.1 at ss_cold, against
+       the plan's one. KLU fails at the first step, and a 20 ps step limit
+       meets L2. The bench already simulates the least number of bits that
+       the specification allows.
+     - The lane bench prints its CPU seconds. Bench ``cmos_timing`` holds
+       the demultiplexer's margins at every corner. The whole tt and
+       ss_cold lanes ran to the end outside signoff's cap in 41 and 58 CPU
+       minutes (commit 77d0dfe); every lane row stands in
+       ``signoff/pending``.
