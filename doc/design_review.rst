@@ -243,6 +243,33 @@ covering part is not built yet, the part is named and the item stands in
      - The lane rows at ff_cold in ``signoff/pending``. With the summer
        repaired the whole tt lane stops the same way at 14.85 ns (design
        notes, Lane stop at tt after the summer's repair).
+   * - L6
+     - The summer, demux_cml and the error slicer came in over their
+       budgets, and the slice at about 15.5 pJ/bit kept little margin.
+     - degrades margin on the energy row
+     - The summer's repair lowered it from 7.8 to 6.84 mA at full taps, and
+       the latch demultiplexer took demux_cmos from 0.27 to 0.09 pJ/bit.
+     - The lane prints energy by block: 15.60 pJ/bit at tt and 14.11 at
+       ss_cold on commit 77d0dfe (outside signoff's cap). The item
+       ``budgets`` in ``signoff/pending`` lists the blocks still over.
+   * - L8
+     - CI has 120 minutes and a later machine may have two cores, so a
+       whole sign-off run should stay under 200 CPU minutes.
+     - blocks CI on a smaller machine
+     - Open. The lane alone takes up to 45 minutes a corner at its cap,
+       the offset bench about 3 CPU minutes a sample for 30 samples, and
+       the model benches up to their 30-minute cap at ss_hot, so the whole
+       run is well over 200 CPU minutes. ``signoff run -j 2`` has not been
+       timed.
+     - Every command bench prints its CPU seconds.
+   * - L9
+     - A bench without an operating point spent over 20 minutes in
+       stepping (the lane at ss_cold, the ctle bench at ss_hot).
+     - blocks CI's time
+     - The lane at ss_cold now starts in one Newton pass. At ss_hot the
+       lane and the model benches still step until their caps, which bound
+       CI's time.
+     - The caps of the lane (45 minutes) and the other benches (30).
    * - L10
      - The plan's CPU budget took the lane at about one CPU second a bit.
        The whole transistor lane at tt took 4.6 (5,559 CPU seconds for
