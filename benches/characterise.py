@@ -50,8 +50,13 @@ TIMING_LEAD = 0.2e-9
 SAMPLE_GUESS = 30e-12
 LARGE_BITS = [1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 1, 0]
 LARGE_LEVEL = 0.15
-LADDER_MV = [32, 16, 8, 4, 2, 1]
-LADDER_SIGNS = [1, -1, -1, 1]
+LARGE_SIGNS = [1, -1, -1, 1]
+LADDER_MV = [96, 64, 48, 32, 24, 16, 12, 8, 6, 4, 3, 2, 1]
+# Each rung ends in either sign after two bits of the other sign at both
+# clock phases, because a latch that keeps some of its last decision and of
+# the bit before its instant fails first there. The block is even in length,
+# so every rung keeps the phase pattern.
+LADDER_SIGNS = [1, 1, -1, -1, 1, 1, -1, 1, 1, -1, -1, 1, 1, -1]
 TRIM_CODES = (-31, -15, 15, 31)
 THRESHOLD_CODES = (-31, -15, -8, 8, 15, 31)
 # the error slicer's injection at 31 codes outruns its preamp's tail, so no input reaches that trip point
@@ -330,12 +335,26 @@ def summer_deck(env, lin_cm):
 
 def timing_pattern():
     """Levels at the summer input a bit, and the index of the first ladder bit."""
-    levels = [0.0, 0.0] + [LARGE_LEVEL * sign for sign in LADDER_SIGNS] + [0.0]
+    levels = [0.0, 0.0] + [LARGE_LEVEL * sign for sign in LARGE_SIGNS] + [0.0]
     ladder = len(levels)
     for millivolts in LADDER_MV:
         levels += [sign * millivolts * 1e-3 / 1.5 for sign in LADDER_SIGNS]
     levels += [0.0]
     return levels, ladder
+
+
+def phase_bits(levels, even):
+    """Bits that a slicer of one phase decides, leaving out the first two
+    and the zero bits, whose sign is only that of the residue."""
+    return np.array([m for m in range(2, len(levels)) if (m % 2 == 0) == even and levels[m] != 0.0])
+
+
+def ladder_sensitivity(volts, held, index, ladder):
+    """Sensitivity from the decisions held 0.9 UI after each instant; the
+    large bits ahead of the ladder set the latch's full swing."""
+    swing = np.max(np.abs(held[index < ladder]))
+    resolved = (np.sign(held) == np.sign(volts)) & (np.abs(held) > 0.5 * swing)
+    return ch.sensitivity(volts, resolved)
 
 
 def clock_source(stop):
@@ -589,14 +608,12 @@ def main_characterise(channel, output):
     sense = {}
     for slicer in SLICERS:
         q = rawfile.vector(vectors, f"v({DECISION[slicer]}_p)") - rawfile.vector(vectors, f"v({DECISION[slicer]}_n)")
-        index = np.array([m for m in range(2, len(levels)) if (m % 2 == 0) == EVEN[slicer]])
+        index = phase_bits(levels, EVEN[slicer])
         moments = TIMING_LEAD + delay[slicer] + index * UI
         volts = np.interp(moments, t_run, node) - trip[("zero", slicer)]
         held = np.interp(moments + 0.9 * UI, t_run, q)
-        swing = np.max(np.abs(held[index < ladder]))
-        resolved = (np.sign(held) == np.sign(volts)) & (np.abs(held) > 0.5 * swing)
         try:
-            sense[slicer] = ch.sensitivity(volts, resolved)
+            sense[slicer] = ladder_sensitivity(volts, held, index, ladder)
         except ch.CharacteriseError as error:
             raise BenchError(f"slicer {slicer}: {error}") from None
 

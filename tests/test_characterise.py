@@ -183,10 +183,63 @@ def test_sensitivity_in_any_order():
     order = np.array([5, 2, 0, 4, 1, 3])
     assert ch.sensitivity(-volts[order], resolved[order]) == (pytest.approx(8e-3), True)
     assert ch.sensitivity(volts, np.ones(6, bool)) == (pytest.approx(1e-3), False)
+    tied = np.array([32, 8, 8, 8, 4]) * 1e-3
+    for pattern in ([True, True, False, True, True], [True, False, True, True, True], [True, True, True, False, True]):
+        assert ch.sensitivity(tied, np.array(pattern)) == (pytest.approx(32e-3), True)
     with pytest.raises(ch.CharacteriseError):
         ch.sensitivity(volts, ~resolved)
     with pytest.raises(ch.CharacteriseError):
+        ch.sensitivity(tied[1:], np.array([True, False, True, True]))
+    with pytest.raises(ch.CharacteriseError):
         ch.sensitivity([], [])
+
+
+
+def remembering_latch(levels, even, weight, memory):
+    """Decisions held by a latch that adds `weight` of the bit before its
+    instant and `memory` volts toward its last decision."""
+    held = np.zeros(len(levels))
+    decision = 1.0
+    for m in range(2, len(levels)):
+        if (m % 2 == 0) != even:
+            continue
+        effective = levels[m] + weight * levels[m - 1] + memory * decision
+        decision = 1.0 if effective > 0 else -1.0
+        held[m] = 0.2 * decision
+    return held
+
+
+def ladder_figure(even, weight, memory, polarity=1.0):
+    levels, ladder = bench.timing_pattern()
+    index = bench.phase_bits(levels, even)
+    held = polarity * remembering_latch(levels, even, weight, memory)
+    return bench.ladder_sensitivity(np.array(levels)[index], held[index], index, ladder)
+
+
+def test_ladder_meets_both_phases_after_both_signs():
+    levels, ladder = bench.timing_pattern()
+    for millivolts in bench.LADDER_MV:
+        level = millivolts * 1e-3 / 1.5
+        for parity in (0, 1):
+            for sign in (1, -1):
+                worst = [m for m in range(max(ladder, 2), len(levels)) if m % 2 == parity
+                         and levels[m] == pytest.approx(-sign * level) and levels[m - 1] == pytest.approx(sign * level)
+                         and levels[m - 2] == pytest.approx(sign * level)]
+                assert worst, f"{millivolts} mV, parity {parity}, sign {sign}"
+
+
+@pytest.mark.parametrize("even", [True, False])
+def test_ladder_sensitivity_of_a_remembering_latch(even):
+    # 5 mV of memory and 0.4 of the bit before fail below 8.3 mV, so the 10.7 mV rung is the figure
+    assert ladder_figure(even, 0.4, 5e-3) == (pytest.approx(16e-3 / 1.5), True)
+    # 20 mV fail below 33 mV, which the rung of 64 mV must catch ahead of the large bits
+    assert ladder_figure(even, 0.4, 20e-3) == (pytest.approx(64e-3 / 1.5), True)
+    assert ladder_figure(even, 0.0, 0.0) == (pytest.approx(1e-3 / 1.5), False)
+
+
+def test_ladder_sensitivity_fails_on_a_swapped_decision():
+    with pytest.raises(ch.CharacteriseError):
+        ladder_figure(True, 0.0, 0.0, polarity=-1.0)
 
 
 # files

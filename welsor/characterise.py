@@ -247,4 +247,8 @@ def sensitivity(volts, resolved):
     failed = np.nonzero(~resolved)[0]
     if failed.size == 0:
         return float(volts[-1]), False
-    return float(volts[failed[0] - 1]), True
+    # an input equal to a failed one counts as failed too, whatever its place in the sort
+    larger = volts[volts > volts[failed[0]]]
+    if larger.size == 0:
+        raise CharacteriseError(f"the largest input, {volts[0] * 1e3:.3g} mV, was not resolved every time")
+    return float(np.min(larger)), True
