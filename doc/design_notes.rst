@@ -1160,6 +1160,37 @@ Lane stop at tt after the summer's repair
    showed at ff_cold and with a 20 ps step limit. The same lane with the
    summer before its repair ran to the end (commit 77d0dfe).
 
+Slicer ladder
+   The even slicers' 118 mV at ss_cold came from the timing deck's ladder,
+   not from their latches. The ladder's rungs ran from 32 mV to 1 mV at the
+   summer input with the signs +, −, −, + in every rung, and it began on an
+   odd bit. Each even bit therefore followed a bit of the other sign, and
+   each odd bit one of its own sign. A latch keeps part of its last
+   decision and of the bit before its instant. At ss_cold the preamp output
+   was kicked about 7 mV toward the last decision as the master went back
+   to track, and the summing node's −18 mV gave it only about −9 mV by the
+   instant. The even slicers so failed the top rung, and the figure
+   jumped to the next input that resolved, the large bit of 118 mV. The odd
+   slicers never met that case. The old ladder shifted by one bit in a
+   scratch deck at ss_cold swapped the figures (even 7.8 mV, odd 14.7 mV).
+
+   The ladder now has rungs of 96, 64, 48, 32, 24, 16, 12, 8, 6, 4, 3, 2
+   and 1 mV, and every rung ends in either sign after two bits of the other
+   sign at both clock phases. An input equal to a failed one counts as
+   failed. Scratch copies of the timing deck with the new ladder gave:
+
+   ========  ==========  ==========  =======
+   corner    e1, e0      o1, o0      er
+   ========  ==========  ==========  =======
+   tt        14.5 mV     8.2 mV      14.2 mV
+   ss_cold   19.1 mV     14.8 mV     20.5 mV
+   ========  ==========  ==========  =======
+
+   The rest of the difference between the phases is in the clock. The even
+   latch clocks follow the clock input by 38.5 ps against the odd ones'
+   40.7 ps, and they track for 97.5 ps against 101.6 ps, at tt and at
+   ss_cold alike.
+
 Faults
 ------
 

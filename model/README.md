@@ -97,7 +97,7 @@ singular-matrix lines in its log (`stepping_reports`).
 | ac | transmitter (50 Ω, 10 nF), stripline with its pads, rx_pad, ctle, summer, quad and error slicer as its loads, tap inputs held | AC from 100 MHz to 40 GHz in 100 MHz steps at each CTLE code, then the pulse response by inverse FFT in 5 ps steps; the same with the short on at code 8; .noise at the summing node at codes 0 and 15 |
 | dc | rx_pad driven at DC through 50 Ω a side, ctle at code 8, summer, quad, error slicer and the ten idacs, clock parked | DC sweeps of the input, one a code setting: the trip point of each slicer at the summing node (zero crossing of its preamp output) at codes 0, trims ±15 and ±31, thresholds ±15 and ±31 (±8 and ±15 for the error slicer), and the CTLE's output up to ±2 V at code 15 |
 | summer | summer at the CTLE's output common mode through 175 Ω, both sides driven in opposition, loaded by quad and error slicer | the large-signal transfer over ±0.5 V in two sweeps from zero, and the summing node at tap codes ±15 and ±31 |
-| timing | clock buffer from a 5 GHz source, summer driven through 175 Ω, quad, tap select, error slicer | each slicer's clock delay (clock input to its latch clock), the quad's clock-to-Q at ev and od, and each slicer's sensitivity over a ladder of inputs from 32 mV to 1 mV |
+| timing | clock buffer from a 5 GHz source, summer driven through 175 Ω, quad, tap select, error slicer | each slicer's clock delay (clock input to its latch clock), the quad's clock-to-Q at ev and od, and each slicer's sensitivity over a ladder of inputs from 96 mV to 1 mV at the summer input, each rung ending in either sign after two bits of the other sign at both clock phases |
 | h2, h3 | clock buffer, tap select driven at ev and od with the decision streams timed by the measured clock-to-Q, summer with one tap at code 31, quad and error slicer | the tap's delay from the decision's sampling instant to the middle of its step, and its 10 to 90 % time over 0.8 |
 
 The file's keys come from these measurements as follows.
