@@ -1191,6 +1191,14 @@ Slicer ladder
    40.7 ps, and they track for 97.5 ps against 101.6 ps, at tt and at
    ss_cold alike.
 
+   Bench model at ss_cold on commit ef63884 (run folder
+   /tmp/s5-slicer/run1) measured the same figures in its own timing deck,
+   locked the PRBS-31 checker with 0 errors in 10,000,000 bits, settled in
+   1,494,528 UI and estimated a BER below 1e-300 (SNR 30.7 dB). The final
+   trims were −17, 18, −20, 21 and −16 (e1, e0, o1, o0, er), where about
+   ±28 would cancel the offsets that the bench sets. tt and ff_cold were
+   not rerun with the new ladder.
+
 Faults
 ------
 
