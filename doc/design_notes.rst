@@ -1150,7 +1150,47 @@ Even slicers at ss_cold
    wrong sign, and the PRBS-31 checker does not lock (100,491 errors in
    4,263,680 counted bits). The same asymmetry, smaller, is in the timing
    sweep's capture instants. Whether the latch itself or the timing deck's
-   clock placement causes it is not traced.
+   clock placement causes it was not traced then; the timing deck's ladder
+   did (Slicer ladder).
+
+Slicer ladder
+   The even slicers' 118 mV at ss_cold came from the timing deck's ladder,
+   not from their latches. The ladder's rungs ran from 32 mV to 1 mV at the
+   summer input with the signs +, −, −, + in every rung, and it began on an
+   odd bit. Each even bit therefore followed a bit of the other sign, and
+   each odd bit one of its own sign. A latch keeps part of its last
+   decision and of the bit before its instant. At ss_cold the preamp output
+   was kicked about 7 mV toward the last decision as the master went back
+   to track, and the summing node's −18 mV gave it only about −9 mV by the
+   instant. The even slicers so failed the top rung, and the figure
+   jumped to the next input that resolved, the large bit of 118 mV. The odd
+   slicers never met that case. The old ladder shifted by one bit in a
+   scratch deck at ss_cold swapped the figures (even 7.8 mV, odd 14.7 mV).
+
+   The ladder now has rungs of 96, 64, 48, 32, 24, 16, 12, 8, 6, 4, 3, 2
+   and 1 mV, and every rung ends in either sign after two bits of the other
+   sign at both clock phases. An input equal to a failed one counts as
+   failed. Scratch copies of the timing deck with the new ladder gave:
+
+   ========  ==========  ==========  =======
+   corner    e1, e0      o1, o0      er
+   ========  ==========  ==========  =======
+   tt        14.5 mV     8.2 mV      14.2 mV
+   ss_cold   19.1 mV     14.8 mV     20.5 mV
+   ========  ==========  ==========  =======
+
+   The rest of the difference between the phases is in the clock. The even
+   latch clocks follow the clock input by 38.5 ps against the odd ones'
+   40.7 ps, and they track for 97.5 ps against 101.6 ps, at tt and at
+   ss_cold alike.
+
+   Bench model at ss_cold on commit ef63884 (run folder
+   /tmp/s5-slicer/run1) measured the same figures in its own timing deck,
+   locked the PRBS-31 checker with 0 errors in 10,000,000 bits, settled in
+   1,494,528 UI and estimated a BER below 1e-300 (SNR 30.7 dB). The final
+   trims were −17, 18, −20, 21 and −16 (e1, e0, o1, o0, er), where about
+   ±28 would cancel the offsets that the bench sets. tt and ff_cold were
+   not rerun with the new ladder.
 
 Lane stop at tt after the summer's repair
    The whole tt lane on commit 62a03d4, run by the bench's own command
