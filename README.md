@@ -41,12 +41,12 @@ CI prints.
 | strobe swept over 0.7 ns either way: index changes, runts | 0, 0 | | | 0, 0 | 0, 0 | bench strobe_sweep; ss_cold on commit 62a03d4, ff_cold on c264851 |
 | CMOS demultiplexer capture setup / hold | 150 ps or more | 507 / 276 ps | 561 / 236 ps | 565 / 234 ps | 470 / 308 ps | bench cmos_timing; ss_hot on commit c264851, the others on dd1fd62 |
 | residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | 8.5 mV nominal, 9.5 mV in the one sample of nine that finished | | | | bench offset, commit 63bceb6 (summer before its repair) |
-| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 0 | 0 | bench model, tt on commit b44eef7, ss_cold on ef63884, ff_cold on 62a03d4 |
-| model: SNR at the data slicer | 19.5 dB or more | 28.81 dB | stops at its cap | 30.69 dB | 27.75 dB | as above |
-| model: estimated BER | 1e-12 or lower | below 1e-300 | stops at its cap | below 1e-300 | below 1e-300 | as above, 1.8 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
-| model: settling from reset | 2,000,000 UI or less | 363,008 UI | stops at its cap | 1,494,528 UI | not rerun | bench model, tt on commit b44eef7, ss_cold on ef63884 (the former measure gave over 10,000,000 UI at every corner) |
-| model: worst level against its DAC's full scale | 80 % or less | 39.2 % | stops at its cap | 34.8 % | 43.2 % | bench model, tt on 0e0abbd, ff_cold on 62a03d4 |
-| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | | | | bench model_18db, commit 4ed121c (summer before its repair) |
+| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 0 | 0 | bench model in the CI run of commit fdc49c7 |
+| model: SNR at the data slicer | 19.5 dB or more | 29.22 dB | stops at its cap | 30.69 dB | 27.86 dB | as above |
+| model: estimated BER | 1e-12 or lower | below 1e-300 | stops at its cap | below 1e-300 | below 1e-300 | as above, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
+| model: settling from reset | 2,000,000 UI or less | 521,216 UI | stops at its cap | 1,494,528 UI | 408,064 UI | as above |
+| model: worst level against its DAC's full scale | 80 % or less | 39.2 % | stops at its cap | 34.8 % | 43.2 % | as above |
+| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | stops at its cap | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db in the CI run of commit fdc49c7 |
 | PRBS-7 bit errors on transistors | 0 over 1,000 bits | stops at 14.85 ns (62a03d4); 0 over 1,000 of 1,100 simulated (77d0dfe) | stalls at the operating point | 0 over 1,000 of 1,100 simulated (77d0dfe) | stops at 1.25 ns | bench lane, run outside signoff's cap; 77d0dfe has the summer before its repair |
 | energy per bit | 18 pJ or less at tt | 15.60 pJ (77d0dfe) | | 14.11 pJ (77d0dfe) | | bench lane, as above |
 
