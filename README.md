@@ -134,7 +134,7 @@ make test      # the unit tests of the benches, the model and the logic, each en
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
-parallel, about 50 minutes of wall time on 8 cores, set by the lane's cap). `.ci/run` installs what
+parallel; 73 minutes of wall time and 423 CPU minutes on 8 cores in the CI run of commit fdc49c7). `.ci/run` installs what
 it uses, builds, runs the tests and the whole sign-off.
 
 ## Layout of the repository
