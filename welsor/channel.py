@@ -95,3 +95,57 @@ def pulse_error_pct(time, measured, reference_time, reference):
     if time[-1] > reference_time[-1]:
         raise MeasurementError("the transient runs past the reference waveform")
     return largest_difference_pct(measured, np.interp(time, reference_time, reference))
+
+
+def _number(token):
+    try:
+        value = float(token)
+    except ValueError:
+        return None
+    return value if np.isfinite(value) else None
+
+
+def _last_digit(token):
+    """Size of one unit in the last printed digit of a decimal token."""
+    mantissa, _, exponent = token.lower().partition("e")
+    decimals = len(mantissa.partition(".")[2])
+    return 10.0 ** (int(exponent or 0) - decimals)
+
+
+def _tokens(line):
+    return line.replace("=", " = ").replace("(", " ( ").replace(")", " ) ").split()
+
+
+def netlist_differences(reference, candidate, relative=1e-4):
+    """Lines of two generated netlists that differ beyond rounding.
+
+    Element lines must match token for token, and their numbers within
+    `relative`. A comment's numbers may also differ by one unit in their last
+    printed digit, because a fitted figure can round either way on another
+    machine. Returns one message a differing line.
+    """
+    reference_lines = reference.splitlines()
+    candidate_lines = candidate.splitlines()
+    if len(reference_lines) != len(candidate_lines):
+        return [f"{len(candidate_lines)} lines against {len(reference_lines)}"]
+    differences = []
+    for number, (old, new) in enumerate(zip(reference_lines, candidate_lines), start=1):
+        comment = old.lstrip().startswith("*")
+        old_tokens, new_tokens = _tokens(old), _tokens(new)
+        if len(old_tokens) != len(new_tokens):
+            differences.append(f"line {number}: {new!r} against {old!r}")
+            continue
+        for a, b in zip(old_tokens, new_tokens):
+            x, y = _number(a), _number(b)
+            if x is None or y is None:
+                if a != b:
+                    differences.append(f"line {number}: {b!r} against {a!r}")
+                    break
+                continue
+            allowed = relative * max(abs(x), abs(y))
+            if comment:
+                allowed = max(allowed, _last_digit(a), _last_digit(b))
+            if abs(x - y) > allowed * (1 + 1e-9):
+                differences.append(f"line {number}: {b} against {a}")
+                break
+    return differences
