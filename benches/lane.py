@@ -33,7 +33,9 @@ TAIL = 9.0e-9
 SWING = 0.8
 EDGE = 50e-12
 CLOCK_SWING = 0.4
-CLOCK_EDGE = 25e-12 / 0.6
+# tanh(1.64 sin) crosses 20 to 80 % of its swing in 25 ps at 5 GHz
+CLOCK_SHAPE = 1.64
+CLOCK_GATE = 5e-12
 BLOCKS = ["pad", "ctle", "summer", "quad", "taps", "err", "idac", "clk", "demux", "c2mos", "cmos", "bias"]
 DACS = ["h2", "h3", "thr_e1", "thr_e0", "thr_o1", "thr_o0", "thr_er", "trim_e1", "trim_e0", "trim_o1", "trim_o0", "trim_er"]
 
@@ -77,21 +79,18 @@ def transmitter(bits, start):
     return points
 
 
-def clock(start, phase, stop):
-    """PWL points of ck_p's open-circuit voltage: mid-level until the first
-    rising edge at start + phase, then a 5 GHz square wave."""
-    half = UI
-    amplitude = CLOCK_SWING / 2
-    first = start + phase
-    points = [(0.0, 0.0), (first - CLOCK_EDGE / 2, 0.0), (first + CLOCK_EDGE / 2, amplitude)]
-    edge = first + half
-    level = amplitude
-    while edge < stop:
-        points.append((edge - CLOCK_EDGE / 2, level))
-        level = -level
-        points.append((edge + CLOCK_EDGE / 2, level))
-        edge += half
-    return points
+def clock(first, sign=1.0):
+    """B source of one side's open-circuit clock voltage: mid-level until the
+    first rising edge of ck_p at `first`, then a 5 GHz wave with 25 ps edges
+    (20 to 80 %)."""
+    # tanh of a sine in place of a trapezoid: its corners set no time points.
+    # Two gates, each switching in the middle of a flat half where it has
+    # nothing to switch, let the wave in as a half step at `first`.
+    wave = f"tanh({CLOCK_SHAPE}*sin(pi*(time-{first:.6e})/{UI:.1e}))/tanh({CLOCK_SHAPE})"
+    low_gate = f"(1+tanh((time-{first - UI / 2:.6e})/{CLOCK_GATE:.1e}))/2"
+    high_gate = f"(1+tanh((time-{first + UI / 2:.6e})/{CLOCK_GATE:.1e}))/2"
+    amplitude = sign * CLOCK_SWING / 2
+    return f"v = {amplitude:.4f}*(({wave}+1)/2*{low_gate}+({wave}-1)/2*{high_gate})"
 
 
 def pwl(name, node_p, node_n, points, scale=1.0):
@@ -133,8 +132,8 @@ def deck(env, codes, bits, stop):
         f"xchannel tx_p tx_n pad_p pad_n channel_{channel}",
         "",
         "* clock",
-        pwl("vck_p", "cks_p", "0", clock(START, phase, stop)),
-        pwl("vck_n", "cks_n", "0", clock(START, phase, stop), scale=-1.0),
+        f"bck_p cks_p 0 {clock(START + phase)}",
+        f"bck_n cks_n 0 {clock(START + phase, -1.0)}",
         "rck_p cks_p cko_p 50",
         "rck_n cks_n cko_n 50",
         "cck_p cko_p cki_p 10n",
@@ -163,10 +162,11 @@ def deck(env, codes, bits, stop):
         "",
         ".save " + " ".join(f"v({node})" for node in saved),
         ".save " + " ".join(f"i(vmc_{block}) i(vmd_{block})" for block in BLOCKS),
-        f".tran 2p {stop:.4e} 0 10p",
+        f".tran 2p {stop:.4e} 0 5p",
         ".control",
         "set num_threads=1",
         "run",
+        "rusage all",
         "write lane.raw",
         ".endc",
         ".end",
@@ -257,6 +257,7 @@ def main():
         figures["soa_reports"] = soa
         figures["stepping_reports"] = stepping
         figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        figures["newton_iterations"] = measure.transient_iterations(log)
     except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

@@ -325,3 +325,39 @@ def test_stepping_reports_counts_rescues_of_the_operating_point():
     ])
     assert measure.stepping_reports(log) == 5
     assert measure.stepping_reports("Doing analysis at TEMP = 27.000000\nNo. of Data Rows : 1") == 0
+
+
+# transient iterations
+
+RUSAGE = """Nominal temperature = 27
+Operating temperature = 27
+Total iterations = 183724
+Transient iterations = 183580
+Circuit Equations = 16262
+Transient timepoints = 45211
+Accepted timepoints = 45211
+Rejected timepoints = 0
+Total analysis time (seconds) = 1312.4
+Transient iterations for the last time point = 4
+"""
+
+
+def test_transient_iterations_reads_ngspice_count():
+    assert measure.transient_iterations(RUSAGE) == 183580
+    assert measure.transient_iterations("Transient iterations = 532\n") == 532
+
+
+def test_transient_iterations_missing_line_fails():
+    without = "\n".join(line for line in RUSAGE.splitlines() if not line.startswith("Transient iterations ="))
+    with pytest.raises(measure.MeasureError):
+        measure.transient_iterations(without)
+    with pytest.raises(measure.MeasureError):
+        measure.transient_iterations("")
+
+
+def test_transient_iterations_garbled_fails():
+    for garbled in ("Transient iterations = \n", "Transient iterations = 1.8e5\n",
+                    "Transient iterations = nan\n", "Transient iterations = 12 34\n",
+                    RUSAGE + "Transient iterations = 17\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.transient_iterations(garbled)

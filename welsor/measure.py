@@ -221,6 +221,21 @@ def stepping_reports(log_text):
     return sum(1 for line in log_text.splitlines() if STEPPING_REPORT.search(line))
 
 
+TRANSIENT_ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(.*?)\s*$", re.MULTILINE)
+
+
+def transient_iterations(log_text):
+    """ngspice's count of transient Newton iterations from the report of
+    `rusage` or `.option acct`. A log without exactly one such line, or with
+    a count that is no whole number, raises MeasureError."""
+    found = TRANSIENT_ITERATIONS.findall(log_text)
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} lines of transient iterations in the log, not one")
+    if not re.fullmatch(r"\d+", found[0]):
+        raise MeasureError(f"transient iterations read as {found[0]!r}")
+    return int(found[0])
+
+
 def compression_point(drive, output, compression_db=1.0):
     """Smallest input magnitude at which the large-signal gain of a DC
     transfer falls `compression_db` under its gain at zero, taken on both
