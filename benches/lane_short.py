@@ -38,6 +38,9 @@ def main():
     parser.add_argument("--header", type=Path, required=True)
     parser.add_argument("--cells", type=Path, required=True)
     args = parser.parse_args()
+    if args.bits < lane.PERIOD:
+        print(f"lane_short: the transmitter's start level needs at least {lane.PERIOD} bits", file=sys.stderr)
+        return 1
 
     args.folder.mkdir(parents=True, exist_ok=True)
     levels = supplies(args.header)

@@ -1252,3 +1252,139 @@ pad_termination_length
    The n side's termination is drawn 17 µm long in place of 1.7 µm. The
    worst return loss from 50 MHz to 5 GHz falls from 11.07 to 3.71 dB.
 
+
+Lane step and cost
+------------------
+
+The lane bench runs at a 5 ps step limit, takes its clock from a source
+without corners and prints ngspice's count of transient Newton iterations
+(``newton_iterations``) next to ``cpu_seconds``. The CMOS demultiplexer's
+capture latches and window gates are drawn by hand. Short lanes for the
+figures below were run by ``benches/lane_short.py`` (150 or 290 bits of
+the lane bench's own deck, at the bench's step or another) on the header
+and cells that ``signoff sim`` wrote, and compared by
+``benches/lane_compare.py``. Iterations are the measure of cost, because
+CPU seconds on the shared machine moved by up to half between runs of the
+same deck.
+
+Step limit
+   At 10 ps the lane stopped with timestep too small at tt (14.85 ns) and
+   ff_cold (1.25 ns), where Newton diverged on steps that span a latch's
+   regeneration (kit notes, Transient with regenerating latches). The
+   ``.tran`` line now limits the step to 5 ps. On the first 30 ns at tt
+   (290 bits, the circuit of commit 2af4766) the run at 5 ps was compared
+   with one at 2.5 ps:
+
+   ===============================================  ==========  ==========
+   figure                                           5 ps        2.5 ps
+   ===============================================  ==========  ==========
+   Newton iterations                                27,949      44,498
+   time points                                      6,876       12,875
+   CMOS output edges compared (q0 to q31, ck312)    143         143
+   largest edge shift against 2.5 ps                0.49 ps
+   mean edge shift (5 ps later)                     0.36 ps
+   summing node at the 288 data instants, largest   2.9 mV
+   summing node at the data instants, rms           1.8 mV
+   ===============================================  ==========  ==========
+
+   The summing node's rms at those instants is 184 mV, so the 5 ps step is
+   within 1.6 % of the finer one there and within half a picosecond at the
+   CMOS outputs. The whole tt lane's first 30 ns match the 5 ps short run
+   exactly.
+
+Clock source
+   The PWL clock's corners set a third of the lane's time points. The
+   bench now drives each side with a B source, tanh(1.64 sin(2πft)) with
+   f = 5 GHz, scaled to the old 0.2 V a side, whose edges cross 20 to 80 %
+   in 25 ps. Two tanh gates, each switching in the middle of a flat half where
+   it has nothing to switch, hold the source at mid-level until the first
+   rising edge of ck_p at the phase that the bench sets and then let the
+   wave in as a half step, as the PWL clock did. Coupling and source
+   resistance are unchanged. On 150 bits at tt with the kit-cell
+   demultiplexer the time points fell from 4,556 to 3,656 and the Newton
+   iterations from 17,060 to 14,676 (14 %). The CMOS output edges moved by
+   at most 0.12 ps and the summing node by at most 0.38 mV at the data
+   instants.
+
+CMOS demultiplexer latches
+   The block's 862 transistors cost as much as the rest of the lane to
+   evaluate, and 576 of them were its 32 capture latches
+   (``sg13g2_dlhq_1``, 18 transistors each with their own gate and input
+   inverters). Each is now a transmission-gate latch of eight
+   transistors: an input pass gate, two inverters and a weak hold pass
+   gate. The window gates are drawn as a nand3 and an inverter so that
+   each window gives both open and open_n to its eight latches, and each
+   lane's data delay is two long-channel inverters in place of two
+   ``sg13g2_buf_1``. The divider, its select latches, ck312's buffer and
+   the arm register keep their kit cells. The block holds 510 transistors
+   against 862, and the lane 14,966 circuit equations against 16,262.
+
+   A first version also drew the select latches by hand, two of them giving
+   both polarities, with a shared gate two inverters behind clock_root. Its
+   window state settled only 61 ps before a window opened at ss_cold,
+   against 100 ps, because the loaded output inverter and ck312's buffer
+   came after the latch. Four such latches, each polarity taken from a
+   wide first inverter, settled 40 ps before, because the small pass gate
+   then drives that inverter. The kit select latches were kept. With data
+   delay inverters of 0.26 µm length the capture hold at ss_cold was 157
+   ps, and 0.4 µm gives 231 ps.
+
+   The ``cmos_timing`` bench on the old block (commit 6ff0a8e, ff_cold from
+   Lane start and cost) and on the new one (commit b19ee95, which holds the
+   circuit of 2af4766) met every row with 0 word errors:
+
+   ===========================================  ==========  ==========  ==========
+   figure (ps), old / new                       tt          ss_cold     ff_cold
+   ===========================================  ==========  ==========  ==========
+   capture setup                                507 / 431   565 / 520   470 / 423
+   capture hold                                 276 / 324   234 / 231   308 / 338
+   window state, before a window opens          256 / 256   170 / 167   303 / 303
+   window state, after a window closes          131 / 131   183 / 183   92 / 92
+   read setup                                   261 / 279   238 / 282   285 / 305
+   read hold                                    534 / 450   557 / 440   509 / 454
+   ===========================================  ==========  ==========  ==========
+
+   ``op_demux_cmos`` reaches both its operating points in one Newton pass
+   at tt, ss_cold and ff_cold, with no stepping line and no SOA report (37
+   and 44 iterations at tt against 54 and 56 before). On the 150-bit tt
+   lane the CMOS demultiplexer's energy fell from 0.095 to 0.065 pJ/bit
+   (6 to 15.5 ns), and at ss_cold from 0.085 to 0.059 pJ/bit.
+
+Cost of the whole lane
+   The whole tt lane on commit b19ee95 (``signoff sim signoff/welsor.toml
+   lane --corner tt``) ran to its end with 0 bit errors over 1,000 compared
+   bits, a latency of 36 bits, a conditioned eye of 380 mV and 0.58 UI,
+   15.32 pJ/bit (cmos 0.065), no SOA report and no stepping line. It took
+   112,394 Newton iterations over 27,342 time points, 2,491 CPU seconds
+   (22 ms an iteration) and about 43 minutes of wall time, with seven or
+   eight other ngspice runs on the eight cores. The same lane at 10 ps
+   (commit 77d0dfe, Cost of the lane) took 2,450 CPU seconds.
+
+   Short lanes of 150 bits at 5 ps give the cost of each change and of
+   each corner:
+
+   =====================  ===========  ============  ===========  ==========  ===========
+   corner, clock, block   equations    time points   iterations   CPU s       ms an it.
+   =====================  ===========  ============  ===========  ==========  ===========
+   tt, PWL, kit cells     16,262       4,556         17,060       492         27.5
+   tt, tanh, kit cells    16,262       3,656         14,676       348         23.8
+   tt, tanh, drawn        14,966       3,656         14,635       384         24.9
+   ss_cold, PWL, kit      16,262       4,556         21,690       541         24.1
+   ss_cold, tanh, drawn   14,966       3,656         18,392       437         22.9
+   ff_cold, tanh, drawn   14,966       3,656         18,884       392         20.1
+   =====================  ===========  ============  ===========  ==========  ===========
+
+   The milliseconds an iteration (transient analysis time over iterations)
+   moved with the machine's load by more than the drawn latches save, so
+   the two blocks were also run side by side on 130 bits at tt: 12,840
+   iterations at 23.3 ms with the kit cells and 12,804 at 18.5 ms with the
+   drawn latches, 21 % less, of which device evaluation is 23 % less.
+   ss_cold takes 26 % and ff_cold
+   29 % more iterations than tt. Scaled from the tt lane, the whole lane
+   needs about 141,000 iterations at ss_cold and 145,000 at ff_cold, 52 and
+   54 CPU minutes at this run's 22 ms an iteration. The tt lane's 112,394
+   iterations meet the 25 CPU minutes only at 13 ms an iteration or less
+   (the kit notes measured 9.5 ms with at most two runs at once), so the target
+   was not shown on this machine. The lane bench's cap is 75 minutes, which
+   leaves about a fifth over the slowest corner with the characterisation
+   and the model in front of the transient.
