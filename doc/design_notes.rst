@@ -1361,7 +1361,8 @@ Cost of the whole lane
    (commit 77d0dfe, Cost of the lane) took 2,450 CPU seconds.
 
    Short lanes of 150 bits at 5 ps give the cost of each change and of
-   each corner:
+   each corner. The kit cells are the block of commit 6ff0a8e, the drawn
+   latches that of commit 2af4766.
 
    =====================  ===========  ============  ===========  ==========  ===========
    corner, clock, block   equations    time points   iterations   CPU s       ms an it.
@@ -1378,13 +1379,14 @@ Cost of the whole lane
    moved with the machine's load by more than the drawn latches save, so
    the two blocks were also run side by side on 130 bits at tt: 12,840
    iterations at 23.3 ms with the kit cells and 12,804 at 18.5 ms with the
-   drawn latches, 21 % less, of which device evaluation is 23 % less.
-   ss_cold takes 26 % and ff_cold
-   29 % more iterations than tt. Scaled from the tt lane, the whole lane
-   needs about 141,000 iterations at ss_cold and 145,000 at ff_cold, 52 and
-   54 CPU minutes at this run's 22 ms an iteration. The tt lane's 112,394
-   iterations meet the 25 CPU minutes only at 13 ms an iteration or less
-   (the kit notes measured 9.5 ms with at most two runs at once), so the target
-   was not shown on this machine. The lane bench's cap is 75 minutes, which
-   leaves about a fifth over the slowest corner with the characterisation
-   and the model in front of the transient.
+   drawn latches, 21 % less (23 % less in device evaluation).
+
+   ss_cold takes 26 % and ff_cold 29 % more iterations than tt. Scaled from
+   the tt lane, the whole lane needs about 141,000 iterations at ss_cold and
+   145,000 at ff_cold, 52 and 54 CPU minutes at the tt run's 22 ms an
+   iteration. ss_hot was not run. The tt lane's 112,394 iterations meet the
+   target of 25 CPU minutes only at 13 ms an iteration or less (the kit
+   notes measured 9.5 ms with at most two runs at once), so the target was
+   not shown on this machine. The lane bench's cap is 75 minutes, about a
+   quarter over the slowest corner with the characterisation and the model
+   in front of its transient.
