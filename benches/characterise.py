@@ -15,7 +15,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from welsor import characterise as ch  # noqa: E402
-from welsor import measure, rawfile  # noqa: E402
+from welsor import measure, netlist, rawfile  # noqa: E402
 from welsor.codes import dac_lines  # noqa: E402
 
 import lane  # noqa: E402
@@ -75,13 +74,11 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
-def units(corner):
-    path = Path(os.environ.get("WELSOR_CODES", ROOT / "benches" / "lane_codes.toml"))
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    if corner not in table:
-        raise BenchError(f"{path} has no table for corner {corner}")
-    return {key: float(table[corner].get(key, 1)) for key in ("unit_h1", "unit_trim", "unit_er")}
+def units():
+    try:
+        return netlist.idac_units(lane.lane_netlist())
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 # decks
@@ -409,7 +406,7 @@ def timing_deck(env, lin_cm, stop):
         "xtaps ev_p ev_n od_p od_n ckx_p ckx_n h2_p h2_n h3_p h3_n vbn vcc vdd 0 tap_select",
     ]
     lines += [f"xw_dac_{node}_{side} {node}_{side} 0 cparasitic c=10f" for node in ("e1", "e0", "o1", "o0", "ei") for side in "pn"]
-    saved = ["cki_p", "cki_n", "sum_p", "sum_n", "ev_p", "ev_n", "od_p", "od_n"]
+    saved = ["cks_p", "cks_n", "cki_p", "cki_n", "sum_p", "sum_n", "ev_p", "ev_n", "od_p", "od_n"]
     for slicer in SLICERS:
         saved += [f"{GATE[slicer]}.g_p", f"{GATE[slicer]}.g_n", f"{DECISION[slicer]}_p", f"{DECISION[slicer]}_n"]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved)]
@@ -538,21 +535,26 @@ def trips(folder):
 
 
 def clock_delays(vectors, stop):
-    """Delay from the clock input to each slicer's latch clock."""
+    """Delay from the clock input, and from the clock source, to each
+    slicer's latch clock."""
     t = rawfile.vector(vectors, "time")
     if t[-1] < stop * 0.999:
         raise BenchError(f"the timing run stopped at {t[-1]:.3e} s of {stop:.3e} s")
-    clock = rawfile.vector(vectors, "v(cki_p)") - rawfile.vector(vectors, "v(cki_n)")
     settled = TIMING_LEAD + 2 * UI
-    rising = ch.clock_edges(t, clock, True)
-    falling = ch.clock_edges(t, clock, False)
-    rising, falling = rising[rising > settled], falling[falling > settled]
-    delay = {}
+    references = {}
+    for name, node in (("input", "cki"), ("source", "cks")):
+        clock = rawfile.vector(vectors, f"v({node}_p)") - rawfile.vector(vectors, f"v({node}_n)")
+        rising = ch.clock_edges(t, clock, True)
+        falling = ch.clock_edges(t, clock, False)
+        references[name] = (rising[rising > settled], falling[falling > settled])
+    delay = {"input": {}, "source": {}}
     for slicer in SLICERS:
         gate = rawfile.vector(vectors, f"v({GATE[slicer]}.g_p)") - rawfile.vector(vectors, f"v({GATE[slicer]}.g_n)")
-        reference = rising if EVEN[slicer] else falling
-        delay[slicer] = ch.edge_delay(reference[reference < t[-1] - UI], ch.clock_edges(t, gate, True), UI)
-    return delay
+        edges = ch.clock_edges(t, gate, True)
+        for name, (rising, falling) in references.items():
+            reference = rising if EVEN[slicer] else falling
+            delay[name][slicer] = ch.edge_delay(reference[reference < t[-1] - UI], edges, UI)
+    return delay["input"], delay["source"]
 
 
 def main_characterise(channel, output):
@@ -560,7 +562,7 @@ def main_characterise(channel, output):
     env = environment()
     corner = env["SIGNOFF_CORNER"]
     folder = Path(env["SIGNOFF_DIR"])
-    unit = units(corner)
+    unit = units()
     logs = {}
     figures = {}
 
@@ -593,7 +595,7 @@ def main_characterise(channel, output):
     stop = TIMING_LEAD + SAMPLE_GUESS + len(levels) * UI
     logs["timing"] = run_ngspice(folder, "timing", timing_deck(env, lin_cm, stop))
     vectors = rawfile.read(folder / "timing.raw")
-    delay = clock_delays(vectors, stop)
+    delay, source_delay = clock_delays(vectors, stop)
     t_run = rawfile.vector(vectors, "time")
     node = rawfile.vector(vectors, "v(sum_p)") - rawfile.vector(vectors, "v(sum_n)")
     mean_even = np.mean([delay[s] for s in SLICERS if EVEN[s]])
@@ -720,7 +722,10 @@ def main_characterise(channel, output):
         figures[f"{slicer}_threshold_lsb_mv"] = 1e3 * slicer_table[slicer]["threshold_lsb_v"]
         figures[f"{slicer}_clock_delay_ps"] = 1e12 * delay[slicer]
         figures[f"{slicer}_sensitivity_mv"] = 1e3 * sense[slicer][0]
-    figures["phase_ps"] = 1e12 * ((peak - mean_data) % (2 * UI))
+    clock_delay = np.mean([source_delay[s] for s in ("e1", "e0", "o1", "o0")])
+    figures["pulse_peak_ps"] = 1e12 * peak
+    figures["clock_source_delay_ps"] = 1e12 * clock_delay
+    figures["phase_ps"] = 1e12 * ch.clock_phase(peak, clock_delay, UI)
     figures["stepping_reports"] = sum(measure.stepping_reports(log) for log in logs.values())
     figures["soa_reports"] = sum(measure.soa_reports(log) for log in logs.values())
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,22 +1,28 @@
 #!/usr/bin/env python3
-"""Bench lane: PRBS-7 through transmitter, stripline, pads and the whole
-transistor lane, read at the CMOS outputs and compared with the bits sent."""
+"""Bench lane: the blocks characterised at the corner and the link model
+trained on them, then PRBS-7 through transmitter, stripline, pads and the
+whole transistor lane at the model's codes and clock phase, read at the CMOS
+outputs, compared with the bits sent, and its eye set against the model's."""
 
+import json
 import os
 import re
 import resource
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from welsor import measure, rawfile  # noqa: E402
+import characterise  # noqa: E402
+import model  # noqa: E402
+from welsor import characterise as ch  # noqa: E402
+from welsor import measure, model_output, rawfile  # noqa: E402
 from welsor.codes import dac_lines  # noqa: E402
 from welsor.prbs import prbs  # noqa: E402
 
@@ -36,6 +42,7 @@ CLOCK_SWING = 0.4
 CLOCK_EDGE = 25e-12 / 0.6
 BLOCKS = ["pad", "ctle", "summer", "quad", "taps", "err", "idac", "clk", "demux", "c2mos", "cmos", "bias"]
 DACS = ["h2", "h3", "thr_e1", "thr_e0", "thr_o1", "thr_o0", "thr_er", "trim_e1", "trim_e0", "trim_o1", "trim_o0", "trim_er"]
+DATA_SLICERS = ["e1", "e0", "o1", "o0"]
 
 
 class BenchError(Exception):
@@ -50,13 +57,8 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
-def load_codes(corner, path=None):
-    path = Path(path or os.environ.get("WELSOR_CODES", ROOT / "benches" / "lane_codes.toml"))
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    if corner not in table:
-        raise BenchError(f"{path} has no codes for corner {corner}")
-    return table[corner]
+def lane_netlist():
+    return Path(os.environ.get("WELSOR_LANE", ROOT / "circuits" / "lane.sp"))
 
 
 def transmitter(bits, start):
@@ -99,15 +101,13 @@ def pwl(name, node_p, node_n, points, scale=1.0):
     return f"{name} {node_p} {node_n} pwl({text})"
 
 
-def deck(env, codes, bits, stop):
+def deck(env, codes, phase, bits, stop, channel="14db"):
     vdd = float(env["SIGNOFF_VDD"])
-    channel = codes.get("channel", "14db")
-    phase = codes["phase_ps"] * 1e-12
     lines = [
         "lane bench",
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
-        f".include {os.environ.get('WELSOR_LANE', ROOT / 'circuits' / 'lane.sp')}",
+        f".include {lane_netlist()}",
         f".include {ROOT / 'benches' / 'channel' / ('stripline_' + channel + '.sp')}",
         ".option warn=1 maxwarns=100000",
         "",
@@ -153,17 +153,16 @@ def deck(env, codes, bits, stop):
     ports.append(" ".join(f"q{k}" for k in range(32)) + " ck312 er")
     ports.append(" ".join(f"vcc_{block}" for block in BLOCKS))
     ports.append(" ".join(f"vdd_{block}" for block in BLOCKS) + " 0")
-    units = " ".join(f"{key}={codes[key]}" for key in ("unit_h1", "unit_trim", "unit_er") if key in codes)
     lines.append("xlane " + ports[0])
     lines += ["+ " + part for part in ports[1:]]
-    lines.append(f"+ lane {units}")
+    lines.append("+ lane")
     saved = ["pad_p", "pad_n", "cki_p", "cki_n", "xlane.sum_p", "xlane.sum_n", "ck312"]
     saved += [f"q{k}" for k in range(32)]
     lines += [
         "",
         ".save " + " ".join(f"v({node})" for node in saved),
         ".save " + " ".join(f"i(vmc_{block}) i(vmd_{block})" for block in BLOCKS),
-        f".tran 2p {stop:.4e} 0 10p",
+        f".tran 2p {stop:.4e} 0 5p",
         ".control",
         "set num_threads=1",
         "run",
@@ -188,7 +187,7 @@ def run_ngspice(folder):
     return text
 
 
-def analyse(vectors, bits, codes, vdd, vcc, stop):
+def analyse(vectors, bits, instant, vdd, vcc, stop):
     t = rawfile.vector(vectors, "time")
     if t[-1] < stop * 0.999:
         raise BenchError(f"the run stopped at {t[-1]:.3e} s of {stop:.3e} s")
@@ -206,13 +205,13 @@ def analyse(vectors, bits, codes, vdd, vcc, stop):
     compare_start = START + SETTLE_BITS * UI
     compare_stop = START + len(bits) * UI
     differential = rawfile.vector(vectors, "v(xlane.sum_p)") - rawfile.vector(vectors, "v(xlane.sum_n)")
-    instants = START + codes["phase_ps"] * 1e-12 + np.arange(len(bits) + 200) * UI
-    instants = instants[instants < t[-1] - UI]
-    sample, agreement = measure.sample_lag(t, differential, instants, bits, 200)
+    centres = START + instant + np.arange(len(bits)) * UI
+    sample, _ = measure.sample_lag(t, differential, centres[centres < t[-1] - UI], bits, 8)
     figures["summer_lag_bits"] = sample
-    centres = instants[sample:sample + len(bits)]
-    late = (centres >= compare_start) & (centres <= compare_stop)
-    eyes, worse = measure.conditioned_eye(t, differential, centres[late], bits[:len(centres)][late], UI)
+
+    # the eye drops its first bit, which only conditions the next, so the compared bits are all drawn
+    drawn = slice(SETTLE_BITS - 1, len(bits))
+    eyes, worse = measure.conditioned_eye(t, differential, centres[drawn], bits[drawn], UI)
     figures["eye_height_mv"] = 1e3 * worse[0]
     figures["eye_width_ui"] = worse[1]
     figures["eye_after_one_mv"] = 1e3 * eyes[1][0]
@@ -240,24 +239,60 @@ def analyse(vectors, bits, codes, vdd, vcc, stop):
     return figures
 
 
+def train_model(folder, channel="14db"):
+    """Characterisation at the corner and the link model trained on it:
+    the characterisation's figures, the model's output and its codes."""
+    characterisation = folder / "characterisation.json"
+    figures = characterise.main_characterise(channel, characterisation)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = model.run_model(folder, characterisation, "--lane", str(SENT_BITS), str(SETTLE_BITS), log="model_lane.log")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["model_cpu_seconds"] = usage.ru_utime + usage.ru_stime - started.ru_utime - started.ru_stime
+    with open(characterisation) as handle:
+        slicers = json.load(handle)["slicers"]
+    instant = float(np.mean([slicers[name]["instant_s"] for name in DATA_SLICERS]))
+    return figures, text, instant
+
+
 def main():
     try:
         env = environment()
-        codes = load_codes(env["SIGNOFF_CORNER"])
         folder = Path(env["SIGNOFF_DIR"])
+        found, text, instant = train_model(folder)
+        codes = model_output.codes(text)
+        eye = model_output.figures(text, ["eye_height_mv", "eye_width_ui", "settle_ui"])
+        phase = 1e-12 * found["phase_ps"]
+
+        figures = {}
+        for name in ("reference_code", "pulse_peak_ps", "clock_source_delay_ps", "phase_ps"):
+            figures[name] = found[name]
+        figures["eye_instant_ps"] = 1e12 * instant
+        figures.update({f"code_{name}": value for name, value in codes.items()})
+        figures["model_settle_ui"] = eye["settle_ui"]
+        figures["model_eye_height_mv"] = eye["eye_height_mv"]
+        figures["model_eye_width_ui"] = eye["eye_width_ui"]
+
         bits = prbs(7, SENT_BITS)
         stop = START + SENT_BITS * UI + TAIL
-        text, vdd = deck(env, codes, bits, stop)
-        (folder / "lane.sp").write_text(text)
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        deck_text, vdd = deck(env, codes, phase, bits, stop)
+        (folder / "lane.sp").write_text(deck_text)
         log = run_ngspice(folder)
-        soa = measure.soa_reports(log)
-        stepping = measure.stepping_reports(log)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
         vectors = rawfile.read(folder / "lane.raw")
-        figures = analyse(vectors, bits, codes, vdd, float(env["SIGNOFF_VCC"]), stop)
-        figures["soa_reports"] = soa
-        figures["stepping_reports"] = stepping
-        figures["cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    except (BenchError, measure.MeasureError, rawfile.RawFileError, OSError, KeyError) as error:
+        figures.update(analyse(vectors, bits, instant, vdd, float(env["SIGNOFF_VCC"]), stop))
+        figures["eye_height_error_pct"] = measure.eye_height_error_pct(figures["model_eye_height_mv"], figures["eye_height_mv"])
+        figures["soa_reports"] = measure.soa_reports(log)
+        figures["stepping_reports"] = measure.stepping_reports(log)
+        figures["characterisation_soa_reports"] = found["soa_reports"]
+        figures["characterisation_stepping_reports"] = found["stepping_reports"]
+        figures["characterisation_cpu_seconds"] = found["characterisation_cpu_seconds"]
+        figures["model_cpu_seconds"] = found["model_cpu_seconds"]
+        figures["transient_cpu_seconds"] = usage.ru_utime + usage.ru_stime - started.ru_utime - started.ru_stime
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        figures["cpu_seconds"] = usage.ru_utime + usage.ru_stime
+    except (BenchError, characterise.BenchError, model.BenchError, ch.CharacteriseError, measure.MeasureError,
+            model_output.ModelOutputError, rawfile.RawFileError, OSError, KeyError, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

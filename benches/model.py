@@ -7,7 +7,6 @@ usage: model.py CHANNEL    (14db or 18db)
 """
 
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -19,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import characterise  # noqa: E402
 from welsor import characterise as ch  # noqa: E402
-from welsor import rawfile  # noqa: E402
+from welsor import model_output, rawfile  # noqa: E402
 
 SEED = 1
 NEEDED = ["settle_ui", "ber_log10", "snr_db", "bit_errors", "bits_checked", "ui_per_cpu_second", "model_cpu_seconds"]
@@ -29,29 +28,15 @@ class BenchError(Exception):
     pass
 
 
-def model_figures(text):
-    """name = value lines of the model bench, each exactly once."""
-    figures = {}
-    for name in NEEDED:
-        found = re.findall(rf"^{name} = (\S+)", text, re.MULTILINE)
-        if len(found) != 1:
-            raise BenchError(f"the model printed {len(found)} '{name}' lines")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise BenchError(f"the model printed '{name} = {found[0]}'") from None
-    return figures
-
-
-def run_model(folder, characterisation):
+def run_model(folder, characterisation, *arguments, log="model.log"):
     build = folder / "model_build"
     result = subprocess.run(["make", "-s", "-C", str(ROOT / "model" / "bench"), f"BUILD={build}"],
                             capture_output=True, text=True)
     (folder / "model_build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model bench did not build (make exit {result.returncode})\n{result.stderr[-2000:]}")
-    result = subprocess.run([str(build / "model_bench"), str(characterisation), str(SEED)], capture_output=True, text=True)
-    (folder / "model.log").write_text(result.stdout + result.stderr)
+    result = subprocess.run([str(build / "model_bench"), str(characterisation), str(SEED), *arguments], capture_output=True, text=True)
+    (folder / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model exited {result.returncode}\n{result.stderr[-2000:]}")
     return result.stdout
@@ -70,8 +55,8 @@ def main():
         characterise.print_figures(figures)
         sys.stdout.flush()
         text = run_model(folder, characterisation)
-        model = model_figures(text)
-    except (BenchError, characterise.BenchError, ch.CharacteriseError, rawfile.RawFileError, OSError, KeyError) as error:
+        model_output.figures(text, NEEDED)
+    except (BenchError, characterise.BenchError, ch.CharacteriseError, model_output.ModelOutputError, rawfile.RawFileError, OSError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     print("\n".join(line for line in text.splitlines() if line.strip()))

@@ -8,7 +8,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from welsor import measure, offset, rawfile  # noqa: E402
+from welsor import measure, netlist, offset, rawfile  # noqa: E402
 from welsor.codes import LIMIT, dac_lines  # noqa: E402
 
 PERIOD = 200e-12
@@ -73,13 +72,11 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
-def load_units(corner, path=None):
-    path = Path(path or os.environ.get("WELSOR_CODES", ROOT / "benches" / "lane_codes.toml"))
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    if corner not in table:
-        raise BenchError(f"{path} has no codes for corner {corner}")
-    return {key: table[corner][key] for key in ("unit_h1", "unit_trim", "unit_er")}
+def load_units():
+    try:
+        return netlist.idac_units(ROOT / "circuits" / "lane.sp")
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
 
 
 class Plan:
@@ -444,7 +441,7 @@ def staircase_run(runner, codes, gain):
 def main():
     try:
         env = environment()
-        runner = Runner(env, load_units(env["SIGNOFF_CORNER"]))
+        runner = Runner(env, load_units())
         level, gain = level_run(runner)
         static = static_run(runner, -level / gain)
         codes = trims(runner, static)

@@ -15,7 +15,11 @@
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 ck312 er
 + vcc_pad vcc_ctle vcc_summer vcc_quad vcc_taps vcc_err vcc_idac vcc_clk vcc_demux vcc_c2mos vcc_cmos vcc_bias
 + vdd_pad vdd_ctle vdd_summer vdd_quad vdd_taps vdd_err vdd_idac vdd_clk vdd_demux vdd_c2mos vdd_cmos vdd_bias gnd
-+ unit_h1=1 unit_trim=1 unit_er=1
++ unit_h1=5 unit_trim=1.4 unit_er=10
+
+* idac LSB scales (2 ua at 1): h1 threshold 10 ua for about 5.5 mv a step at the
+* summing node at tt, trim 2.8 ua for about 1.5 mv, error threshold 20 ua for
+* about 11 mv, so 31 codes span h1, the slicers' offsets and the data level
 
 * bias and clocks
 xbias iref vbn vbm vcc_bias vdd_bias gnd bias

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from welsor import characterise as ch
+from welsor import model_output
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import characterise as bench  # noqa: E402
@@ -288,13 +289,13 @@ def test_reference_code_is_the_one_with_least_residual_isi():
 
 def test_model_figures_are_read_once_each():
     text = "\n".join(f"{name} = 1.5 (model)" for name in model_bench.NEEDED)
-    assert model_bench.model_figures(text)["snr_db"] == 1.5
-    with pytest.raises(model_bench.BenchError):
-        model_bench.model_figures(text.replace("snr_db = 1.5", "snr_db = nan1"))
-    with pytest.raises(model_bench.BenchError):
-        model_bench.model_figures(text + "\nsnr_db = 2")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.model_figures(text.replace("bits_checked", "bits"))
+    assert model_output.figures(text, model_bench.NEEDED)["snr_db"] == 1.5
+    with pytest.raises(model_output.ModelOutputError):
+        model_output.figures(text.replace("snr_db = 1.5", "snr_db = nan1"), model_bench.NEEDED)
+    with pytest.raises(model_output.ModelOutputError):
+        model_output.figures(text + "\nsnr_db = 2", model_bench.NEEDED)
+    with pytest.raises(model_output.ModelOutputError):
+        model_output.figures(text.replace("bits_checked", "bits"), model_bench.NEEDED)
 
 
 def test_bench_needs_its_environment(monkeypatch):

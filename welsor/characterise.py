@@ -252,3 +252,17 @@ def sensitivity(volts, resolved):
     if larger.size == 0:
         raise CharacteriseError(f"the largest input, {volts[0] * 1e3:.3g} mV, was not resolved every time")
     return float(np.min(larger)), True
+
+
+def clock_phase(instant, clock_delay, ui):
+    """Delay of the clock source's first rising edge after a bit's launch
+    that puts the slicers' latch clocks, `clock_delay` behind the source,
+    on `instant` after the launch of some bit. The clock runs at half the
+    bit rate, so the phase lies in [0, 2 UI)."""
+    if not ui > 0:
+        raise CharacteriseError("the unit interval must be positive")
+    if not (np.isfinite(instant) and np.isfinite(clock_delay)):
+        raise CharacteriseError("the instant and the clock delay must be finite")
+    if clock_delay < 0:
+        raise CharacteriseError("a clock delay cannot be negative")
+    return float((instant - clock_delay) % (2 * ui))

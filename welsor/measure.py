@@ -286,3 +286,13 @@ def lone_bit_cursors(t, v, launch, ui, window, pre=1, post=3):
     if response[peak] <= 0:
         raise MeasureError("the lone bit gives no rise")
     return {k: float(np.interp(instant + k * ui, t, response) / 2) for k in range(-pre, post + 1)}
+
+
+def eye_height_error_pct(model, lane):
+    """Difference of the model's eye height from the lane's, in % of the
+    lane's; the lane's eye must be open."""
+    if not (np.isfinite(model) and np.isfinite(lane)):
+        raise MeasureError("eye heights must be finite")
+    if not lane > 0:
+        raise MeasureError(f"the lane's eye is closed ({lane:.4g}), so no error can be given against it")
+    return float(100.0 * abs(model - lane) / lane)

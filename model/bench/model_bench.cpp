@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -10,6 +11,7 @@
 #include "characterisation.hpp"
 #include "host.hpp"
 #include "link.hpp"
+#include "prbs.hpp"
 #include "run.hpp"
 #include "verilated_logic.hpp"
 
@@ -24,6 +26,8 @@ constexpr uint64_t checked_bits = 10000000;
 constexpr uint64_t eye_bits = 16384;
 constexpr double offset_share = 0.9;
 constexpr int trim_full_code = 31;
+constexpr uint64_t lane_train_ui = 2000000;
+constexpr uint64_t held_bits = 64;
 
 void figure(const char* name, double value, const char* format, const std::string& note) {
     std::printf("%s = ", name);
@@ -33,20 +37,49 @@ void figure(const char* name, double value, const char* format, const std::strin
 
 const char* state_names[] = {"reset", "calibrate", "wait", "align", "adapt", "track", "fail"};
 
+uint64_t count_argument(const char* text, const char* name) {
+    char* stop = nullptr;
+    unsigned long long value = std::strtoull(text, &stop, 10);
+    if (stop == text || *stop || text[0] == '-') throw std::invalid_argument(std::string(name) + " must be a whole number, not \"" + text + "\"");
+    return value;
+}
+
+// the lane bench's transmitter: PRBS-7 from an all-ones register, then its last level held
+std::vector<int8_t> lane_pattern(uint64_t sent) {
+    Prbs prbs(7);
+    std::vector<int8_t> symbols;
+    for (uint64_t n = 0; n < sent; ++n) symbols.push_back(prbs.next() ? 1 : -1);
+    symbols.insert(symbols.end(), held_bits, symbols.back());
+    return symbols;
+}
+
+void print_codes(const Codes& codes) {
+    std::printf("code_ctle = %d\ncode_h2 = %d\ncode_h3 = %d\ncode_position = %d\n", codes.ctle, codes.h2, codes.h3, codes.position);
+    for (int s = 0; s < slicer_count; ++s) std::printf("code_thr_%s = %d\n", slicer_names[s], codes.threshold[s]);
+    for (int s = 0; s < slicer_count; ++s) std::printf("code_trim_%s = %d\n", slicer_names[s], codes.trim[s]);
+}
+
 }
 
 int main(int argc, char** argv) {
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: model_bench CHARACTERISATION SEED\n");
+    bool lane = argc == 6 && std::string(argv[3]) == "--lane";
+    if (argc != 3 && !lane) {
+        std::fprintf(stderr, "usage: model_bench CHARACTERISATION SEED [--lane SENT FIRST]\n");
         return 2;
     }
     try {
         Characterisation c = load_characterisation(argv[1]);
-        uint64_t seed = std::strtoull(argv[2], nullptr, 10);
+        uint64_t seed = count_argument(argv[2], "SEED");
+        uint64_t lane_sent = lane ? count_argument(argv[4], "SENT") : 0;
+        uint64_t lane_first = lane ? count_argument(argv[5], "FIRST") : 0;
+        if (lane && !(lane_first > 0 && lane_first + 8 < lane_sent))
+            throw std::invalid_argument("FIRST must lie between 1 and SENT less 8");
 
-        // offsets at 90 % of each trim range, alternating in sign, to stress calibration
-        for (int s = 0; s < slicer_count; ++s)
-            c.slicers[s].offset_v = (s % 2 ? -1.0 : 1.0) * offset_share * trim_full_code * c.slicers[s].trim_lsb_v;
+        // offsets at 90 % of each trim range, alternating in sign, to stress calibration; the lane keeps the
+        // characterised ones, because its transistor slicers have exactly those
+        if (!lane)
+            for (int s = 0; s < slicer_count; ++s)
+                c.slicers[s].offset_v = (s % 2 ? -1.0 : 1.0) * offset_share * trim_full_code * c.slicers[s].trim_lsb_v;
 
         LinkOptions options;
         options.seed = seed;
@@ -68,6 +101,32 @@ int main(int argc, char** argv) {
         host.reset(reset_cycles);
         uint64_t release = loop.cycles() - 2;
         Training t = host.train(Sequence{});
+
+        if (lane) {
+            uint64_t end = release + lane_train_ui / word_bits;
+            if (loop.cycles() < end) host.run(end - loop.cycles());
+            double cpu = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
+            size_t row = settled_row(rows, settle_band);
+            uint64_t settled = row < row_cycles.size() ? row_cycles[row] : loop.cycles();
+            uint64_t settle_ui = t.reached_track && settled > release ? (settled - release) * word_bits : (loop.cycles() - release) * word_bits;
+            ConditionedEye eye = pattern_eye(link, loop.codes(), lane_pattern(lane_sent), lane_first, lane_sent - lane_first);
+
+            std::printf("link model (C++) with the Verilated logic for the lane, corner %s, characterisation %s, seed %llu\n",
+                        c.corner.c_str(), argv[1], static_cast<unsigned long long>(seed));
+            std::printf("training: state %s, failure code %d, trained for %llu UI\n", state_names[std::min(t.state, 6)], t.failure,
+                        static_cast<unsigned long long>((loop.cycles() - release) * word_bits));
+            figure("reached_track", t.reached_track, "%.0f", "model");
+            figure("failure", logic.ports.failure & 1, "%.0f", "model, the logic's failure port");
+            figure("settle_ui", settle_ui, "%.0f", "model, from the release of reset until every code and both data levels stay within 2 LSB");
+            print_codes(loop.codes());
+            figure("eye_height_mv", 1e3 * eye.worse.height_v, "%.2f", "model, h1-conditioned at the summing node over the lane's bits, noiseless");
+            figure("eye_width_ui", eye.worse.width_ui, "%.3f", "model");
+            figure("eye_after_one_mv", 1e3 * eye.after_one.height_v, "%.2f", "model");
+            figure("eye_after_zero_mv", 1e3 * eye.after_zero.height_v, "%.2f", "model");
+            figure("model_cpu_seconds", cpu, "%.2f", "model, training");
+            return t.reached_track && !(logic.ports.failure & 1) ? 0 : 1;
+        }
+
         uint64_t cycles = (checked_bits + word_bits - 1) / word_bits;
         cycles += cycles % 2;
         PrbsCount count = host.count_prbs(cycles);

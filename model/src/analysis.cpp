@@ -228,8 +228,12 @@ ConditionedEye conditioned_eye(const std::vector<std::vector<double>>& traces, c
 }
 
 ConditionedEye model_eye(const Link& link, const Codes& codes, uint64_t first, uint64_t count, int points) {
+    return pattern_eye(link, codes, link.sent(), first, count, points);
+}
+
+ConditionedEye pattern_eye(const Link& link, const Codes& codes, const std::vector<int8_t>& sent, uint64_t first,
+                           uint64_t count, int points) {
     const Characterisation& c = link.characterisation();
-    const std::vector<int8_t>& sent = link.sent();
     double ui = c.ui_s;
     double centre = 0.25 * (c.slicers[e1].instant_s + c.slicers[e0].instant_s + c.slicers[o1].instant_s + c.slicers[o0].instant_s);
     double h2_v = codes.h2 * c.h2.lsb_v;

@@ -45,4 +45,8 @@ ConditionedEye conditioned_eye(const std::vector<std::vector<double>>& traces, c
 // noiseless summing node over sent bits first .. first + count - 1, around the data slicers' mean instant
 ConditionedEye model_eye(const Link& link, const Codes& codes, uint64_t first, uint64_t count, int points = 201);
 
+// as model_eye, over symbols[first .. first + count - 1] of a sequence of +1 and -1 in place of the run's own bits
+ConditionedEye pattern_eye(const Link& link, const Codes& codes, const std::vector<int8_t>& symbols, uint64_t first,
+                           uint64_t count, int points = 201);
+
 }

@@ -416,6 +416,36 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
              CHECK(eye.worse.width_ui > 0.9);
          }
      }},
+    {"conditioned eye over a given pattern: the run's own bits, PRBS-7, idle and short patterns", [] {
+         Characterisation c = bench();
+         c.summer_transfer = {{-1.0, -1.0}, {0.15, 0.15}, {1.0, 0.575}};
+         for (auto& pulse : c.pulse)
+             for (int j = -50; j < 50; ++j) {
+                 pulse[centre_sample + j] = 0.2;
+                 pulse[centre_sample + 100 + j] = 0.16;
+                 pulse[centre_sample + 200 + j] = 0.04;
+             }
+         Link link(c, {});
+         for (int w = 0; w < 400; ++w) link.word(Codes{}, false);
+         ConditionedEye own = model_eye(link, Codes{}, 1000, 8000);
+         ConditionedEye given = pattern_eye(link, Codes{}, link.sent(), 1000, 8000);
+         CHECK(own.worse.height_v == given.worse.height_v && own.after_zero.height_v == given.after_zero.height_v);
+
+         Prbs prbs(7);
+         std::vector<int8_t> lane;
+         for (int n = 0; n < 1100; ++n) lane.push_back(prbs.next() ? 1 : -1);
+         lane.insert(lane.end(), 64, lane.back());
+         ConditionedEye eye = pattern_eye(link, Codes{}, lane, 100, 1000);
+         CHECK_NEAR(eye.after_one.height_v, 0.155, 1e-9);
+         CHECK_NEAR(eye.after_zero.height_v, 0.16, 1e-9);
+         CHECK_NEAR(eye.worse.height_v, 0.155, 1e-9);
+
+         std::vector<int8_t> idle = lane;
+         idle[500] = 0;
+         thrown<AnalysisError>([&] { pattern_eye(link, Codes{}, idle, 100, 1000); });
+         thrown<AnalysisError>([&] { pattern_eye(link, Codes{}, lane, 100, 1100); });
+         thrown<AnalysisError>([&] { pattern_eye(link, Codes{}, lane, 0, 1000); });
+     }},
     {"conditioned eye agrees with welsor/measure.py", [] {
          // a raised-cosine pulse with a tail, sampled on a grid of UI / 200 so that numpy's interpolation is exact
          const int points = 201, steps = 200, bits = 600;
@@ -598,11 +628,11 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
          CHECK(contains(fault("\"settle_s\": 3e-11}", "\"settle\": 3e-11}"), "taps.h2"));
          CHECK(contains(fault(",\n  \"jitter_s_rms\": 1e-12", ""), "missing key \"jitter_s_rms\""));
      }},
-    {"codes file: the lane's codes parse, faults fail", [] {
-         Codes tt = read_codes_file(root + "/benches/lane_codes.toml", "tt");
-         CHECK(tt.ctle == 15 && tt.h2 == -1 && tt.h3 == -1);
-         CHECK(tt.threshold[e1] == -9 && tt.threshold[e0] == 9 && tt.trim[o0] == -18 && tt.threshold[er] == 0);
-         thrown<CodeError>([] { read_codes_file(root + "/benches/lane_codes.toml", "nokit"); });
+    {"codes file: the stand-in lane's codes parse, faults fail", [] {
+         Codes tt = read_codes_file(root + "/tests/cases/standin_codes.toml", "tt");
+         CHECK(tt.ctle == 15 && tt.h2 == 0 && tt.h3 == 0);
+         CHECK(tt.threshold[e1] == 10 && tt.threshold[e0] == -10 && tt.threshold[o0] == -10 && tt.trim[o0] == 0 && tt.threshold[er] == 0);
+         thrown<CodeError>([] { read_codes_file(root + "/tests/cases/standin_codes.toml", "nokit"); });
          thrown<CodeError>([] { read_codes_file(scratch + "/none.toml", ""); });
          for (const char* text : {"h2 = 40\n", "thr_e7 = 1\n", "ctle 3\n", "h2 = 1.5\n", "[tt\n"}) {
              write(scratch + "/codes.toml", text);

@@ -97,7 +97,7 @@ singular-matrix lines in its log (`stepping_reports`).
 | ac | transmitter (50 Ω, 10 nF), stripline with its pads, rx_pad, ctle, summer, quad and error slicer as its loads, tap inputs held | AC from 100 MHz to 40 GHz in 100 MHz steps at each CTLE code, then the pulse response by inverse FFT in 5 ps steps; the same with the short on at code 8; .noise at the summing node at codes 0 and 15 |
 | dc | rx_pad driven at DC through 50 Ω a side, ctle at code 8, summer, quad, error slicer and the ten idacs, clock parked | DC sweeps of the input, one a code setting: the trip point of each slicer at the summing node (zero crossing of its preamp output) at codes 0, trims ±15 and ±31, thresholds ±15 and ±31 (±8 and ±15 for the error slicer), and the CTLE's output up to ±2 V at code 15 |
 | summer | summer at the CTLE's output common mode through 175 Ω, both sides driven in opposition, loaded by quad and error slicer | the large-signal transfer over ±0.5 V in two sweeps from zero, and the summing node at tap codes ±15 and ±31 |
-| timing | clock buffer from a 5 GHz source, summer driven through 175 Ω, quad, tap select, error slicer | each slicer's clock delay (clock input to its latch clock), the quad's clock-to-Q at ev and od, and each slicer's sensitivity over a ladder of inputs from 96 mV to 1 mV at the summer input, each rung ending in either sign after two bits of the other sign at both clock phases |
+| timing | clock buffer from a 5 GHz source, summer driven through 175 Ω, quad, tap select, error slicer | each slicer's clock delay (clock input to its latch clock, and clock source to its latch clock), the quad's clock-to-Q at ev and od, and each slicer's sensitivity over a ladder of inputs from 96 mV to 1 mV at the summer input, each rung ending in either sign after two bits of the other sign at both clock phases |
 | h2, h3 | clock buffer, tap select driven at ev and od with the decision streams timed by the measured clock-to-Q, summer with one tap at code 31, quad and error slicer | the tap's delay from the decision's sampling instant to the middle of its step, and its 10 to 90 % time over 0.8 |
 
 The file's keys come from these measurements as follows.
@@ -118,9 +118,11 @@ The file's keys come from these measurements as follows.
 
 The reference code is the CTLE code that leaves the least ISI outside h1 to
 h3 at its own peak, where the CTLE loop, which adapts on d[n−4], drives it.
-The data slicers' mean instant is put on that peak, because the bench sets
-the clock phase (`phase_ps` prints the equivalent phase of the lane bench's
-clock source). The script prints every figure of the file, the cursors of
+The data slicers' mean instant is put on that peak, because the lane bench
+sets its clock phase to sample there. `pulse_peak_ps` is the peak's delay
+after the launch, `clock_source_delay_ps` the mean delay of the four data
+slicers' latch clocks after the clock source's edges in the timing deck, and
+`phase_ps` the lane bench's phase, their difference modulo 2 UI. The script prints every figure of the file, the cursors of
 the reference code, each level against its DAC's full scale (h0 + h1
 through the summer against 31 error-threshold LSB, h1 against 31 threshold
 LSB, h2 and h3 against 31 tap LSB, each offset against 31 trim LSB) and
@@ -152,6 +154,41 @@ Its `settle_ui` holds the CTLE code, h2, h3, the four data thresholds, the
 five trims and the two data levels (read from their registers) to a 2 LSB
 band, peak to peak. The error threshold's own code is left out, because it
 alternates between the two levels, 2 h1 apart, by design.
+
+## Lane mode
+
+Bench lane trains the model at its corner and runs the transistor lane at
+the codes that the logic found. It calls the bench with two more arguments:
+
+```
+model_bench CHARACTERISATION SEED --lane SENT FIRST
+```
+
+In this mode the slicers keep their characterised offsets, because the
+transistor lane has exactly those. The host trains as above, and the loop
+then runs in track until 2,000,000 UI after the release of reset, the
+specification's settling limit. No PRBS-31 is counted. The eye is drawn at
+the final codes over the lane bench's own pattern: PRBS-7 from an all-ones
+register for SENT bits (with the last level held, as the bench's transmitter
+does), bits FIRST to SENT − 1, each conditioned on the bit before it. The
+bench passes 1,100 and 100, so these are exactly the bits that it compares.
+
+| output | meaning |
+|---|---|
+| reached_track, failure | as in the model bench |
+| settle_ui | as in the model bench, over the 2,000,000 UI |
+| code_ctle, code_h2, code_h3, code_position | final codes |
+| code_thr_e1 … code_thr_er, code_trim_e1 … code_trim_er | final threshold and trim codes |
+| eye_height_mv, eye_width_ui | h1-conditioned eye at the summing node over the lane's bits, worse of the two, noiseless |
+| eye_after_one_mv, eye_after_zero_mv | the two conditioned eyes |
+| model_cpu_seconds | training and the eye |
+
+The exit code is 1 when the logic does not reach track or asserts failure.
+The eye is taken around the mean instant of the four data slicers, which
+the characterisation puts on the reference code's pulse peak. The lane
+bench draws its own eye around the same instant after each bit's launch and
+sets its clock phase so that the transistor slicers sample there (design
+notes, Lane trained by the model).
 
 ## Logic interface
 
@@ -307,14 +344,15 @@ model/welsor_model --characterisation FILE --seed N --codes FILE [--corner NAME]
 | --eye-bits | 16384 | bits in the eye |
 | --settle-band | 2 | peak-to-peak band of settle_ui, in LSB |
 
-The codes file of the lane bench (`benches/lane_codes.toml`) can be read
-with `--corner`. Its clock phase and idac unit keys are accepted and not
-used, because the characterisation already carries their effect. Exit code 2
+A codes file may also hold the transistor lane's clock phase and idac unit
+keys (`phase_ps`, `unit_h1`, `unit_trim`, `unit_er`, as in
+`tests/cases/standin_codes.toml`). They are accepted and not used, because
+the characterisation already carries their effect. Exit code 2
 means a usage error and 1 a failed run.
 
 ## Tests
 
-`make -C model test` runs 35 cases in `model/tests/test_model.cpp`. Each
+`make -C model test` runs 36 cases in `model/tests/test_model.cpp`. Each
 prints PASS or FAIL and the last line gives the counts. The cases that
 compare with the project's Python code run `python3` with NumPy from the
 project's root, and fail when it cannot run.
@@ -331,7 +369,7 @@ project's root, and fail when it cannot run.
 | unrolled select | e1 picked after a one and e0 after a zero, with e1 and e0 forced either way; thresholds at ±h1 open an eye of h0 100, h1 120 mV, swapped ones do not |
 | taps | h2 on bit n − 2, on n − 1 with a 50 ps delay, and split half and half with 100 ps of settling |
 | short, summer, jitter | 20 dB gives 17.5 mV from 175 mV; a transfer table (also with an offset) gives 125 mV; 1 ps of jitter on a 5 mV/ps slope gives 5 mV rms |
-| eye | rectangular cursors through a compressing transfer, worse eye found with h1 of either sign; a raised-cosine waveform against `welsor/measure.py` |
+| eye | rectangular cursors through a compressing transfer, worse eye found with h1 of either sign; the same over the run's own bits and over 1,000 bits of PRBS-7, and an idle symbol or too few bits around the eye rejected; a raised-cosine waveform against `welsor/measure.py` |
 | error slicer | with a strobe every other cycle, the bit at `error_base + 2 × position` of the next word (of the word after it past bit 31) arrives ERROR_LATENCY cycles after the strobe, for every position at `error_base` 6 and 28; threshold code sign |
 | settle_ui | last code to settle in either order, dither inside the band; rows of unequal length rejected |
 | loop and far end | flips at bits 5 and 31 of one word and bit 0 of another reach the logic and not the slicers' count, a flip in a past word is rejected; a quiet far end sends zeros and its PRBS-31 resumes where it stopped |
@@ -341,7 +379,7 @@ project's root, and fail when it cannot run.
 | transistor characterisation | `tests/cases/model_tt.json`: h0 and h1 of its reference code at the data slicers' mean instant within 0.5 mV of those that the script printed into its generator field; the codes that the trained logic held at the end of the model bench at tt give no errors in 300,000 bits and snr_db above 19.5 |
 | CPU | 2,000,000 UI of training and 10,000,000 checked bits in under a CPU minute |
 
-The last run gave `35 passed, 0 failed`. The full run of the last case took
+The last run gave `36 passed, 0 failed`. The full run of the last case took
 3.2 to 4.5 CPU seconds (2.7 to 3.7 million UI per CPU second) on the
 synthetic file, which has 5 cursors. A response of 98 cursors at 1 ps steps
 ran at 1.36 million UI per CPU second, 8.8 CPU seconds for the same run.
@@ -353,4 +391,4 @@ bit_errors and failure figures show nothing of training; training runs in
 the model bench and the logic's closed-loop bench. The model takes every
 threshold as linear in its code, although the error slicer's trip point at
 31 codes lies beyond what its preamp can reach (design notes,
-Characterisation). The model has not been compared with the transistor lane.
+Characterisation).
