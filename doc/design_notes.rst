@@ -1252,3 +1252,121 @@ pad_termination_length
    The n side's termination is drawn 17 µm long in place of 1.7 µm. The
    worst return loss from 50 MHz to 5 GHz falls from 11.07 to 3.71 dB.
 
+
+Lane trained by the model
+-------------------------
+
+Bench lane no longer reads fixed codes. It runs the characterisation decks
+of bench model at its corner (14 dB stripline), trains the link model with
+the Verilated logic on the result, and runs the whole transistor lane at
+the final codes that the logic held and at a clock phase derived from the
+same characterisation. The model trains with the slicers' characterised
+offsets, because the transistor lane has its nominal offsets, and stops
+2,000,000 UI after the release of reset (model/README.md, Lane mode). Both
+eyes are the h1-conditioned eye of ``welsor/measure.py`` at the summing
+node, worse of the two, over the lane's compared bits (PRBS-7 bits 100 to
+1,099, each conditioned on the bit before it), and
+``eye_height_error_pct`` is the model's height less the lane's, in % of the
+lane's.
+
+The idac LSB scales are sizing and are now the lane subcircuit's defaults
+in ``circuits/lane.sp`` (unit_h1 5, unit_trim 1.4, unit_er 10). The
+characterisation and the offset bench read them from there.
+``benches/lane_codes.toml`` and ``benches/fit_codes.py`` are removed.
+
+Sampling instant and clock phase
+   The characterisation places the four data slicers' mean sampling
+   instant on the peak of the reference code's pulse, measured after the
+   bit's launch at the transmitter (the middle of its first edge). The
+   model's eye is drawn around that instant. The lane draws its eye around
+   the same instant after each bit's launch, and its clock source must put
+   the transistor slicers' latch clocks there. The timing deck now also
+   measures each slicer's latch-clock delay from the clock source's own
+   edges (rising for the even slicers, falling for the odd ones), through
+   the same 50 Ω and 10 nF as in the lane. The source's first rising edge
+   then follows the start of the bits by
+
+   phase = (pulse peak − mean source-to-latch-clock delay of e1, e0, o1, o0) mod 2 UI.
+
+   At tt (bench lane, commit a449749) the reference code is 14 and the
+   figures are:
+
+   =======================================  ==========
+   pulse peak after launch                  1,045.0 ps
+   source to latch clock, e1 and e0         35.97 ps
+   source to latch clock, o1 and o0         37.96 ps
+   mean of the four                         36.96 ps
+   phase (1,008.04 ps modulo 200 ps)        8.04 ps
+   =======================================  ==========
+
+   The clock input follows the source by 0.7 ps. The peak lies on the
+   pulse record's 5 ps grid, and both eyes use the same value, so the grid
+   does not enter the comparison.
+
+Operating point at the model's codes
+   With the codes that the model found at tt the lane's operating point
+   began with VBIC's NaN line and needed gmin stepping (4 lines, about 11
+   CPU minutes), where the former fixed codes converge in one Newton pass
+   in about 30 CPU seconds. An operating-point copy of the lane deck, run
+   with the former codes and one group of the new codes at a time, put the
+   fault on the o0 trim alone: trim_o0 at +2 or +4 steps, at −2 it does
+   not, and trim_e0 at +4 does not. The odd slicers' masters are
+   transparent while the parked clock holds ck_p high, so their state
+   follows the preamp, yet ``circuits/quad.sp`` starts them at one. With
+   the former trims of −18 the o0 master settles at −44 mV, with +4 at
+   −101 mV. Starting the odd masters balanced let the model's whole set of
+   codes converge in one pass, and leaving them without a start let
+   trim_o0 at +4 converge, but either made the former codes step, so no
+   static start in the quad serves both. This is not mended: the quad's
+   start must not depend on the codes, and its owner must change it at
+   every corner. The lane's ``stepping_reports`` holds the count.
+
+Lane at tt
+   The whole bench at tt (``signoff sim signoff/welsor.toml lane --corner
+   tt`` on commit a449749, run folder
+   ``build/signoff/welsor.sim.lane/spec/lane/tt``) trained the model to
+   track with settle_ui 244,224 UI, ran the lane with a 5 ps step limit to
+   its end and gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - value
+      * - codes: ctle, h2, h3, position
+        - 14, 3, 4, 0
+      * - thresholds e1, e0, o1, o0, er
+        - −6, 6, −6, 6, 12
+      * - trims e1, e0, o1, o0, er
+        - −3, 2, −2, 4, −2
+      * - clock phase
+        - 8.04 ps
+      * - bit errors over bits compared (of 1,100 simulated)
+        - 0 over 1,000
+      * - lane eye, height and width
+        - 403.2 mV, 0.79 UI (404.4 mV after a zero)
+      * - model eye, height and width
+        - 423.4 mV, 0.85 UI
+      * - eye_height_error_pct
+        - 5.0 %
+      * - energy per bit
+        - 15.35 pJ (quad 5.35, demux 3.00, ctle 1.78, clk 1.41)
+      * - mean differential at the pad and at the clock input
+        - 0.20 mV, 0.84 mV
+      * - unknown samples, SOA reports
+        - 0, 0
+      * - stepping lines, lane deck and characterisation decks
+        - 5, 5
+      * - CPU seconds: characterisation, model build and training, lane
+        - 262, 29, 4,362 (4,653 in all)
+
+   The summing node's sign at the shared instant follows the sent bits
+   with no lag (``summer_lag_bits`` 0), so the transistor slicers sample
+   the bits that the model's eye is drawn on. The lane's CPU time includes
+   about 645 CPU seconds of gmin stepping at its operating point (the
+   operating-point copy above), which leaves about 3,700 CPU seconds for
+   1,100 bits at 5 ps, 3.4 a bit, on a machine whose eight cores were
+   loaded seven to eight deep. The deck does not print its Newton
+   iterations, so they were not compared. The bench took 79 minutes of
+   wall time, so its cap in ``signoff/welsor.toml`` is now 90 minutes.
+   The other corners were not run.
