@@ -109,7 +109,7 @@ def deck(env, bits):
     saved += [f"xcmos.open{k}" for k in range(4)]
     saved += [f"xcmos.select_{name}" for name in ("a", "a_n", "b", "b_n")]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved),
-              f".tran 2p {stop:.4e} 0 10p",
+              f".tran 1p {stop:.4e} 0 5p",
               ".control", "set num_threads=1", "run", "write cmos_timing.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n", stop
 

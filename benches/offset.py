@@ -223,7 +223,7 @@ def deck(env, units, plan, stop, saved, raw):
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({node})" for node in saved),
-        f"tran 2p {stop:.5e} 0 10p",
+        f"tran 1p {stop:.5e} 0 5p",
         f"write {raw}",
         ".endc",
         ".end",

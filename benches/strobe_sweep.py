@@ -148,7 +148,7 @@ def deck(env, stop, launches, words):
     lines += [
         "",
         ".save v(ck312) v(arm) v(strobe) v(er_p) v(er_n) v(er)",
-        f".tran 5p {stop:.4e} 0 10p",
+        f".tran 1p {stop:.4e} 0 5p",
         ".control",
         "set num_threads=1",
         "run",

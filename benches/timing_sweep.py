@@ -188,7 +188,7 @@ def deck(env, stop, bits, moments, name):
     lines += [
         "",
         ".save v(ev_p) v(ev_n) v(od_p) v(od_n) v(er_p) v(er_n) v(sum_p) v(sum_n)",
-        f".tran 2p {stop:.4e} 0 5p",
+        f".tran 1p {stop:.4e} 0 2p",
         ".control",
         "set num_threads=1",
         "run",
