@@ -413,7 +413,8 @@ def timing_deck(env, lin_cm, stop):
     for slicer in SLICERS:
         saved += [f"{GATE[slicer]}.g_p", f"{GATE[slicer]}.g_n", f"{DECISION[slicer]}_p", f"{DECISION[slicer]}_n"]
     lines += ["", ".save " + " ".join(f"v({node})" for node in saved)]
-    body = [f"tran 1p {stop:.4e} 0 5p", "write timing.raw"]
+    # the slicers' instants come from this deck, so it steps at 2 ps
+    body = [f"tran 1p {stop:.4e} 0 2p", "write timing.raw"]
     return "\n".join(lines + [""] + control(body)) + "\n"
 
 

@@ -6,15 +6,15 @@ import pytest
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 TRAN = re.compile(r"""(?:^|[\s"'\[])\.?tran\s+(\S+)\s+(\S+)(.*)$""", re.MULTILINE)
 
-# every transient deck that holds a regenerating latch, with its largest step in ps
+# every transient deck that holds a regenerating latch, its largest steps in ps in the file's order
 LIMITS = {
-    "characterise.py": 5,
-    "offset.py": 5,
-    "timing_sweep.py": 2,
-    "strobe_sweep.py": 5,
-    "dac_step.py": 5,
-    "cmos_timing.py": 5,
-    "wander.sp": 5,
+    "characterise.py": [2, 5],
+    "offset.py": [5],
+    "timing_sweep.py": [2],
+    "strobe_sweep.py": [5],
+    "dac_step.py": [5, 5],
+    "cmos_timing.py": [5],
+    "wander.sp": [5, 5],
 }
 
 
@@ -32,7 +32,9 @@ def step_limits(text):
 
 @pytest.mark.parametrize("name", sorted(LIMITS))
 def test_latch_decks_step_within_their_limit(name):
-    assert max(step_limits((BENCHES / name).read_text())) <= LIMITS[name]
+    found = step_limits((BENCHES / name).read_text())
+    assert len(found) == len(LIMITS[name])
+    assert all(step <= limit for step, limit in zip(found, LIMITS[name]))
 
 
 def test_step_limits_read_from_deck_lines():
