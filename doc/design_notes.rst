@@ -1252,3 +1252,221 @@ pad_termination_length
    The n side's termination is drawn 17 µm long in place of 1.7 µm. The
    worst return loss from 50 MHz to 5 GHz falls from 11.07 to 3.71 dB.
 
+
+Step limits of the latch decks
+------------------------------
+
+Every transient deck that holds a regenerating latch runs at a step limit
+of 5 ps or less (design review M2). At 10 to 20 ps Newton can diverge on a
+step that spans a latch's regeneration, and the run then ends with
+timestep too small (kit notes, Transient with regenerating latches). Decks
+that give capture instants run at 2 ps. The wander and dac_step decks
+hold the quad's clock still, so their latches never regenerate, but they
+take the same limit. The lane's deck is not covered here. ``tests/test_steps.py`` reads the transient statements of the
+benches below and fails on a limit that is missing or larger than the
+table's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - decks
+     - limit before
+     - limit now
+   * - ``model``, ``model_18db`` (``characterise.py``)
+     - timing
+     - 5 ps
+     - 2 ps
+   * - ``model``, ``model_18db`` (``characterise.py``)
+     - h2, h3
+     - 5 ps
+     - 5 ps
+   * - ``timing_sweep``
+     - round1 to round3
+     - 5 ps
+     - 2 ps
+   * - ``offset``
+     - level, static, search, staircase
+     - 10 ps
+     - 5 ps
+   * - ``strobe_sweep``
+     - probe, strobe
+     - 10 ps
+     - 5 ps
+   * - ``dac_step``
+     - summer, idac
+     - 20 ps
+     - 5 ps
+   * - ``cmos_timing``
+     - cmos_timing
+     - 10 ps
+     - 5 ps
+   * - ``wander``
+     - coupled, reference
+     - 5 ps
+     - 5 ps
+
+Convergence against half the step
+   Each deck was run once more at half its step, on a scratch copy under
+   ``build/`` of the deck that ``signoff sim`` wrote at tt, with ``rusage
+   all`` added and, where the deck is long, an earlier stop. Both steps
+   ran on the same copy, so the Newton iterations (ngspice's transient
+   count) compare directly. The decks are those of commit 024b1ec, the
+   timing deck's 2 ps run that of commit 3ecbdec (same deck, new limit).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - deck, run
+        - figure
+        - at the limit
+        - at half the limit
+        - Newton iterations
+      * - timing_sweep round1, whole (11.8 ns), 2 and 1 ps
+        - capture instants from round 1 alone, e1, e0, o1, o0, er (ps)
+        - 20.122, 19.911, 20.022, 20.029, 19.902
+        - 20.119, 19.909, 20.020, 20.027, 19.900
+        - 22,024 and 55,689
+      * - characterisation timing, whole (19.2 ns), 2 and 1 ps
+        - clock delays e1, o1, er (ps); ev, od clock-to-q (ps); sensitivity e1, o1, er (mV)
+        - 34.974, 37.100, 34.969; 45.855, 47.299; 14.496, 8.235, 14.206
+        - 34.949, 37.078, 34.945; 45.848, 47.289; 14.498, 8.233, 14.200
+        - 36,279 and 61,466
+      * - characterisation h2, whole (2.1 ns), 5 and 2.5 ps
+        - h2 delay, settling (ps)
+        - 108.65, 34.05
+        - 108.22, 33.53
+        - 2,284 and 3,400
+      * - characterisation h3, whole (2.1 ns), 5 and 2.5 ps
+        - h3 delay, settling (ps)
+        - 206.31, 33.97
+        - 205.86, 33.39
+        - 2,172 and 3,305
+      * - offset staircase, to 4.5 ns (the rising half), 5 and 2.5 ps
+        - rising trip point e1, e0, er and o1, o0 (mV)
+        - 0.5 and 3.5
+        - 0.5 and 3.5
+        - 4,629 and 7,041
+      * - strobe_sweep strobe, to 9.1 ns (first word), 5 and 2.5 ps
+        - er's move after the first strobe (ns)
+        - 7.36688
+        - 7.36661
+        - 8,335 and 13,140
+      * - dac_step summer, to 18.5 ns (seven windows), 5 and 2.5 ps
+        - largest glitch (mV), LSB (mV)
+        - 1.599, 2.032
+        - 1.598, 2.033
+        - 10,302 and 18,215
+      * - dac_step idac, to 18.5 ns (seven windows), 5 and 2.5 ps
+        - largest glitch (mV), LSB (mV)
+        - 14.891, 3.185
+        - 14.880, 3.185
+        - 10,633 and 19,595
+      * - cmos_timing, to 14 ns (ten ck125 cycles), 5 and 2.5 ps
+        - capture setup, hold; select setup, hold; read setup, hold (ps)
+        - 506.83, 275.89; 256.63, 131.14; 260.71, 534.49
+        - 506.86, 275.81; 256.71, 131.03; 260.75, 534.44
+        - 9,038 and 16,534
+      * - wander, whole (both runs of 8 ns), 5 and 2.5 ps
+        - wander at the summing node, at the pad (mV)
+        - 0.6530, 0.9503
+        - 0.6529, 0.9502
+        - 9,204 and 18,258
+
+   Every decision (the timing sweep's 42 readings, the staircase's 18 steps
+   of each slicer, er's firing) was the same at both steps. Every latch
+   and CMOS output edge of a pair of runs moved by less than 0.5 ps, except
+   in the characterisation's timing deck, whose ladder drives the latches
+   with 1 to 3 mV: there the slowest regenerations moved by up to 2.2 ps
+   between 5 and 2.5 ps, and by 0.4 ps between 2 and 1 ps. No run gave a
+   stepping line. The timing sweep's 1 ps run rejected 169 time points,
+   against none at 2 ps.
+
+Characterisation timing deck
+   At 5 ps the slicers' clock delays in the timing deck were 0.26 ps
+   longer than at 2 ps (35.235 against 34.974 ps for e1), while 2.5 ps was
+   within 0.03 ps of 2 ps. Those delays are the slicers' instants in the
+   link model, so the deck now runs at 2 ps. Its iterations rose from
+   20,736 to 36,279 (59 to 137 CPU seconds at tt). The tap decks stay at
+   5 ps. Their delay and settling moved by 0.4 to 0.6 ps at half the step,
+   against a UI of 100 ps.
+
+Bench figures at the new limits
+   Each changed bench was run by ``signoff sim`` at tt, the offset bench
+   for its nominal sample only (``--samples 0``). The decks of
+   ``timing_sweep``, ``offset``, ``strobe_sweep``, ``dac_step`` and
+   ``cmos_timing`` are those of commit 024b1ec, the characterisation's of
+   commit 3ecbdec. No run gave an SOA report. The 5 stepping lines of the
+   model benches come from the operating point of the characterisation's
+   dc deck, as before this change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - figures at tt
+        - stepping lines
+        - CPU seconds
+      * - ``timing_sweep``
+        - capture instants e1, e0, o1, o0, er 14.572, 14.188, 18.790,
+          17.200 and 17.399 ps, ``spread_ps`` 4.602
+        - 0
+        - 561
+      * - ``offset`` (nominal sample)
+        - ``untrimmed_mv`` 2.565 and ``trimmed_mv`` 8.5 (both er), trims
+          −1, −1, −1, −1 and −2, ``path_offset_mv`` −0.712
+        - 0
+        - 255 (staircase 131)
+      * - ``strobe_sweep``
+        - ``index_changes`` 0, ``runt_pulses`` 0, nominal index 21
+        - 0
+        - 397
+      * - ``dac_step``
+        - ``summer_glitch_lsb`` 0.928, ``idac_glitch_lsb`` 5.667
+        - 0
+        - 186
+      * - ``cmos_timing``
+        - capture setup 506.8 and hold 275.8 ps, window state 256.6 and
+          131.1 ps, read setup 260.7 and hold 534.3 ps, no word error in
+          240 bits
+        - 0
+        - 247
+      * - ``model``
+        - clock delays e1, o1, er 34.974, 37.100 and 34.969 ps, snr
+          29.22 dB, 0 errors in 10,000,000 bits, settled in 377,856 UI
+        - 5
+        - 301 (characterisation 268, 215 at 5 ps)
+      * - ``model_18db``
+        - snr 24.18 dB, 0 errors in 10,000,000 bits, settled in
+          390,656 UI
+        - 5
+        - 322 (characterisation 290)
+
+   The cmos_timing margins are those of the 10 ps runs (Lane start and
+   cost) to within 0.5 ps, the offset bench's trimmed 8.5 mV is the
+   figure of design review M6, and the idac's glitch still misses its row
+   (design review M8). At ss_cold and ff_cold, the corners of its rows,
+   the strobe sweep gave no index change and no runt pulse (nominal index
+   20 and 22, commit 024b1ec).
+
+Capture spread
+   The timing sweep's spread is not a product of its step. At 2 ps it is
+   4.602 ps at tt, 5.169 at ss_cold, 2.952 at ff_cold and 6.602 at ss_hot
+   (commit 024b1ec), against 2 ps, as in design review M7. Round 1 at 2 ps
+   agrees with 1 ps to 0.003 ps. At the old 5 ps it gave the same
+   decisions and instants within 0.015 ps, but moved the ev output's edges
+   by up to 2.0 ps. At ss_hot the sweep's operating points gave 15
+   stepping lines (design review M3).
+
+Cost and caps
+   Halving a deck's step cost 1.5 to 2.5 times its Newton iterations
+   (table above). From 5 to 2 ps the timing sweep's round 1 went from
+   12,907 to 22,024 iterations and the characterisation's timing deck from
+   20,736 to 36,279. The timing sweep took 561 CPU seconds at tt,
+   690 at ss_cold, 989 at ff_cold and 782 at ss_hot, so the largest stays
+   inside the bench's 30-minute cap with room for a slower machine, and no
+   cap was changed. The strobe sweep took 511 CPU seconds at ss_cold and
+   444 at ff_cold. A nominal offset sample costs 255 CPU seconds at
+   tt, so the 30 samples that the sign-off runs side by side take about
+   128 CPU minutes. The other changed benches took at most 400 CPU
+   seconds at tt.
