@@ -1311,8 +1311,9 @@ Convergence against half the step
    ``build/`` of the deck that ``signoff sim`` wrote at tt, with ``rusage
    all`` added and, where the deck is long, an earlier stop. Both steps
    ran on the same copy, so the Newton iterations (ngspice's transient
-   count) compare directly. The decks are those of commit 024b1ec, the
-   timing deck's 2 ps run that of commit 3ecbdec (same deck, new limit).
+   count) compare directly. All copies are of decks that commit 024b1ec
+   writes. The characterisation's timing deck was also run at 5 and
+   2.5 ps (Characterisation timing deck).
 
    .. list-table::
       :header-rows: 1
@@ -1376,9 +1377,9 @@ Convergence against half the step
    Every decision (the timing sweep's 42 readings, the staircase's 18 steps
    of each slicer, er's firing) was the same at both steps. Every latch
    and CMOS output edge of a pair of runs moved by less than 0.5 ps, except
-   in the characterisation's timing deck, whose ladder drives the latches
-   with 1 to 3 mV: there the slowest regenerations moved by up to 2.2 ps
-   between 5 and 2.5 ps, and by 0.4 ps between 2 and 1 ps. No run gave a
+   in the characterisation's timing deck, where the slowest regenerations
+   of its ladder moved by up to 2.2 ps between 5 and 2.5 ps, and by 0.4 ps
+   between 2 and 1 ps. No run gave a
    stepping line. The timing sweep's 1 ps run rejected 169 time points,
    against none at 2 ps.
 
