@@ -1448,7 +1448,12 @@ Bench figures at the new limits
    figure of design review M6, and the idac's glitch still misses its row
    (design review M8). At ss_cold and ff_cold, the corners of its rows,
    the strobe sweep gave no index change and no runt pulse (nominal index
-   20 and 22, commit 024b1ec).
+   20 and 22, commit 024b1ec). cmos_timing at ss_cold gave a capture setup
+   of 565.2 and hold of 233.9 ps, window state 170.9 and 182.8 ps, read
+   setup 237.8 and hold 557.3 ps and no word error, again the 10 ps
+   figures to within 1 ps. dac_step gave a summer glitch of 0.916 LSB and
+   an idac glitch of 3.744 LSB at ss_hot (10 stepping lines, design review
+   M3), and 0.977 and 8.989 LSB at ff_cold (commit 024b1ec).
 
 Capture spread
    The timing sweep's spread is not a product of its step. At 2 ps it is
@@ -1469,5 +1474,6 @@ Cost and caps
    cap was changed. The strobe sweep took 511 CPU seconds at ss_cold and
    444 at ff_cold. A nominal offset sample costs 255 CPU seconds at
    tt, so the 30 samples that the sign-off runs side by side take about
-   128 CPU minutes. The other changed benches took at most 400 CPU
-   seconds at tt.
+   128 CPU minutes. cmos_timing took 246 CPU seconds at ss_cold, and
+   dac_step 335 at ss_hot and 175 at ff_cold. The other changed benches
+   took at most 400 CPU seconds at tt.
