@@ -1259,12 +1259,13 @@ Step limits of the latch decks
 Every transient deck that holds a regenerating latch runs at a step limit
 of 5 ps or less (design review M2). At 10 to 20 ps Newton can diverge on a
 step that spans a latch's regeneration, and the run then ends with
-timestep too small (kit notes, Transient with regenerating latches). Decks
-that give capture instants run at 2 ps. The wander and dac_step decks
+timestep too small (kit notes, Transient with regenerating latches). The
+decks that give capture instants, the timing sweep's and the
+characterisation's timing deck, run at 2 ps. The wander and dac_step decks
 hold the quad's clock still, so their latches never regenerate, but they
-take the same limit. The lane's deck is not covered here. ``tests/test_steps.py`` reads the transient statements of the
-benches below and fails on a limit that is missing or larger than the
-table's.
+take the same limit. The lane's deck is not covered here.
+``tests/test_steps.py`` reads the transient statements of the benches
+below and fails on a limit that is missing or larger than the table's.
 
 .. list-table::
    :header-rows: 1
@@ -1466,7 +1467,7 @@ Capture spread
 
 Cost and caps
    Halving a deck's step cost 1.5 to 2.5 times its Newton iterations
-   (table above). From 5 to 2 ps the timing sweep's round 1 went from
+   (Convergence against half the step). From 5 to 2 ps the timing sweep's round 1 went from
    12,907 to 22,024 iterations and the characterisation's timing deck from
    20,736 to 36,279. The timing sweep took 561 CPU seconds at tt,
    690 at ss_cold, 989 at ff_cold and 782 at ss_hot, so the largest stays
