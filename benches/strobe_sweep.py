@@ -123,7 +123,7 @@ def deck(env, stop, launches, words):
         "* demultiplexers and level shifts",
         "xdemux ev_p ev_n od_p od_n ckx_p ckx_n",
         "+ d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n d4_p d4_n d5_p d5_n d6_p d6_n d7_p d7_n",
-        "+ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n vbn vcc vdd 0 demux_cml",
+        "+ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n rst_n vbn vcc vdd 0 demux_cml",
     ]
     for k in range(8):
         lines.append(f"xc2mos_d{k} d{k}_p d{k}_n cd{k} vbn vcc vdd 0 c2mos")
@@ -148,7 +148,9 @@ def deck(env, stop, launches, words):
     lines += [
         "",
         ".save v(ck312) v(arm) v(strobe) v(er_p) v(er_n) v(er)",
-        f".tran 5p {stop:.4e} 0 10p",
+        "* The run goes one UI past the last window, so that its printed stop never",
+        "* rounds below the window's end.",
+        f".tran 5p {stop + UI:.4e} 0 5p",
         ".control",
         "set num_threads=1",
         "run",

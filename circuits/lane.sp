@@ -61,7 +61,7 @@ xtrim_er ei_p ei_n trim_er_s trim_er_m0 trim_er_t1 trim_er_t2 trim_er_t3 trim_er
 * demultiplexers
 xdemux ev_p ev_n od_p od_n ckx_p ckx_n
 + d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n d4_p d4_n d5_p d5_n d6_p d6_n d7_p d7_n
-+ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n vbn vcc_demux vdd_demux gnd demux_cml
++ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n rst_n vbn vcc_demux vdd_demux gnd demux_cml
 xc2mos_d0 d0_p d0_n cd0 vbn vcc_c2mos vdd_c2mos gnd c2mos
 xc2mos_d1 d1_p d1_n cd1 vbn vcc_c2mos vdd_c2mos gnd c2mos
 xc2mos_d2 d2_p d2_n cd2 vbn vcc_c2mos vdd_c2mos gnd c2mos

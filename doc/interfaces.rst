@@ -80,6 +80,23 @@ A positive code on a slicer's injection port raises that slicer's threshold.
 A positive tap code on the summer subtracts that tap: with h2 at +c and a
 previous-but-one bit of one, the summer output falls by c LSB.
 
+Reset
+-----
+
+``rst_n`` is a CMOS level on vdd and is asserted low. Every bench holds it
+low through the operating point and releases it before the clock starts (the
+lane bench at 0.5 ns, with the clock's first edge at 1 ns).
+
+============ =====================================================================
+block        state while ``rst_n`` is low
+============ =====================================================================
+demux_cml    ÷2 and ÷4 dividers cleared: ``dv2`` and ``dv4`` high, ``ck125`` low
+demux_cmos   divider and arm registers at zero
+============ =====================================================================
+
+After release the clock buffer's park (``ck_p`` high) holds the cleared state,
+and the first falling edge of ``ck_p`` moves ``dv2`` low.
+
 Bias
 ----
 

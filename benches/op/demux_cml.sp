@@ -7,6 +7,7 @@ vcc_demux vcc_demux 0 {vcc}
 vdd_demux vdd_demux 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vbm vcc vdd 0 bias
+vrst rst_n 0 0
 
 * clock buffer, clock ac-coupled and idle at its mean as in the lane
 vck_p cks_p 0 0
@@ -28,7 +29,7 @@ rod_n hold_high od_n 200
 
 xdemux ev_p ev_n od_p od_n ckx_p ckx_n
 + d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n d4_p d4_n d5_p d5_n d6_p d6_n d7_p d7_n
-+ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n vbn vcc_demux vdd_demux 0 demux_cml
++ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n rst_n vbn vcc_demux vdd_demux 0 demux_cml
 
 * converters
 xc2mos_d0 d0_p d0_n cd0 vbn vcc vdd 0 c2mos

@@ -8,6 +8,7 @@ vmq vcc vcc_quad 0
 vcode code_high 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vbm vcc vdd 0 bias
+vrst rst_n 0 0
 
 * clock source, ac-coupled and idle at its mean
 vck_p cks_p 0 0
@@ -64,7 +65,7 @@ xerr sum_p sum_n ckq_p ckq_n dv2_p dv2_n dv4_p dv4_n 0 0 0 ei_p ei_n er_p er_n v
 xtaps ev_p ev_n od_p od_n ckx_p ckx_n ht2_p ht2_n ht3_p ht3_n vbn vcc vdd 0 tap_select
 xdemux ev_p ev_n od_p od_n ckx_p ckx_n
 + d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n d4_p d4_n d5_p d5_n d6_p d6_n d7_p d7_n
-+ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n vbn vcc vdd 0 demux_cml
++ ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n rst_n vbn vcc vdd 0 demux_cml
 
 .control
 set num_threads=1

@@ -141,7 +141,7 @@ bn out_n gnd i={unit}*2e-6*v(magnitude)*v(s)/v(vdd)
 .ends
 
 .subckt demux_cml ev_p ev_n od_p od_n ck_p ck_n d0_p d0_n d1_p d1_n d2_p d2_n d3_p d3_n d4_p d4_n
-+ d5_p d5_n d6_p d6_n d7_p d7_n ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n vbn vcc vdd gnd
++ d5_p d5_n d6_p d6_n d7_p d7_n ck125_p ck125_n dv2_p dv2_n dv4_p dv4_n rst_n vbn vcc vdd gnd
 xe ev_p ev_n even standin_in
 xo od_p od_n odd standin_in
 xck ck_p ck_n clock standin_in
