@@ -1252,3 +1252,137 @@ pad_termination_length
    The n side's termination is drawn 17 µm long in place of 1.7 µm. The
    worst return loss from 50 MHz to 5 GHz falls from 11.07 to 3.71 dB.
 
+CML divider reset
+-----------------
+
+The ÷2 and ÷4 dividers of demux_cml are cleared from the lane's ``rst_n``,
+which also resets demux_cmos. Every bench holds ``rst_n`` low through the
+operating point, so the dividers' phase there is set by the circuit and not
+by the solver (design review M13).
+
+Clear switch
+   Each of the four divider latches carries an HV NMOS from one output to
+   its tail, with its gate at vcc while ``rst_n`` is low. The switch lifts
+   the tail above the clock's high level, so the latch's pairs carry nothing
+   and the whole 0.25 mA runs through one load. The dividers then sit in the
+   state that follows a rising edge of ck_p (dv2 and dv4 high, m, h and
+   ck125 low) at the usual level-A levels, whatever the clock does. A
+   dummy switch with its gate at gnd loads the other output alike. After
+   release the clock buffer's park (ck_p high) holds that state until the
+   first falling edge of ck_p. The longer load on one side of each master,
+   which used to tilt the operating point, is gone.
+
+   A switch and resistor from the output to gnd was tried first. To beat a
+   tracking latch it has to sink twice the tail current, which held the
+   cleared output 0.55 V under vcc at tt and left the HBTs above it with
+   more than 0.3 V of forward base-collector voltage.
+
+Reset shift
+   ``rst_n`` reaches the clear gates through a cross-coupled HV shift to vcc
+   like the CTLE's code shifts. With a first 4 µm pull-down, clear fell
+   from 2.0 V to 1.0 V between 0.64 and 0.92 ns at ss_cold (``rst_n``
+   crosses mid-supply at 0.525 ns, the clock starts at 1.0 ns). The
+   pull-down is now 12 µm, and the same fall takes 0.59 to 0.69 ns. clear_b
+   undershoots to -0.38 V at ss_cold as ``rst`` falls, through the gate of
+   its pull-down. The block's own current is unchanged: 11.998 mA on vcc
+   with ``rst_n`` low and 11.994 mA with it high (a copy of the
+   op_demux_cml deck with ``rst_n`` at vdd and the shift started released,
+   tt), against 11.990 mA before the reset. Its vdd current is under
+   0.1 µA in both states.
+
+Operating point
+   Without a start on the dividers, Newton still gives VBIC's NaN line at
+   tt, and without one on the cross-coupled shift it stalls at ss_cold. The
+   dividers and ck125 therefore start at their cleared levels, and the
+   shift starts in reset.
+   The start no longer selects the phase. With the dividers started at the
+   other phase, the deck below reached the same state through gmin stepping
+   (5 lines) and gave the same edges within 1 ps at tt. In op_demux_cml,
+   dv2 and dv4 now come out at 195 and 194 mV at tt (154 and 182 mV before,
+   with the parked clock half tracking).
+
+   .. list-table:: Newton iterations of one plain pass, no stepping line and no SOA report (commit cca19ef)
+      :header-rows: 1
+
+      * - deck
+        - tt
+        - ss_cold
+        - ff_cold
+      * - op_demux_cml
+        - 49
+        - 31
+        - 42
+      * - op_clk_buf
+        - 43
+        - 24
+        - 42
+      * - op_quad
+        - 48
+        - 24
+        - 41
+
+Start after release
+   The strobe_sweep probe deck (bias, clk_buf, demux_cml, c2mos, demux_cmos
+   and the error slicer, ``rst_n`` released at 0.5 ns, the clock from 1.0
+   ns, 4.5 ns at a 5 ps limit) was run with the dividers, ck125, ck312 and
+   demux_cml's supplies saved, at commit cca19ef. The deck and its script
+   are kept under ``build/reset/tran`` and are not part of the project. At
+   every corner the first falling edge of ckx takes dv2 low, the ÷4 and
+   ck125 follow in the same order, and ck312 first rises after the second
+   rising edge of ck125 through c2mos. The old circuit at tt (commit
+   6ff0a8e, steered by nodesets) gave the same edges within 1.3 ps. The
+   error slicer's position decode and the word boundary were checked through
+   the strobe sweep below, not in this deck.
+
+   .. list-table:: First edges after the clock starts (ns)
+      :header-rows: 1
+
+      * - edge
+        - tt
+        - ss_cold
+        - ff_cold
+      * - ckx falls
+        - 1.129
+        - 1.130
+        - 1.126
+      * - dv2 falls
+        - 1.169
+        - 1.178
+        - 1.159
+      * - dv4 falls
+        - 1.255
+        - 1.287
+        - 1.232
+      * - ck125 rises
+        - 1.490
+        - 1.503
+        - 1.473
+      * - c2mos ck125 output rises
+        - 1.827
+        - 1.957
+        - 1.742
+      * - ck312 rises
+        - 3.019
+        - 3.299
+        - 2.821
+      * - Newton iterations
+        - 4,033
+        - 4,687
+        - 4,813
+
+   The old circuit took 16,080 iterations on the same deck at tt, 546 time
+   points before the clock started against 216. The cause was not traced.
+
+Strobe sweep
+   The strobe_sweep bench runs from the same reset. The error slicer fires
+   when the position that dv2 and dv4 decode meets the arm that demux_cmos
+   times from ck312, so the index at which it fires depends on both
+   dividers and on the word boundary. At ss_cold (commit cca19ef) the
+   slicer fired at index 20 for all three strobe delays, with no runt, no
+   SOA report and no stepping line (478 CPU s).
+
+   The bench wrote its stop time with four digits, and in a first run at tt
+   with the reset in place the last window's end fell after the rounded
+   stop, so the bench failed before it measured. Its run now goes one UI
+   past the last window. Its step limit was 10 ps (``.tran 5p ... 0 10p``)
+   and is now 5 ps.
