@@ -1377,9 +1377,32 @@ Strobe sweep
    The strobe_sweep bench runs from the same reset. The error slicer fires
    when the position that dv2 and dv4 decode meets the arm that demux_cmos
    times from ck312, so the index at which it fires depends on both
-   dividers and on the word boundary. At ss_cold (commit cca19ef) the
-   slicer fired at index 20 for all three strobe delays, with no runt, no
-   SOA report and no stepping line (478 CPU s).
+   dividers and on the word boundary. On commit cca19ef the slicer fired
+   at the same index for all three strobe delays, with no runt, no SOA
+   report and no stepping line. The index is counted in 200 ps periods
+   from ck312, which in the deck above rises 0.28 ns later at ss_cold and
+   0.20 ns earlier at ff_cold than at tt, so the one-period steps between
+   corners follow ck312's delay through c2mos and demux_cmos.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ss_cold
+        - ff_cold
+      * - index at the nominal delay
+        - 21
+        - 20
+        - 22
+      * - index changes, runts
+        - 0, 0
+        - 0, 0
+        - 0, 0
+      * - CPU seconds
+        - 409
+        - 478
+        - 445
 
    The bench wrote its stop time with four digits, and in a first run at tt
    with the reset in place the last window's end fell after the rounded
