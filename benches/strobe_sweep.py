@@ -145,12 +145,13 @@ def deck(env, stop, launches, words):
         lines.append(f"xw_{node} {node} 0 cparasitic c=20f")
     for k in range(32):
         lines.append(f"xw_q{k} q{k} 0 cparasitic c=10f")
+    end = stop + UI
     lines += [
         "",
         ".save v(ck312) v(arm) v(strobe) v(er_p) v(er_n) v(er)",
         "* The run goes one UI past the last window, so that its printed stop never",
         "* rounds below the window's end.",
-        f".tran 1p {stop + UI:.4e} 0 5p",
+        f".tran 1p {end:.4e} 0 5p",
         ".control",
         "set num_threads=1",
         "run",
