@@ -62,15 +62,14 @@ xw24 hco_n gnd cparasitic c=5f
 * Newton from 0 V throws the latch loads far off and lands on metastable
 * latches, so the quad starts parked as the clock buffer leaves it (ck_p high)
 * with every latch and the select loop at one.
+* The preamps get no start. Their outputs carry the threshold and trim
+* currents, and a balanced start held them against those codes while the odd
+* masters, transparent in the parked state, followed them.
 
 * clock gates, even side passing ck_p high
 .nodeset v(xe1.g_p)={vcc-0.74} v(xe1.g_n)={vcc-0.9} v(xe0.g_p)={vcc-0.74} v(xe0.g_n)={vcc-0.9}
 .nodeset v(xo1.g_p)={vcc-0.9} v(xo1.g_n)={vcc-0.74} v(xo0.g_p)={vcc-0.9} v(xo0.g_n)={vcc-0.74}
 .nodeset v(hce_p)={vcc-0.74} v(hce_n)={vcc-0.9} v(hco_p)={vcc-0.9} v(hco_n)={vcc-0.74}
-
-* preamps balanced
-.nodeset v(e1_p)={vcc-0.075} v(e1_n)={vcc-0.075} v(e0_p)={vcc-0.075} v(e0_n)={vcc-0.075}
-.nodeset v(o1_p)={vcc-0.075} v(o1_n)={vcc-0.075} v(o0_p)={vcc-0.075} v(o0_n)={vcc-0.075}
 
 * slicer latches at one
 .nodeset v(xe1.m_p)={vcc} v(xe1.m_n)={vcc-0.2} v(xe0.m_p)={vcc} v(xe0.m_n)={vcc-0.2}
