@@ -1370,3 +1370,152 @@ Lane at tt
    iterations, so they were not compared. The bench took 79 minutes of
    wall time, so its cap in ``signoff/welsor.toml`` is now 90 minutes.
    The other corners were not run.
+
+
+Quad start at any codes
+-----------------------
+
+The quad starts parked as the clock buffer leaves it with no clock, ck_p
+above ck_n. In that state the even masters and the odd slaves hold, and the
+even slaves, the odd masters, the even hold latch and both muxes follow their
+inputs. ``circuits/quad.sp`` starts every latch and the select loop at one
+and, until this change, also started the four preamp outputs balanced at
+0.075 V under vcc.
+
+Cause and fix
+   The preamp outputs are not free nodes. The threshold and trim idacs sink
+   their currents there, so at every code but zero the preamp settles up to
+   about 60 mV off balance, and the odd masters track that difference
+   because the parked clock holds them transparent. The balanced start held
+   both preamp outputs together against the codes, and from that start the
+   lane's Newton iteration ran into VBIC's NaN line and gmin stepping at the
+   model's tt codes. The preamps now get no start, and every other start is
+   unchanged. The error slicer needs no change, because its slicer is
+   clocked like the even slicers (master holding) and its preamp output had
+   no start.
+
+Alternatives that were run and rejected
+   Each was run on the lane's operating-point copy at tt (below) with the
+   preamps free. Starting the odd masters balanced, or leaving them without
+   a start, made the former fixed codes step. Starting the o0 master at zero,
+   the sign that it settles to at both code sets, also made the former codes
+   step. The odd masters therefore keep their start at one, although o0
+   settles at −79 mV (former codes) and −104 mV (model's codes) at tt. A
+   start is released after the first solution, so this only shapes
+   Newton's path.
+
+What the start relies on
+   The start assumes that the parked clock has ck_p high, which comes from
+   the clock buffer's 4:3 emitter ratio (ckq offset 65 mV at tt, 82 mV at
+   ss_cold and 73 mV at ff_cold in bench op_clk_buf). Once that ratio goes,
+   the park state must be set by the testbench, and the even and odd starts
+   of the clock gates, slicers and hold latches must follow the level that
+   the testbench gives ck_p.
+
+Lane operating point
+   The lane's operating point was run on copies of the lane deck with the
+   transient and control block replaced by ``op`` and ``rusage totiter``.
+   The tt deck of the last lane run was the model, with the cells of this
+   worktree's ``circuits/quad.sp`` at commit e6186ec, the other cells as in
+   that run's netlist, and the tt, ss_cold and ff_cold headers of signoff.
+   Each run was stopped at its first NaN or stepping line. The decks are
+   under ``build/quadstart`` and are not committed. The code sets are:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - set
+        - thresholds e1, e0, o1, o0, er
+        - trims e1, e0, o1, o0, er
+      * - model
+        - −6, 6, −6, 6, 12
+        - −3, 2, −2, 4, −2
+      * - former
+        - −9, 9, −9, 9, 12
+        - −18 each
+      * - plus
+        - −6, 6, −6, 6, 12
+        - 31 each
+      * - minus
+        - −6, 6, −6, 6, 12
+        - −31 each
+      * - calibration
+        - 0 each
+        - 0 each
+      * - mixed a
+        - −6, 6, −6, 6, 12
+        - 31, −31, −31, 31, 17
+      * - mixed b
+        - −6, 6, −6, 6, −12
+        - −31, 31, 31, −31, −17
+
+   Every set has ctle 14, h2 3, h3 4 and position 0. Newton iterations
+   (ngspice's count) with no NaN or stepping line in any run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - set
+        - tt
+        - ss_cold
+        - ff_cold
+      * - model
+        - 61
+        - 45
+        - 52
+      * - former
+        - 65
+        - 44
+        - 52
+      * - plus
+        - 57
+        - 47
+        - 52
+      * - minus
+        - 55
+        - 45
+        - 52
+      * - calibration
+        - 54
+        - 47
+        - 52
+      * - mixed a
+        - 54
+        - 44
+        - 52
+      * - mixed b
+        - 57
+        - 47
+        - 52
+
+   With the former start at tt, the model set reached the NaN line (in a
+   run with gmin and source stepping disabled, so that it stopped there),
+   while the former, calibration and mixed a sets converged in 54
+   iterations and the plus set in 61. The free preamps thus cost the former
+   set 11 iterations at tt.
+
+Operating-point benches
+   Benches op_quad and op_clk_buf were run with ``signoff sim`` on the
+   worktree at commit e6186ec. Both have zero stepping and zero SOA reports
+   at tt, ss_cold and ff_cold, with the same node levels as before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - tt
+        - ss_cold
+        - ff_cold
+      * - op_quad iterations
+        - 67
+        - 24
+        - 32
+      * - op_clk_buf iterations
+        - 43
+        - 24
+        - 32
+
+   The op_quad deck at tt took 48 iterations with the former start (the same
+   deck run from ``build/quadstart``), so the free preamps cost it 19
+   iterations there. At ss_cold and ff_cold its count did not change. The
+   whole lane transient was not run, and the hot corners were not run.
