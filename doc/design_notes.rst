@@ -1458,9 +1458,9 @@ Operating point at the model's codes
    −101 mV. Starting the odd masters balanced let the model's whole set of
    codes converge in one pass, and leaving them without a start let
    trim_o0 at +4 converge, but either made the former codes step, so no
-   static start in the quad serves both. This is not mended: the quad's
-   start must not depend on the codes, and its owner must change it at
-   every corner. The lane's ``stepping_reports`` holds the count.
+   static start in the quad serves both at that commit. The start of the
+   preamp outputs was the fault, and it is mended in Quad start at any
+   codes below. The lane's ``stepping_reports`` holds the count.
 
 Lane at tt
    The whole bench at tt (``signoff sim signoff/welsor.toml lane --corner
