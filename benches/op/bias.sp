@@ -36,15 +36,28 @@ xcerr vbn 0 cap_cmim w=18u l=18u
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let vbn_v = v(vbn)
-let vbm_v = v(vbm)
-let iref_v = v(iref)
-let sense_v = v(xbias.sense)
-let mirror_v = v(xbias.mirror)
-let bias_ma = 1e3*i(vmc)
-let tails_ma = -1e3*i(vtail)
+let vbn_v = v(vbn)$last
+let vbm_v = v(vbm)$last
+let iref_v = v(iref)$last
+let sense_v = v(xbias.sense)$last
+let mirror_v = v(xbias.mirror)$last
+let bias_ma = 1e3*i(vmc)$last
+let tails_ma = -1e3*i(vtail)$last
 echo "vbn = $&vbn_v"
 echo "vbm = $&vbm_v"
 echo "iref_pin = $&iref_v"

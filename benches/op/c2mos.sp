@@ -22,11 +22,24 @@ xwout_low out_low 0 cparasitic c=25f
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let high_level = v(out_high)
-let low_level = v(out_low)
-let supply = -i(vdd) * 1e6
+let high_level = v(out_high)$last
+let low_level = v(out_low)$last
+let supply = -i(vdd)$last * 1e6
 echo "out_high = $&high_level"
 echo "out_low = $&low_level"
 echo "vdd_ua = $&supply"

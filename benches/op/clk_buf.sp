@@ -45,26 +45,39 @@ xdemux ev_p ev_n od_p od_n ckx_p ckx_n
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let cm_level = v(xclk.cm)
-let cki_level = (v(cki_p) + v(cki_n)) / 2
-let cki_offset = v(cki_p) - v(cki_n)
-let itop_level = v(xclk.itop)
-let mid_level = (v(xclk.mid_p) + v(xclk.mid_n)) / 2
-let mid_offset = v(xclk.mid_p) - v(xclk.mid_n)
-let iemit_level = v(xclk.iemit)
-let ckq_level = (v(ckq_p) + v(ckq_n)) / 2
-let ckq_offset = v(ckq_p) - v(ckq_n)
-let ckx_level = (v(ckx_p) + v(ckx_n)) / 2
-let ckx_offset = v(ckx_p) - v(ckx_n)
-let q_top_level = v(xclk.xq.top)
-let q_emit_level = v(xclk.xq.emit)
-let x_emit_level = v(xclk.xx.emit)
-let dv2_offset = v(dv2_p) - v(dv2_n)
-let vbn_level = v(vbn)
-let clk_vcc_ma = 1e3 * i(vmc)
-let vcc_ma = -1e3 * i(vcc)
+let cm_level = v(xclk.cm)$last
+let cki_level = (v(cki_p)$last + v(cki_n)$last) / 2
+let cki_offset = v(cki_p)$last - v(cki_n)$last
+let itop_level = v(xclk.itop)$last
+let mid_level = (v(xclk.mid_p)$last + v(xclk.mid_n)$last) / 2
+let mid_offset = v(xclk.mid_p)$last - v(xclk.mid_n)$last
+let iemit_level = v(xclk.iemit)$last
+let ckq_level = (v(ckq_p)$last + v(ckq_n)$last) / 2
+let ckq_offset = v(ckq_p)$last - v(ckq_n)$last
+let ckx_level = (v(ckx_p)$last + v(ckx_n)$last) / 2
+let ckx_offset = v(ckx_p)$last - v(ckx_n)$last
+let q_top_level = v(xclk.xq.top)$last
+let q_emit_level = v(xclk.xq.emit)$last
+let x_emit_level = v(xclk.xx.emit)$last
+let dv2_offset = v(dv2_p)$last - v(dv2_n)$last
+let vbn_level = v(vbn)$last
+let clk_vcc_ma = 1e3 * i(vmc)$last
+let vcc_ma = -1e3 * i(vcc)$last
 echo "cm = $&cm_level"
 echo "cki = $&cki_level"
 echo "cki_offset = $&cki_offset"

@@ -62,21 +62,34 @@ xerr sum_p sum_n ck_p ck_n ev_p ev_n od_p od_n 0 0 0 ei_p ei_n er_p er_n vbn vcc
 .control
 set num_threads=1
 
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+
 * top code, short open
-op
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let high = v(vdd)
+let high = v(vdd)$last
 set high = $&high
-let in_cm = (v(in_p) + v(in_n)) / 2
-let mid_cm = (v(xctle.mid_p) + v(xctle.mid_n)) / 2
-let out_cm = (v(lin_p) + v(lin_n)) / 2
-let out_offset = v(lin_p) - v(lin_n)
-let top1 = v(xctle.top1)
-let k0 = v(xctle.k0)
-let short_gate = v(xctle.short_g)
-let vbn_level = v(vbn)
-let vcc_ma = -1e3 * i(vcc_ctle)
-let vdd_ua = -1e6 * i(vdd_ctle)
+let in_cm = (v(in_p)$last + v(in_n)$last) / 2
+let mid_cm = (v(xctle.mid_p)$last + v(xctle.mid_n)$last) / 2
+let out_cm = (v(lin_p)$last + v(lin_n)$last) / 2
+let out_offset = v(lin_p)$last - v(lin_n)$last
+let top1 = v(xctle.top1)$last
+let k0 = v(xctle.k0)$last
+let short_gate = v(xctle.short_g)$last
+let vbn_level = v(vbn)$last
+let vcc_ma = -1e3 * i(vcc_ctle)$last
+let vdd_ua = -1e6 * i(vdd_ctle)$last
 echo "top_open_in_cm = $&in_cm"
 echo "top_open_mid_cm = $&mid_cm"
 echo "top_open_out_cm = $&out_cm"
@@ -90,13 +103,21 @@ echo "top_open_vdd_ua = $&vdd_ua"
 
 * top code, short on
 alter vshort dc = $high
-op
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let in_cm = (v(in_p) + v(in_n)) / 2
-let out_cm = (v(lin_p) + v(lin_n)) / 2
-let out_offset = v(lin_p) - v(lin_n)
-let short_gate = v(xctle.short_g)
-let vcc_ma = -1e3 * i(vcc_ctle)
+let in_cm = (v(in_p)$last + v(in_n)$last) / 2
+let out_cm = (v(lin_p)$last + v(lin_n)$last) / 2
+let out_offset = v(lin_p)$last - v(lin_n)$last
+let short_gate = v(xctle.short_g)$last
+let vcc_ma = -1e3 * i(vcc_ctle)$last
 echo "top_short_in_cm = $&in_cm"
 echo "top_short_out_cm = $&out_cm"
 echo "top_short_out_offset = $&out_offset"
@@ -108,13 +129,21 @@ alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
 alter vc3 dc = 0
-op
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let in_cm = (v(in_p) + v(in_n)) / 2
-let out_cm = (v(lin_p) + v(lin_n)) / 2
-let out_offset = v(lin_p) - v(lin_n)
-let k0 = v(xctle.k0)
-let vcc_ma = -1e3 * i(vcc_ctle)
+let in_cm = (v(in_p)$last + v(in_n)$last) / 2
+let out_cm = (v(lin_p)$last + v(lin_n)$last) / 2
+let out_offset = v(lin_p)$last - v(lin_n)$last
+let k0 = v(xctle.k0)$last
+let vcc_ma = -1e3 * i(vcc_ctle)$last
 echo "zero_short_in_cm = $&in_cm"
 echo "zero_short_out_cm = $&out_cm"
 echo "zero_short_out_offset = $&out_offset"
@@ -123,12 +152,20 @@ echo "zero_short_vcc_ma = $&vcc_ma"
 
 * code 0, short open
 alter vshort dc = 0
-op
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let in_cm = (v(in_p) + v(in_n)) / 2
-let out_cm = (v(lin_p) + v(lin_n)) / 2
-let out_offset = v(lin_p) - v(lin_n)
-let vcc_ma = -1e3 * i(vcc_ctle)
+let in_cm = (v(in_p)$last + v(in_n)$last) / 2
+let out_cm = (v(lin_p)$last + v(lin_n)$last) / 2
+let out_offset = v(lin_p)$last - v(lin_n)$last
+let vcc_ma = -1e3 * i(vcc_ctle)$last
 echo "zero_open_in_cm = $&in_cm"
 echo "zero_open_out_cm = $&out_cm"
 echo "zero_open_out_offset = $&out_offset"

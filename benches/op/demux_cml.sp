@@ -51,21 +51,34 @@ xc2mos_er er_p er_n cer vbn vcc vdd 0 c2mos
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let dv2 = v(dv2_p) - v(dv2_n)
-let dv4 = v(dv4_p) - v(dv4_n)
-let ck125 = v(ck125_p) - v(ck125_n)
-let d0 = v(d0_p) - v(d0_n)
-let d1 = v(d1_p) - v(d1_n)
-let high = max(v(d0_p), v(d0_n))
-let low = min(v(d0_p), v(d0_n))
-let ckx = v(ckx_p) - v(ckx_n)
-let ka = v(xdemux.ka_p) - v(xdemux.ka_n)
-let ka_cm = (v(xdemux.ka_p) + v(xdemux.ka_n)) / 2
-let vbn_v = v(vbn)
-let i_vcc = -i(vcc_demux)
-let i_vdd = -i(vdd_demux)
+let dv2 = v(dv2_p)$last - v(dv2_n)$last
+let dv4 = v(dv4_p)$last - v(dv4_n)$last
+let ck125 = v(ck125_p)$last - v(ck125_n)$last
+let d0 = v(d0_p)$last - v(d0_n)$last
+let d1 = v(d1_p)$last - v(d1_n)$last
+let high = max(v(d0_p)$last, v(d0_n)$last)
+let low = min(v(d0_p)$last, v(d0_n)$last)
+let ckx = v(ckx_p)$last - v(ckx_n)$last
+let ka = v(xdemux.ka_p)$last - v(xdemux.ka_n)$last
+let ka_cm = (v(xdemux.ka_p)$last + v(xdemux.ka_n)$last) / 2
+let vbn_v = v(vbn)$last
+let i_vcc = -i(vcc_demux)$last
+let i_vdd = -i(vdd_demux)$last
 echo "dv2 = $&dv2"
 echo "dv4 = $&dv4"
 echo "ck125 = $&ck125"

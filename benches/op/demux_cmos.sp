@@ -83,20 +83,41 @@ xload_arm qb_arm arm vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let q0_reset = v(q0)
-let c2mos_high = v(cd0)
-let c2mos_low = v(cck125)
+let q0_reset = v(q0)$last
+let c2mos_high = v(cd0)$last
+let c2mos_low = v(cck125)$last
 echo "q0_in_reset = $&q0_reset"
 echo "c2mos_high = $&c2mos_high"
 echo "c2mos_low = $&c2mos_low"
-let level = v(vdd)
+let level = v(vdd)$last
 alter vrst dc = $&level
-op
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let q0_run = v(q0)
-let current = -i(vdd)
+let q0_run = v(q0)$last
+let current = -i(vdd)$last
 echo "q0_out_of_reset = $&q0_run"
 echo "vdd_current = $&current"
 .endc

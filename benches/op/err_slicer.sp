@@ -70,6 +70,11 @@ xw_er_n er_n 0 cparasitic c=10f
 
 .control
 set num_threads=1
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
 foreach arm 0 1
   foreach pos 0 1 2 3
     let bit1 = floor($pos / 2)
@@ -79,21 +84,29 @@ foreach arm 0 1
     alterparam pos1_on = $&bit1
     reset
     echo "pass arm $arm pos $pos"
-    op
+    if $temp > 27
+      let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+      dc temp 27 $temp $&ramp_step
+      let ramp_end = length(v(vdd)) - 1
+      set last = "[$&ramp_end]"
+    else
+      op
+      set last = ""
+    end
     rusage totiter
 
-    let vbn_level = v(vbn)
-    let arm_level = v(xerr.arm_p) - v(xerr.arm_n)
-    let held_level = v(xerr.held_p) - v(xerr.held_n)
-    let pass_level = v(xerr.pass_p) - v(xerr.pass_n)
-    let early_level = v(xerr.early_p) - v(xerr.early_n)
-    let enable_level = v(xerr.en_p) - v(xerr.en_n)
-    let hold_clock_level = v(xerr.hck_p) - v(xerr.hck_n)
-    let decision_level = v(xerr.s_p) - v(xerr.s_n)
-    let er_level = v(er_p) - v(er_n)
-    let er_cmos = v(er)
-    let vcc_ma = 1e3 * i(vmc)
-    let vdd_ua = 1e6 * i(vmd)
+    let vbn_level = v(vbn)$last
+    let arm_level = v(xerr.arm_p)$last - v(xerr.arm_n)$last
+    let held_level = v(xerr.held_p)$last - v(xerr.held_n)$last
+    let pass_level = v(xerr.pass_p)$last - v(xerr.pass_n)$last
+    let early_level = v(xerr.early_p)$last - v(xerr.early_n)$last
+    let enable_level = v(xerr.en_p)$last - v(xerr.en_n)$last
+    let hold_clock_level = v(xerr.hck_p)$last - v(xerr.hck_n)$last
+    let decision_level = v(xerr.s_p)$last - v(xerr.s_n)$last
+    let er_level = v(er_p)$last - v(er_n)$last
+    let er_cmos = v(er)$last
+    let vcc_ma = 1e3 * i(vmc)$last
+    let vdd_ua = 1e6 * i(vmd)$last
     echo "arm{$arm}_pos{$pos}_vbn = $&vbn_level"
     echo "arm{$arm}_pos{$pos}_arm = $&arm_level"
     echo "arm{$arm}_pos{$pos}_held = $&held_level"

@@ -68,20 +68,34 @@ xtrim_er trim_er_p trim_er_n vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vbm vcc_idac 
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 10 c in steps of 5 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c. The ramp starts below 27 c because a cold start
+* at 27 c with the ss models steps in this deck.
+if $temp > 27
+  let ramp_step = ($temp - 10) / ceil(($temp - 10) / 5)
+  dc temp 10 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
 
 * output currents, positive when sunk from out_p
-let thr_e1_ua = 1e6*(i(vm_thr_e1_p) - i(vm_thr_e1_n))
-let thr_e0_ua = 1e6*(i(vm_thr_e0_p) - i(vm_thr_e0_n))
-let thr_o1_ua = 1e6*(i(vm_thr_o1_p) - i(vm_thr_o1_n))
-let thr_o0_ua = 1e6*(i(vm_thr_o0_p) - i(vm_thr_o0_n))
-let trim_e1_ua = 1e6*(i(vm_trim_e1_p) - i(vm_trim_e1_n))
-let trim_e0_ua = 1e6*(i(vm_trim_e0_p) - i(vm_trim_e0_n))
-let trim_o1_ua = 1e6*(i(vm_trim_o1_p) - i(vm_trim_o1_n))
-let trim_o0_ua = 1e6*(i(vm_trim_o0_p) - i(vm_trim_o0_n))
-let thr_er_ua = 1e6*(i(vm_thr_er_p) - i(vm_thr_er_n))
-let trim_er_ua = 1e6*(i(vm_trim_er_p) - i(vm_trim_er_n))
+let thr_e1_ua = 1e6*(i(vm_thr_e1_p)$last - i(vm_thr_e1_n)$last)
+let thr_e0_ua = 1e6*(i(vm_thr_e0_p)$last - i(vm_thr_e0_n)$last)
+let thr_o1_ua = 1e6*(i(vm_thr_o1_p)$last - i(vm_thr_o1_n)$last)
+let thr_o0_ua = 1e6*(i(vm_thr_o0_p)$last - i(vm_thr_o0_n)$last)
+let trim_e1_ua = 1e6*(i(vm_trim_e1_p)$last - i(vm_trim_e1_n)$last)
+let trim_e0_ua = 1e6*(i(vm_trim_e0_p)$last - i(vm_trim_e0_n)$last)
+let trim_o1_ua = 1e6*(i(vm_trim_o1_p)$last - i(vm_trim_o1_n)$last)
+let trim_o0_ua = 1e6*(i(vm_trim_o0_p)$last - i(vm_trim_o0_n)$last)
+let thr_er_ua = 1e6*(i(vm_thr_er_p)$last - i(vm_thr_er_n)$last)
+let trim_er_ua = 1e6*(i(vm_trim_er_p)$last - i(vm_trim_er_n)$last)
 echo "thr_e1_ua = $&thr_e1_ua"
 echo "thr_e0_ua = $&thr_e0_ua"
 echo "thr_o1_ua = $&thr_o1_ua"
@@ -104,12 +118,12 @@ echo "step_0_to_1_lsb = $&step_0_to_1_lsb"
 echo "step_1_to_m1_lsb = $&step_1_to_m1_lsb"
 
 * injection pairs
-let e1_mv = 1e3*(v(e1_p) - v(e1_n))
-let e0_mv = 1e3*(v(e0_p) - v(e0_n))
-let o1_mv = 1e3*(v(o1_p) - v(o1_n))
-let o0_mv = 1e3*(v(o0_p) - v(o0_n))
-let ei_mv = 1e3*(v(ei_p) - v(ei_n))
-let o0_p_v = v(o0_p)
+let e1_mv = 1e3*(v(e1_p)$last - v(e1_n)$last)
+let e0_mv = 1e3*(v(e0_p)$last - v(e0_n)$last)
+let o1_mv = 1e3*(v(o1_p)$last - v(o1_n)$last)
+let o0_mv = 1e3*(v(o0_p)$last - v(o0_n)$last)
+let ei_mv = 1e3*(v(ei_p)$last - v(ei_n)$last)
+let o0_p_v = v(o0_p)$last
 echo "e1_mv = $&e1_mv"
 echo "e0_mv = $&e0_mv"
 echo "o1_mv = $&o1_mv"
@@ -118,13 +132,13 @@ echo "ei_mv = $&ei_mv"
 echo "o0_p = $&o0_p_v"
 
 * bias and supplies
-let vbn_v = v(vbn)
-let vbm_v = v(vbm)
-let sum_v = v(sum_p)
-let idac_vcc_ua = -1e6*i(vcc_idac)
-let idac_vdd_ua = -1e6*i(vdd_idac)
-let vcc_ma = -1e3*i(vcc)
-let vdd_ua = -1e6*i(vdd)
+let vbn_v = v(vbn)$last
+let vbm_v = v(vbm)$last
+let sum_v = v(sum_p)$last
+let idac_vcc_ua = -1e6*i(vcc_idac)$last
+let idac_vdd_ua = -1e6*i(vdd_idac)$last
+let vcc_ma = -1e3*i(vcc)$last
+let vdd_ua = -1e6*i(vdd)$last
 echo "vbn = $&vbn_v"
 echo "vbm = $&vbm_v"
 echo "sum_p = $&sum_v"

@@ -68,27 +68,40 @@ xdemux ev_p ev_n od_p od_n ckx_p ckx_n
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let vbn_level = v(vbn)
-let e1_p_level = v(e1_p)
-let e1_n_level = v(e1_n)
-let e0_p_level = v(e0_p)
-let e0_n_level = v(e0_n)
-let o1_p_level = v(o1_p)
-let o1_n_level = v(o1_n)
-let o0_p_level = v(o0_p)
-let o0_n_level = v(o0_n)
-let ev_p_level = v(ev_p)
-let ev_n_level = v(ev_n)
-let od_p_level = v(od_p)
-let od_n_level = v(od_n)
-let i_quad = i(vmq)
-let i_vcc = -i(vcc)
-let sum_cm = (v(sum_p) + v(sum_n)) / 2
-let sum_diff = v(sum_p) - v(sum_n)
-let ckq_cm = (v(ckq_p) + v(ckq_n)) / 2
-let ckq_diff = v(ckq_p) - v(ckq_n)
+let vbn_level = v(vbn)$last
+let e1_p_level = v(e1_p)$last
+let e1_n_level = v(e1_n)$last
+let e0_p_level = v(e0_p)$last
+let e0_n_level = v(e0_n)$last
+let o1_p_level = v(o1_p)$last
+let o1_n_level = v(o1_n)$last
+let o0_p_level = v(o0_p)$last
+let o0_n_level = v(o0_n)$last
+let ev_p_level = v(ev_p)$last
+let ev_n_level = v(ev_n)$last
+let od_p_level = v(od_p)$last
+let od_n_level = v(od_n)$last
+let i_quad = i(vmq)$last
+let i_vcc = -i(vcc)$last
+let sum_cm = (v(sum_p)$last + v(sum_n)$last) / 2
+let sum_diff = v(sum_p)$last - v(sum_n)$last
+let ckq_cm = (v(ckq_p)$last + v(ckq_n)$last) / 2
+let ckq_diff = v(ckq_p)$last - v(ckq_n)$last
 echo "vbn = $&vbn_level"
 echo "sum_common_mode = $&sum_cm"
 echo "sum_offset = $&sum_diff"

@@ -25,11 +25,24 @@ xwl_n lin_n 0 cparasitic c=20f
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let cm = (v(pad_p) + v(pad_n)) / 2
-let offset = v(pad_p) - v(pad_n)
-let ctle_in = (v(in_p) + v(in_n)) / 2
+let cm = (v(pad_p)$last + v(pad_n)$last) / 2
+let offset = v(pad_p)$last - v(pad_n)$last
+let ctle_in = (v(in_p)$last + v(in_n)$last) / 2
 echo "pad_common_mode = $&cm"
 echo "pad_offset = $&offset"
 echo "ctle_input_common_mode = $&ctle_in"

@@ -93,6 +93,12 @@ xerr sum_p sum_n ck_p ck_n dv2_p dv2_n dv4_p dv4_n 0 0 0 ei_p ei_n er_p er_n vbn
 .control
 set num_threads=1
 
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 10 c in steps of 5 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c. The ramp starts below 27 c because a cold start
+* at 27 c with the ss models steps in this deck.
+
 * both taps at each code, lines as in welsor/codes.py
 foreach code 0 1 -1 31 -31
   let magnitude = abs($code)
@@ -125,31 +131,51 @@ foreach code 0 1 -1 31 -31
     let line = line + 1
   end
 
-  op
+  if $temp > 27
+    let ramp_step = ($temp - 10) / ceil(($temp - 10) / 5)
+    dc temp 10 $temp $&ramp_step
+    let ramp_end = length(v(vdd)) - 1
+    set last = "[$&ramp_end]"
+  else
+    op
+    set last = ""
+  end
   rusage totiter
 
-  let sum_mv = (v(sum_p) - v(sum_n)) * 1e3
-  let sink_p_ua = -i(vout_p) * 1e6
-  let sink_n_ua = -i(vout_n) * 1e6
-  let vcc_ma = -i(vcc_summer) * 1e3
-  let vdd_ua = -i(vdd_summer) * 1e6
-  echo "sum_p_$label = $&v(sum_p)"
-  echo "sum_n_$label = $&v(sum_n)"
+  let sum_mv = (v(sum_p)$last - v(sum_n)$last) * 1e3
+  let sink_p_ua = -i(vout_p)$last * 1e6
+  let sink_n_ua = -i(vout_n)$last * 1e6
+  let vcc_ma = -i(vcc_summer)$last * 1e3
+  let vdd_ua = -i(vdd_summer)$last * 1e6
+  let sum_p_level = v(sum_p)$last
+  let sum_n_level = v(sum_n)$last
+  let h2_common_level = v(xsummer.xh2.common)$last
+  let h2_tail_level = v(xsummer.xh2.tail)$last
+  let h2_cross_p_level = v(xsummer.xh2.cross_p)$last
+  let h2_cross_n_level = v(xsummer.xh2.cross_n)$last
+  let h2_sign_p_level = v(xsummer.xh2.sign_p)$last
+  let h2_sign_n_level = v(xsummer.xh2.sign_n)$last
+  let h3_common_level = v(xsummer.xh3.common)$last
+  let h3_tail_level = v(xsummer.xh3.tail)$last
+  let vbn_level = v(vbn)$last
+  let vbm_level = v(vbm)$last
+  echo "sum_p_$label = $&sum_p_level"
+  echo "sum_n_$label = $&sum_n_level"
   echo "sum_mv_$label = $&sum_mv"
   echo "sink_p_ua_$label = $&sink_p_ua"
   echo "sink_n_ua_$label = $&sink_n_ua"
   echo "summer_vcc_ma_$label = $&vcc_ma"
   echo "summer_vdd_ua_$label = $&vdd_ua"
-  echo "h2_common_$label = $&v(xsummer.xh2.common)"
-  echo "h2_tail_$label = $&v(xsummer.xh2.tail)"
-  echo "h2_cross_p_$label = $&v(xsummer.xh2.cross_p)"
-  echo "h2_cross_n_$label = $&v(xsummer.xh2.cross_n)"
-  echo "h2_sign_p_$label = $&v(xsummer.xh2.sign_p)"
-  echo "h2_sign_n_$label = $&v(xsummer.xh2.sign_n)"
-  echo "h3_common_$label = $&v(xsummer.xh3.common)"
-  echo "h3_tail_$label = $&v(xsummer.xh3.tail)"
-  echo "vbn_$label = $&v(vbn)"
-  echo "vbm_$label = $&v(vbm)"
+  echo "h2_common_$label = $&h2_common_level"
+  echo "h2_tail_$label = $&h2_tail_level"
+  echo "h2_cross_p_$label = $&h2_cross_p_level"
+  echo "h2_cross_n_$label = $&h2_cross_n_level"
+  echo "h2_sign_p_$label = $&h2_sign_p_level"
+  echo "h2_sign_n_$label = $&h2_sign_n_level"
+  echo "h3_common_$label = $&h3_common_level"
+  echo "h3_tail_$label = $&h3_tail_level"
+  echo "vbn_$label = $&vbn_level"
+  echo "vbm_$label = $&vbm_level"
 end
 .endc
 .end

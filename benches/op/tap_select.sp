@@ -65,20 +65,33 @@ xwhn h_n gnd cparasitic c=5f
 
 .control
 set num_threads=1
-op
+
+* A hot corner takes its operating point from the last point of a
+* temperature ramp from 27 c in steps of 7 c or less, because vbic starts
+* every junction from its untempered is and needs gmin stepping from a
+* cold start at 125 c.
+if $temp > 27
+  let ramp_step = ($temp - 27) / ceil(($temp - 27) / 7)
+  dc temp 27 $temp $&ramp_step
+  let ramp_end = length(v(vdd)) - 1
+  set last = "[$&ramp_end]"
+else
+  op
+  set last = ""
+end
 rusage totiter
-let ckx_level = (v(ckx_p) + v(ckx_n)) / 2
-let ckx_offset = v(ckx_p) - v(ckx_n)
-let h2_level = (v(h2_p) + v(h2_n)) / 2
-let h2_offset = v(h2_p) - v(h2_n)
-let h3_level = (v(h3_p) + v(h3_n)) / 2
-let h3_offset = v(h3_p) - v(h3_n)
-let evl_offset = v(xtaps.evl_p) - v(xtaps.evl_n)
-let odl_offset = v(xtaps.odl_p) - v(xtaps.odl_n)
-let h2_tail_level = v(xtaps.xh2.tail)
-let h3_tail_level = v(xtaps.xh3.tail)
-let vbn_level = v(vbn)
-let taps_vcc_ma = 1e3 * i(vmt)
+let ckx_level = (v(ckx_p)$last + v(ckx_n)$last) / 2
+let ckx_offset = v(ckx_p)$last - v(ckx_n)$last
+let h2_level = (v(h2_p)$last + v(h2_n)$last) / 2
+let h2_offset = v(h2_p)$last - v(h2_n)$last
+let h3_level = (v(h3_p)$last + v(h3_n)$last) / 2
+let h3_offset = v(h3_p)$last - v(h3_n)$last
+let evl_offset = v(xtaps.evl_p)$last - v(xtaps.evl_n)$last
+let odl_offset = v(xtaps.odl_p)$last - v(xtaps.odl_n)$last
+let h2_tail_level = v(xtaps.xh2.tail)$last
+let h3_tail_level = v(xtaps.xh3.tail)$last
+let vbn_level = v(vbn)$last
+let taps_vcc_ma = 1e3 * i(vmt)$last
 echo "ckx = $&ckx_level"
 echo "ckx_offset = $&ckx_offset"
 echo "h2 = $&h2_level"
