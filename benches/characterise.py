@@ -61,6 +61,8 @@ TRIM_CODES = (-31, -15, 15, 31)
 THRESHOLD_CODES = (-31, -15, -8, 8, 15, 31)
 # the error slicer's injection at 31 codes outruns its preamp's tail, so no input reaches that trip point
 THRESHOLD_STEPS = {"e1": (15, 31), "e0": (15, 31), "o1": (15, 31), "o0": (15, 31), "er": (8, 15)}
+RAMP_START = 10.0
+RAMP_STEP = 5.0
 
 
 class BenchError(Exception):
@@ -68,7 +70,7 @@ class BenchError(Exception):
 
 
 def environment():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC"]
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
         raise BenchError("missing environment: " + " ".join(missing))
@@ -197,6 +199,36 @@ def idacs(unit):
     return lines
 
 
+def dc_points(temperature, sweep=""):
+    """A dc analysis whose every point starts afresh at the corner's
+    temperature, or at a hot corner ends a temperature ramp from RAMP_START.
+    The temperature is the inner sweep, so each value of `sweep` starts its
+    own operating point."""
+    if temperature > 27:
+        steps = int(np.ceil((temperature - RAMP_START) / RAMP_STEP))
+        ramp = f"temp {RAMP_START:g} {temperature:g} {(temperature - RAMP_START) / steps:.6g}"
+    else:
+        ramp = f"temp {temperature:g} {temperature:g} 1"
+    return f"dc {ramp} {sweep}".rstrip()
+
+
+def last_point(temperature):
+    """Sets $last to index the final point of dc_points without a sweep;
+    ngspice cannot index the single point of a cold corner."""
+    if temperature > 27:
+        return ["let ramp_end = length(v(vdd)) - 1", 'set last = "[$&ramp_end]"']
+    return ['set last = ""']
+
+
+def at_corner(table, temperature):
+    """Rows of a dc_points table at the corner's temperature, the scale."""
+    scale = next(iter(table.values()))
+    keep = np.abs(scale - temperature) < 1e-6
+    if not np.any(keep):
+        raise BenchError(f"the table holds no point at {temperature:g} C")
+    return {name: column[keep] for name, column in table.items()}
+
+
 def control(body):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + body + [".endc", ".end"]
 
@@ -267,13 +299,13 @@ def dc_deck(env, unit):
     lines += [""] + idacs(unit)
     vectors = "vs " + " ".join(f"p{s}" for s in SLICERS)
     lets = ["let vs = v(sum_p) - v(sum_n)"] + [f"let p{s} = v({PREAMP[s]}_p) - v({PREAMP[s]}_n)" for s in SLICERS]
+    temperature = float(env["SIGNOFF_TEMP"])
     body = [
-        "op",
-        "let cm = (v(lin_p) + v(lin_n)) / 2",
+        dc_points(temperature),
+        *last_point(temperature),
+        "let cm = ((v(lin_p) + v(lin_n)) / 2)$last",
         'echo "lin_cm = $&cm"',
     ]
-    # Every sweep runs from its negative end, as the first one does; sweeps
-    # that started at zero with a code set needed gmin stepping.
     settings = [("zero", None, 0, -0.2, 0.2, 0.04)]
     for value in TRIM_CODES:
         settings.append((f"trim{value}", "trim", value, -0.3, 0.3, 0.05))
@@ -282,12 +314,12 @@ def dc_deck(env, unit):
     for name, dac, value, low, high, step in settings:
         if dac:
             body += alter_code(dac, value, vdd)
-        body += [f"dc vdiff {low:g} {high:g} {step:g}"] + lets + [f"wrdata dc_{name}.txt {vectors}"]
+        body += [dc_points(temperature, f"vdiff {low:g} {high:g} {step:g}")] + lets + [f"wrdata dc_{name}.txt {vectors}"]
         if dac:
             body += alter_code(dac, 0, vdd)
     body += [f"alter vc{k} dc = {vdd}" for k in range(4)]
     body += [
-        "dc vdiff -2 2 0.2",
+        dc_points(temperature, "vdiff -2 2 0.2"),
         "let vl = v(lin_p) - v(lin_n)",
         "let vs = v(sum_p) - v(sum_n)",
         "wrdata dc_ctle.txt vl vs",
@@ -312,12 +344,12 @@ def summer_deck(env, lin_cm):
     ]
     lines += code_sources("h2", 0, vdd) + code_sources("h3", 0, vdd)
     lines += [""] + static_taps() + [""] + summer(lines_of("h2"), lines_of("h3")) + [""] + static_clock() + [""] + slicers()
-    # each half of the sweep starts at zero input, because a start at the end needed gmin stepping
+    temperature = float(env["SIGNOFF_TEMP"])
     body = []
     # half the differential a side: 0.5 V, just past the ctle's largest output
     for name, end, step in (("up", 0.25, 0.0025), ("down", -0.25, -0.0025)):
         body += [
-            f"dc vin_p 0 {end:g} {step:g}",
+            dc_points(temperature, f"vin_p 0 {end:g} {step:g}"),
             "let vs = v(sum_p) - v(sum_n)",
             "let vi = v(lin_p) - v(lin_n)",
             f"wrdata summer_{name}.txt vi vs",
@@ -325,8 +357,9 @@ def summer_deck(env, lin_cm):
     for tap in ("h2", "h3"):
         for value in (-31, -15, 15, 31):
             body += alter_code(tap, value, vdd) + [
-                "op",
-                "let level = v(sum_p) - v(sum_n)",
+                dc_points(temperature),
+                *last_point(temperature),
+                "let level = (v(sum_p) - v(sum_n))$last",
                 f'echo "{tap}_{value} = $&level"',
             ]
         body += alter_code(tap, 0, vdd)
@@ -523,10 +556,10 @@ def reference_code(t, volts):
     return best[0], best[2]
 
 
-def trips(folder):
+def trips(folder, temperature):
     found = {}
     for name in ["zero"] + [f"trim{v}" for v in TRIM_CODES] + [f"thr{v}" for v in THRESHOLD_CODES]:
-        table = ch.read_table(folder / f"dc_{name}.txt", ["vs"] + [f"p{s}" for s in SLICERS])
+        table = at_corner(ch.read_table(folder / f"dc_{name}.txt", ["vs"] + [f"p{s}" for s in SLICERS]), temperature)
         for slicer in SLICERS:
             if name.startswith("thr") and abs(int(name[3:])) not in THRESHOLD_STEPS[slicer]:
                 continue
@@ -559,6 +592,7 @@ def main_characterise(channel, output):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = environment()
     corner = env["SIGNOFF_CORNER"]
+    temperature = float(env["SIGNOFF_TEMP"])
     folder = Path(env["SIGNOFF_DIR"])
     unit = units(corner)
     logs = {}
@@ -574,10 +608,10 @@ def main_characterise(channel, output):
     # static levels
     logs["dc"] = run_ngspice(folder, "dc", dc_deck(env, unit))
     lin_cm = echoed(logs["dc"], "lin_cm")
-    trip = trips(folder)
-    ctle = ch.read_table(folder / "dc_ctle.txt", ["vl", "vs"])
+    trip = trips(folder, temperature)
+    ctle = at_corner(ch.read_table(folder / "dc_ctle.txt", ["vl", "vs"]), temperature)
     logs["summer"] = run_ngspice(folder, "summer", summer_deck(env, lin_cm))
-    halves = [ch.read_table(folder / f"summer_{name}.txt", ["vi", "vs"]) for name in ("up", "down")]
+    halves = [at_corner(ch.read_table(folder / f"summer_{name}.txt", ["vi", "vs"]), temperature) for name in ("up", "down")]
     transfer = {key: np.concatenate([half[key] for half in halves]) for key in ("vi", "vs")}
     order = np.argsort(transfer["vi"])
     transfer = {key: value[order] for key, value in transfer.items()}

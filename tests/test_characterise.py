@@ -301,3 +301,35 @@ def test_bench_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+# dc starts
+
+def test_cold_corner_points_start_afresh_at_the_corner():
+    assert bench.dc_points(-40.0, "vdiff -0.2 0.2 0.04") == "dc temp -40 -40 1 vdiff -0.2 0.2 0.04"
+    assert bench.dc_points(27.0) == "dc temp 27 27 1"
+    assert bench.last_point(27.0) == ['set last = ""']
+
+
+def test_hot_corner_points_end_a_ramp_at_the_corner():
+    words = bench.dc_points(125.0, "vin_p 0 0.25 0.0025").split()
+    assert words[:2] == ["dc", "temp"] and words[5:] == ["vin_p", "0", "0.25", "0.0025"]
+    start, stop, step = (float(word) for word in words[2:5])
+    assert (start, stop) == (bench.RAMP_START, 125.0)
+    assert step <= bench.RAMP_STEP
+    assert (stop - start) / step == pytest.approx(round((stop - start) / step))
+    words = bench.dc_points(126.0).split()
+    start, stop, step = (float(word) for word in words[2:5])
+    assert start + round((stop - start) / step) * step == pytest.approx(126.0)
+    assert step <= bench.RAMP_STEP
+    assert bench.last_point(125.0)[-1] == 'set last = "[$&ramp_end]"'
+
+
+def test_rows_at_the_corner_are_the_ramp_ends():
+    ramp = np.array([10.0, 67.5, 125.0, 10.0, 67.5, 125.0])
+    table = {"temp-sweep": ramp, "vs": np.array([1.0, 2.0, 3.0, 4.0, 5.0, 6.0])}
+    rows = bench.at_corner(table, 125.0)
+    assert list(rows["vs"]) == [3.0, 6.0]
+    assert list(bench.at_corner(table, 10.0)["vs"]) == [1.0, 4.0]
+    with pytest.raises(bench.BenchError):
+        bench.at_corner(table, -40.0)
