@@ -200,16 +200,17 @@ def idacs(unit):
 
 
 def dc_points(temperature, sweep=""):
-    """A dc analysis whose every point starts afresh at the corner's
-    temperature, or at a hot corner ends a temperature ramp from RAMP_START.
-    The temperature is the inner sweep, so each value of `sweep` starts its
-    own operating point."""
+    """A dc analysis for the corner's temperature. Below 27 C every value of
+    `sweep` starts its own operating point, because continuing from the last
+    point needed gmin stepping there; at 27 C a sweep continues, because a
+    fresh start there steps at some inputs. At a hot corner every value ends
+    a temperature ramp from RAMP_START, the inner sweep."""
     if temperature > 27:
         steps = int(np.ceil((temperature - RAMP_START) / RAMP_STEP))
-        ramp = f"temp {RAMP_START:g} {temperature:g} {(temperature - RAMP_START) / steps:.6g}"
-    else:
-        ramp = f"temp {temperature:g} {temperature:g} 1"
-    return f"dc {ramp} {sweep}".rstrip()
+        return f"dc temp {RAMP_START:g} {temperature:g} {(temperature - RAMP_START) / steps:.6g} {sweep}".rstrip()
+    if temperature < 27 or not sweep:
+        return f"dc temp {temperature:g} {temperature:g} 1 {sweep}".rstrip()
+    return f"dc {sweep}"
 
 
 def last_point(temperature):
@@ -221,9 +222,11 @@ def last_point(temperature):
 
 
 def at_corner(table, temperature):
-    """Rows of a dc_points table at the corner's temperature, the scale."""
-    scale = next(iter(table.values()))
-    keep = np.abs(scale - temperature) < 1e-6
+    """Rows of a dc_points table at the corner's temperature; a table on
+    another scale is whole."""
+    if "temp-sweep" not in table:
+        return table
+    keep = np.abs(table["temp-sweep"] - temperature) < 1e-6
     if not np.any(keep):
         raise BenchError(f"the table holds no point at {temperature:g} C")
     return {name: column[keep] for name, column in table.items()}

@@ -308,6 +308,7 @@ def test_bench_needs_its_environment(monkeypatch):
 def test_cold_corner_points_start_afresh_at_the_corner():
     assert bench.dc_points(-40.0, "vdiff -0.2 0.2 0.04") == "dc temp -40 -40 1 vdiff -0.2 0.2 0.04"
     assert bench.dc_points(27.0) == "dc temp 27 27 1"
+    assert bench.dc_points(27.0, "vdiff -2 2 0.2") == "dc vdiff -2 2 0.2"
     assert bench.last_point(27.0) == ['set last = ""']
 
 
@@ -333,3 +334,5 @@ def test_rows_at_the_corner_are_the_ramp_ends():
     assert list(bench.at_corner(table, 10.0)["vs"]) == [1.0, 4.0]
     with pytest.raises(bench.BenchError):
         bench.at_corner(table, -40.0)
+    swept = {"v-sweep": np.array([-0.2, 0.2]), "vs": np.array([-1.0, 1.0])}
+    assert list(bench.at_corner(swept, 27.0)["vs"]) == [-1.0, 1.0]
