@@ -309,6 +309,8 @@ def dc_deck(env, unit):
         "let cm = ((v(lin_p) + v(lin_n)) / 2)$last",
         'echo "lin_cm = $&cm"',
     ]
+    # Every sweep runs from its negative end, as the first one does; sweeps
+    # that started at zero with a code set needed gmin stepping.
     settings = [("zero", None, 0, -0.2, 0.2, 0.04)]
     for value in TRIM_CODES:
         settings.append((f"trim{value}", "trim", value, -0.3, 0.3, 0.05))
@@ -348,6 +350,7 @@ def summer_deck(env, lin_cm):
     lines += code_sources("h2", 0, vdd) + code_sources("h3", 0, vdd)
     lines += [""] + static_taps() + [""] + summer(lines_of("h2"), lines_of("h3")) + [""] + static_clock() + [""] + slicers()
     temperature = float(env["SIGNOFF_TEMP"])
+    # each half of the sweep starts at zero input, because a start at the end needed gmin stepping
     body = []
     # half the differential a side: 0.5 V, just past the ctle's largest output
     for name, end, step in (("up", 0.25, 0.0025), ("down", -0.25, -0.0025)):

@@ -1252,3 +1252,84 @@ pad_termination_length
    The n side's termination is drawn 17 µm long in place of 1.7 µm. The
    worst return loss from 50 MHz to 5 GHz falls from 11.07 to 3.71 dB.
 
+
+Hot corner start and characterisation operating points
+------------------------------------------------------
+
+At 125 °C ngspice's VBIC starts every junction at a limit taken from the
+untempered saturation current, so a cold start there needs gmin stepping
+whatever the circuit (kit notes, Hot corner start). A DC operating point at
+a hot corner is therefore the last point of a temperature ramp that begins
+where a cold start converges. Every op deck decides this from ``$temp``,
+which the header's ``.temp`` line sets: above 27 °C it runs ``dc temp`` and
+indexes every vector with ``$last`` (the ramp's last point), otherwise it
+runs ``op`` and ``$last`` is empty.
+
+Op decks at ss_hot
+   The ramp runs from 27 °C in steps of 7 °C or less. The summer and idac
+   decks start at 10 °C in steps of 5 °C or less, because their cold start
+   at 27 °C with the ss models needs gmin stepping. The start and step are
+   empirical. A ramp from 0 °C in 5 °C steps made eight decks step, and one
+   from 10 °C made tap_select, clk_buf, demux_cml and err_slicer step
+   (tap_select and rx_pad at the ramp's second point), so the failing decks
+   differ from one start to the next. With these ramps every
+   op deck gives 0 stepping lines at ss_hot (commit 0df92e1), in place of
+   3 to 21 lines before, and op_err_slicer finds its operating point in all
+   eight passes. At tt the decks print the same values as before to all six
+   printed digits. At ss_hot the bias, c2mos and the other decks compared
+   with the gmin-stepped solution of commit 6ff0a8e agree to the printed
+   digits (the comparison ran to completion for bias and c2mos only).
+
+Characterisation at the cold corners
+   In bench model at ss_cold the dc deck gave 122 stepping lines and the
+   summer deck 18. The dc deck's operating point converged in one Newton
+   pass (28 iterations), but a sweep that continued from a converged point
+   needed gmin stepping at -40 °C: a two-point sweep from 0 to 1 mV stepped
+   where the single point at 0 V converged in 28 iterations. The mechanism
+   inside ngspice was not traced. Below 27 °C every sweep is now nested under a one-point temperature
+   sweep (``dc temp -40 -40 1 vdiff ...``), so each input value starts its
+   own operating point like ``op`` (24 iterations a point in the dc deck).
+   The zero-code sweep agrees with the stepped one within 1.3 µV, and every
+   figure that the characterisation prints at ss_cold is unchanged to five
+   digits.
+
+Characterisation at tt
+   At 27 °C a fresh start steps at some inputs of the dc deck (21 lines in
+   the first half of one run with fresh starts), so there the sweeps still
+   continue from point to point, as before. One start remains stepped: the
+   first point of the threshold sweep at code -15 (4 lines and a NaN line).
+   The same sweep run alone after a fresh start at the same codes
+   converges with no stepping, so the failure depends on the analyses that
+   precede it in the deck. It is not mended.
+
+Characterisation at ss_hot
+   Every DC point of the dc and summer decks ends its own ramp from 10 °C in
+   steps of 5 °C, and the tables keep the rows at 125 °C. This does not yet
+   finish within the bench's 30 minutes. The ac deck's 19 AC and noise
+   analyses each start their own operating point, which the ramp cannot
+   give, and took 12.8 minutes with 76 stepping lines. The dc deck's cold
+   start at 10 °C then needed true gmin stepping at its first ramp, and
+   every input value starts afresh in the same way. The run was stopped by
+   hand after 19 minutes (commit c92643e), with no figure. Bench model_18db
+   was not run at ss_hot.
+
+Bench model figures
+   The table gives bench model (14 dB stripline) from ``signoff sim`` at
+   each corner. ss_cold ran on commit c92643e and tt and ff_cold on 4417b3a,
+   which differ only at 27 °C. The characterisation cost before the mend
+   was 1,018 CPU seconds at ss_cold (commit 6ff0a8e, 142 stepping lines).
+
+   ======================  =========  =========  =========
+   figure                  tt         ss_cold    ff_cold
+   ======================  =========  =========  =========
+   settle_ui               521,216    1,494,528  408,064
+   snr_db                  29.22      30.69      27.86
+   ber_log10               -300       -300       -300
+   bit_errors              0          0          0
+   bits_checked            10^7       10^7       10^7
+   levels_worst_pct_fs     39.17      34.81      43.24
+   stepping_reports        5          0          0
+   soa_reports             0          0          0
+   characterisation CPU s  225        346        300
+   cpu_seconds             254        371        327
+   ======================  =========  =========  =========
