@@ -1276,9 +1276,14 @@ Op decks at ss_hot
    op deck gives 0 stepping lines at ss_hot (commit 0df92e1), in place of
    3 to 21 lines before, and op_err_slicer finds its operating point in all
    eight passes. At tt the decks print the same values as before to all six
-   printed digits. At ss_hot the bias, c2mos and the other decks compared
-   with the gmin-stepped solution of commit 6ff0a8e agree to the printed
-   digits (the comparison ran to completion for bias and c2mos only).
+   printed digits. At ss_hot the decks were compared with the gmin-stepped
+   solution of the decks of commit 6ff0a8e, for bias, c2mos, clk_buf, ctle,
+   demux_cml, demux_cmos and idac (the others were not compared). Every
+   node voltage agrees within 2 µV where the solution is unique. The CML
+   dividers (dv2, dv4, ck125 in op_clk_buf and op_demux_cml) differ: gmin
+   stepping left them near balance (-2.6 mV), while the ramp keeps the
+   decided state found at 27 °C (105 to 214 mV), and the supply currents
+   move with them by up to 10 µA.
 
 Characterisation at the cold corners
    In bench model at ss_cold the dc deck gave 122 stepping lines and the
