@@ -1279,7 +1279,8 @@ Op decks at ss_hot
    printed digits. At ss_hot the decks were compared with the gmin-stepped
    solution of the decks of commit 6ff0a8e, for bias, c2mos, clk_buf, ctle,
    demux_cml, demux_cmos and idac (the others were not compared). Every
-   node voltage agrees within 2 µV where the solution is unique. The CML
+   node voltage agrees within 10 µV (the last printed digit) where the
+   solution is unique. The CML
    dividers (dv2, dv4, ck125 in op_clk_buf and op_demux_cml) differ: gmin
    stepping left them near balance (-2.6 mV), while the ramp keeps the
    decided state found at 27 °C (105 to 214 mV), and the supply currents
