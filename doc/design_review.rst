@@ -291,3 +291,142 @@ covering part is not built yet, the part is named and the item stands in
        ss_cold lanes ran to the end outside signoff's cap in 41 and 58 CPU
        minutes (commit 77d0dfe); every lane row stands in
        ``signoff/pending``.
+
+
+Second round
+------------
+
+The review of the second round (the logic, the model, the repaired summer
+and the review benches) read the CI run of commit fdc49c7 and traced the
+lane's stops and the hot corner's start in instrumented ngspice runs. Its
+findings M1 to M13 follow. M5 to M8 and M10 to M12 are brought by the next
+issue (offset, thermal memory and clock repairs) and stand open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - CI regenerated the stripline and compared its printed digits with
+       the committed netlists. On a machine with another CPU and OpenBLAS
+       kernel six values differ in the sixth digit.
+     - blocks landing on another machine
+     - ``benches/channel/compare.py`` compares the regenerated netlists
+       with the committed ones, element values within 1e-4 and a comment's
+       figures within one unit of their last digit. The channel bench's
+       figures remain the check of the line itself.
+     - ``tests/test_channel_compare.py``: a changed last digit passes, a
+       1 % change of an element or of the T line's delay fails, a renamed
+       node, a missing line or a missing netlist fails.
+   * - M2
+     - At a 10 ps step limit Newton diverged on steps spanning a latch's
+       regeneration and the lane stopped (tt at 14.85 ns, ff_cold at
+       1.25 ns), and 10 ps was 3 to 4 ps off the converged ev/od delay.
+     - blocked every lane row at tt and ff_cold
+     - The lane and every other transient deck with a regenerating latch
+       run at 5 ps. The timing sweep and the characterisation's timing
+       deck, which give capture instants and the model's sampling
+       instants, run at 2 ps.
+     - ``tests/test_steps.py`` holds each deck's limit. Each deck was run
+       once at half its step (design notes, Lane step and cost; Step
+       limits of the latch decks): the lane's CMOS output edges moved
+       0.49 ps at most and its summing node 2.9 mV over 290 bits at tt,
+       every other deck 0.6 ps or less with the same decisions.
+   * - M3
+     - At 125 °C ngspice's VBIC starts every junction at a limit from the
+       untempered IS, so every HBT deck stepped, op_err_slicer found no
+       operating point and bench model overran its cap.
+     - blocked every model row at ss_hot
+     - Above 27 °C every op deck and every DC point of the
+       characterisation ends a temperature ramp. AC, noise and transient
+       analyses still start their own operating point by gmin stepping.
+     - The twelve op decks give no stepping line at ss_hot and
+       op_err_slicer finds its operating point (design notes, Hot corner
+       start and characterisation operating points). Open: bench model
+       still reaches its 30-minute cap at ss_hot in the AC and noise
+       operating points, and with it the lane bench at ss_hot
+       (``signoff/pending``).
+   * - M4
+     - The lane cost 9.5 ms an iteration and 76 iterations a bit at
+       10 ps, more at 5 ps. The CMOS demultiplexer's 862 MOS cost as much
+       as the rest of the lane, and the PWL clock's corners added a third
+       of the time points.
+     - blocks CI's time
+     - demux_cmos captures in hand-drawn transmission-gate latches behind
+       hand-drawn window gates (510 MOS). The bench clock is a tanh of a
+       sine with 25 ps edges, without corners. The lane prints
+       ``newton_iterations``.
+     - 150 tt bits: 17,060 iterations with the PWL clock, 14,676 with the
+       new one. 23.3 against 18.5 ms an iteration side by side with the
+       old demultiplexer. The whole tt lane took 112,394 iterations and
+       2,491 CPU s on a loaded machine (commit b19ee95), over the 25 CPU
+       minutes sought, which need 13 ms an iteration or less.
+   * - M5
+     - The CTLE and summer give the summing node about 40 mV rms of path
+       offset with the short on, against ±47 mV of slicer trim.
+     - blocks offset_trimmed
+     - Next issue.
+     - ``offset_trimmed`` in ``signoff/pending``.
+   * - M6
+     - A slicer's hold pair heats with its decisions and moves the
+       clocked trip point by up to 8 mV.
+     - blocks offset_trimmed
+     - Next issue.
+     - ``offset_trimmed`` in ``signoff/pending``.
+   * - M7
+     - The five slicers capture up to 6.6 ps apart, partly from the clock
+       buffer's 4:3 emitter ratio.
+     - degrades LMS and the eye
+     - Next issue. The quad's start still relies on that ratio parking
+       ck_p high (design notes, Quad start at any codes).
+     - ``capture_spread`` in ``signoff/pending``: 4.60, 5.17, 2.95 and
+       6.60 ps at tt, ss_cold, ff_cold and ss_hot at 2 ps.
+   * - M8
+     - A one-LSB step of an h1 threshold idac glitches 3.7 to 9 LSB.
+     - degrades tracking
+     - Next issue.
+     - ``dac_step_idac`` in ``signoff/pending``.
+   * - M9
+     - The pending list repeated one paragraph in ten rows and held
+       statements that were no longer true.
+     - degrades honesty
+     - One line a row: the corner, the figure, the run and the design
+       notes' section.
+     - ``signoff/pending``, checked against this issue's CI run.
+   * - M10
+     - Trims sized at four sigma at tt are too narrow hot and for the
+       bound of 30 samples.
+     - blocks offset_trimmed in use
+     - Next issue.
+     - ``offset_trimmed`` in ``signoff/pending``.
+   * - M11
+     - A path trim calibrated by one slicer leaves the others to cancel
+       the difference.
+     - blocks calibration
+     - Next issue.
+     - ``offset_trimmed`` in ``signoff/pending``.
+   * - M12
+     - Without its built-in offset the clock buffer's random offset skews
+       the two phases by up to 1.5 ps.
+     - degrades LMS and the eye
+     - Next issue.
+     - ``capture_spread`` in ``signoff/pending``.
+   * - M13
+     - With the clock at its mean at the operating point the CML
+       dividers' phase was left to the solver.
+     - degrades the lane's first bits
+     - The ÷2 and ÷4 latches of demux_cml take the lane's rst_n through
+       an inverter and a level shifter to vcc, and a clear switch on each
+       latch takes its whole tail current while the reset is asserted.
+       The thermal settling before clocked measurements is the next
+       issue's (M6).
+     - op_demux_cml, op_clk_buf and op_quad converge in one pass at tt,
+       ss_cold and ff_cold with the dividers cleared. After release the
+       first ck125 and ck312 edges follow the same clock edges at all
+       three corners, and bench strobe_sweep meets its rows there (design
+       notes, CML divider reset).
