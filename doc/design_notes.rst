@@ -572,9 +572,9 @@ h0 at the summing node
    h0 is 164 mV at tt, 161 mV at ss_hot, 195 mV at ss_cold and 159 mV at
    ff_cold, against the signal budget's 175 mV, where the first lane's gain
    put it at 320 mV or more. At code 8 h0 + h1 is 156 to 180 mV (the error
-   threshold's full scale is 300 mV), |h1| at most 15 mV, h2 at most 13 mV
+   threshold's full scale is 300 mV), the magnitude of h1 at most 15 mV, h2 at most 13 mV
    and h3 7 mV, while a tap's full scale at the summing node is 62 mV
-   (op_summer, code 31 on both taps, 125 mV). At code 15 |h1| reaches 88 mV at ss_cold against the
+   (op_summer, code 31 on both taps, 125 mV). At code 15 the magnitude of h1 reaches 88 mV at ss_cold against the
    threshold DAC's 150 mV, and h0 − h1 reaches 370 mV there, beyond the
    error threshold's range, so the adapted CTLE code must stay under the
    top. The offsets are not estimated here.
@@ -1469,6 +1469,49 @@ Lane at tt
    track with settle_ui 244,224 UI, ran the lane with a 5 ps step limit to
    its end and gave:
 
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - value
+      * - codes: ctle, h2, h3, position
+        - 14, 3, 4, 0
+      * - thresholds e1, e0, o1, o0, er
+        - −6, 6, −6, 6, 12
+      * - trims e1, e0, o1, o0, er
+        - −3, 2, −2, 4, −2
+      * - clock phase
+        - 8.04 ps
+      * - bit errors over bits compared (of 1,100 simulated)
+        - 0 over 1,000
+      * - lane eye, height and width
+        - 403.2 mV, 0.79 UI (404.4 mV after a zero)
+      * - model eye, height and width
+        - 423.4 mV, 0.85 UI
+      * - eye_height_error_pct
+        - 5.0 %
+      * - energy per bit
+        - 15.35 pJ (quad 5.35, demux 3.00, ctle 1.78, clk 1.41)
+      * - mean differential at the pad and at the clock input
+        - 0.20 mV, 0.84 mV
+      * - unknown samples, SOA reports
+        - 0, 0
+      * - stepping lines, lane deck and characterisation decks
+        - 5, 5
+      * - CPU seconds: characterisation, model build and training, lane
+        - 262, 29, 4,362 (4,653 in all)
+
+   The summing node's sign at the shared instant follows the sent bits
+   with no lag (``summer_lag_bits`` 0), so the transistor slicers sample
+   the bits that the model's eye is drawn on. The lane's CPU time includes
+   about 645 CPU seconds of gmin stepping at its operating point (the
+   operating-point copy above), which leaves about 3,700 CPU seconds for
+   1,100 bits at 5 ps, 3.4 a bit, on a machine whose eight cores were
+   loaded seven to eight deep. The deck does not print its Newton
+   iterations, so they were not compared. The bench took 79 minutes of
+   wall time, so its cap in ``signoff/welsor.toml`` is now 90 minutes.
+   The other corners were not run.
+
 
 Step limits of the latch decks
 ------------------------------
@@ -1532,6 +1575,169 @@ Convergence against half the step
    count) compare directly. All copies are of decks that commit 024b1ec
    writes. The characterisation's timing deck was also run at 5 and
    2.5 ps (Characterisation timing deck).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - deck, run
+        - figure
+        - at the limit
+        - at half the limit
+        - Newton iterations
+      * - timing_sweep round1, whole (11.8 ns), 2 and 1 ps
+        - capture instants from round 1 alone, e1, e0, o1, o0, er (ps)
+        - 20.122, 19.911, 20.022, 20.029, 19.902
+        - 20.119, 19.909, 20.020, 20.027, 19.900
+        - 22,024 and 55,689
+      * - characterisation timing, whole (19.2 ns), 2 and 1 ps
+        - clock delays e1, o1, er (ps); ev, od clock-to-q (ps); sensitivity e1, o1, er (mV)
+        - 34.974, 37.100, 34.969; 45.855, 47.299; 14.496, 8.235, 14.206
+        - 34.949, 37.078, 34.945; 45.848, 47.289; 14.498, 8.233, 14.200
+        - 36,279 and 61,466
+      * - characterisation h2, whole (2.1 ns), 5 and 2.5 ps
+        - h2 delay, settling (ps)
+        - 108.65, 34.05
+        - 108.22, 33.53
+        - 2,284 and 3,400
+      * - characterisation h3, whole (2.1 ns), 5 and 2.5 ps
+        - h3 delay, settling (ps)
+        - 206.31, 33.97
+        - 205.86, 33.39
+        - 2,172 and 3,305
+      * - offset staircase, to 4.5 ns (the rising half), 5 and 2.5 ps
+        - rising trip point e1, e0, er and o1, o0 (mV)
+        - 0.5 and 3.5
+        - 0.5 and 3.5
+        - 4,629 and 7,041
+      * - strobe_sweep strobe, to 9.1 ns (first word), 5 and 2.5 ps
+        - er's move after the first strobe (ns)
+        - 7.36688
+        - 7.36661
+        - 8,335 and 13,140
+      * - dac_step summer, to 18.5 ns (seven windows), 5 and 2.5 ps
+        - largest glitch (mV), LSB (mV)
+        - 1.599, 2.032
+        - 1.598, 2.033
+        - 10,302 and 18,215
+      * - dac_step idac, to 18.5 ns (seven windows), 5 and 2.5 ps
+        - largest glitch (mV), LSB (mV)
+        - 14.891, 3.185
+        - 14.880, 3.185
+        - 10,633 and 19,595
+      * - cmos_timing, to 14 ns (ten ck125 cycles), 5 and 2.5 ps
+        - capture setup, hold; select setup, hold; read setup, hold (ps)
+        - 506.83, 275.89; 256.63, 131.14; 260.71, 534.49
+        - 506.86, 275.81; 256.71, 131.03; 260.75, 534.44
+        - 9,038 and 16,534
+      * - wander, whole (both runs of 8 ns), 5 and 2.5 ps
+        - wander at the summing node, at the pad (mV)
+        - 0.6530, 0.9503
+        - 0.6529, 0.9502
+        - 9,204 and 18,258
+
+   Every decision (the timing sweep's 42 readings, the staircase's 18 steps
+   of each slicer, er's firing) was the same at both steps. Every latch
+   and CMOS output edge of a pair of runs moved by less than 0.5 ps, except
+   in the characterisation's timing deck, where the slowest regenerations
+   of its ladder moved by up to 2.2 ps between 5 and 2.5 ps, and by 0.4 ps
+   between 2 and 1 ps. No run gave a
+   stepping line. The timing sweep's 1 ps run rejected 169 time points,
+   against none at 2 ps.
+
+Characterisation timing deck
+   At 5 ps the slicers' clock delays in the timing deck were 0.26 ps
+   longer than at 2 ps (35.235 against 34.974 ps for e1), while 2.5 ps was
+   within 0.03 ps of 2 ps. Those delays are the slicers' instants in the
+   link model, so the deck now runs at 2 ps. Its iterations rose from
+   20,736 to 36,279 (59 to 137 CPU seconds at tt). The tap decks stay at
+   5 ps. Their delay and settling moved by 0.4 to 0.6 ps at half the step,
+   against a UI of 100 ps.
+
+Bench figures at the new limits
+   Each changed bench was run by ``signoff sim`` at tt, the offset bench
+   for its nominal sample only (``--samples 0``). The decks of
+   ``timing_sweep``, ``offset``, ``strobe_sweep``, ``dac_step`` and
+   ``cmos_timing`` are those of commit 024b1ec, the characterisation's of
+   commit 3ecbdec. No run gave an SOA report. The 5 stepping lines of the
+   model benches come from the operating point of the characterisation's
+   dc deck, as before this change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench
+        - figures at tt
+        - stepping lines
+        - CPU seconds
+      * - ``timing_sweep``
+        - capture instants e1, e0, o1, o0, er 14.572, 14.188, 18.790,
+          17.200 and 17.399 ps, ``spread_ps`` 4.602
+        - 0
+        - 561
+      * - ``offset`` (nominal sample)
+        - ``untrimmed_mv`` 2.565 and ``trimmed_mv`` 8.5 (both er), trims
+          −1, −1, −1, −1 and −2, ``path_offset_mv`` −0.712
+        - 0
+        - 255 (staircase 131)
+      * - ``strobe_sweep``
+        - ``index_changes`` 0, ``runt_pulses`` 0, nominal index 21
+        - 0
+        - 397
+      * - ``dac_step``
+        - ``summer_glitch_lsb`` 0.928, ``idac_glitch_lsb`` 5.667
+        - 0
+        - 186
+      * - ``cmos_timing``
+        - capture setup 506.8 and hold 275.8 ps, window state 256.6 and
+          131.1 ps, read setup 260.7 and hold 534.3 ps, no word error in
+          240 bits
+        - 0
+        - 247
+      * - ``model``
+        - clock delays e1, o1, er 34.974, 37.100 and 34.969 ps, snr
+          29.22 dB, 0 errors in 10,000,000 bits, settled in 377,856 UI
+        - 5
+        - 301 (characterisation 268, 215 at 5 ps)
+      * - ``model_18db``
+        - snr 24.18 dB, 0 errors in 10,000,000 bits, settled in
+          390,656 UI
+        - 5
+        - 322 (characterisation 290)
+
+   The cmos_timing margins are those of the 10 ps runs (Lane start and
+   cost) to within 0.5 ps, the offset bench's trimmed 8.5 mV is the
+   figure of design review M6, and the idac's glitch still misses its row
+   (design review M8). At ss_cold and ff_cold, the corners of its rows,
+   the strobe sweep gave no index change and no runt pulse (nominal index
+   20 and 22, commit 024b1ec). cmos_timing at ss_cold gave a capture setup
+   of 565.2 and hold of 233.9 ps, window state 170.9 and 182.8 ps, read
+   setup 237.8 and hold 557.3 ps and no word error, again the 10 ps
+   figures to within 1 ps. dac_step gave a summer glitch of 0.916 LSB and
+   an idac glitch of 3.744 LSB at ss_hot (10 stepping lines, design review
+   M3), and 0.977 and 8.989 LSB at ff_cold (commit 024b1ec).
+
+Capture spread
+   The timing sweep's spread is not a product of its step. At 2 ps it is
+   4.602 ps at tt, 5.169 at ss_cold, 2.952 at ff_cold and 6.602 at ss_hot
+   (commit 024b1ec), against 2 ps, as in design review M7. Round 1 at 2 ps
+   agrees with 1 ps to 0.003 ps. At the old 5 ps it gave the same
+   decisions and instants within 0.015 ps, but moved the ev output's edges
+   by up to 2.0 ps. At ss_hot the sweep's operating points gave 15
+   stepping lines (design review M3).
+
+Cost and caps
+   Halving a deck's step cost 1.5 to 2.5 times its Newton iterations
+   (Convergence against half the step). From 5 to 2 ps the timing sweep's round 1 went from
+   12,907 to 22,024 iterations and the characterisation's timing deck from
+   20,736 to 36,279. The timing sweep took 561 CPU seconds at tt,
+   690 at ss_cold, 989 at ff_cold and 782 at ss_hot, so the largest stays
+   inside the bench's 30-minute cap with room for a slower machine, and no
+   cap was changed. The strobe sweep took 511 CPU seconds at ss_cold and
+   444 at ff_cold. A nominal offset sample costs 255 CPU seconds at
+   tt, so the 30 samples that the sign-off runs side by side take about
+   128 CPU minutes. cmos_timing took 246 CPU seconds at ss_cold, and
+   dac_step 335 at ss_hot and 175 at ff_cold. The other changed benches
+   took at most 400 CPU seconds at tt.
 
 
 CML divider reset
@@ -1670,128 +1876,27 @@ Strobe sweep
       :header-rows: 1
 
       * - figure
-        - value
-      * - codes: ctle, h2, h3, position
-        - 14, 3, 4, 0
-      * - thresholds e1, e0, o1, o0, er
-        - −6, 6, −6, 6, 12
-      * - trims e1, e0, o1, o0, er
-        - −3, 2, −2, 4, −2
-      * - clock phase
-        - 8.04 ps
-      * - bit errors over bits compared (of 1,100 simulated)
-        - 0 over 1,000
-      * - lane eye, height and width
-        - 403.2 mV, 0.79 UI (404.4 mV after a zero)
-      * - model eye, height and width
-        - 423.4 mV, 0.85 UI
-      * - eye_height_error_pct
-        - 5.0 %
-      * - energy per bit
-        - 15.35 pJ (quad 5.35, demux 3.00, ctle 1.78, clk 1.41)
-      * - mean differential at the pad and at the clock input
-        - 0.20 mV, 0.84 mV
-      * - unknown samples, SOA reports
+        - tt
+        - ss_cold
+        - ff_cold
+      * - index at the nominal delay
+        - 21
+        - 20
+        - 22
+      * - index changes, runts
         - 0, 0
-      * - stepping lines, lane deck and characterisation decks
-        - 5, 5
-      * - CPU seconds: characterisation, model build and training, lane
-        - 262, 29, 4,362 (4,653 in all)
+        - 0, 0
+        - 0, 0
+      * - CPU seconds
+        - 409
+        - 478
+        - 445
 
-   The summing node's sign at the shared instant follows the sent bits
-   with no lag (``summer_lag_bits`` 0), so the transistor slicers sample
-   the bits that the model's eye is drawn on. The lane's CPU time includes
-   about 645 CPU seconds of gmin stepping at its operating point (the
-   operating-point copy above), which leaves about 3,700 CPU seconds for
-   1,100 bits at 5 ps, 3.4 a bit, on a machine whose eight cores were
-   loaded seven to eight deep. The deck does not print its Newton
-   iterations, so they were not compared. The bench took 79 minutes of
-   wall time, so its cap in ``signoff/welsor.toml`` is now 90 minutes.
-   The other corners were not run.
-
-
-      * - deck, run
-        - figure
-        - at the limit
-        - at half the limit
-        - Newton iterations
-      * - timing_sweep round1, whole (11.8 ns), 2 and 1 ps
-        - capture instants from round 1 alone, e1, e0, o1, o0, er (ps)
-        - 20.122, 19.911, 20.022, 20.029, 19.902
-        - 20.119, 19.909, 20.020, 20.027, 19.900
-        - 22,024 and 55,689
-      * - characterisation timing, whole (19.2 ns), 2 and 1 ps
-        - clock delays e1, o1, er (ps); ev, od clock-to-q (ps); sensitivity e1, o1, er (mV)
-        - 34.974, 37.100, 34.969; 45.855, 47.299; 14.496, 8.235, 14.206
-        - 34.949, 37.078, 34.945; 45.848, 47.289; 14.498, 8.233, 14.200
-        - 36,279 and 61,466
-      * - characterisation h2, whole (2.1 ns), 5 and 2.5 ps
-        - h2 delay, settling (ps)
-        - 108.65, 34.05
-        - 108.22, 33.53
-        - 2,284 and 3,400
-      * - characterisation h3, whole (2.1 ns), 5 and 2.5 ps
-        - h3 delay, settling (ps)
-        - 206.31, 33.97
-        - 205.86, 33.39
-        - 2,172 and 3,305
-      * - offset staircase, to 4.5 ns (the rising half), 5 and 2.5 ps
-        - rising trip point e1, e0, er and o1, o0 (mV)
-        - 0.5 and 3.5
-        - 0.5 and 3.5
-        - 4,629 and 7,041
-      * - strobe_sweep strobe, to 9.1 ns (first word), 5 and 2.5 ps
-        - er's move after the first strobe (ns)
-        - 7.36688
-        - 7.36661
-        - 8,335 and 13,140
-      * - dac_step summer, to 18.5 ns (seven windows), 5 and 2.5 ps
-        - largest glitch (mV), LSB (mV)
-        - 1.599, 2.032
-        - 1.598, 2.033
-        - 10,302 and 18,215
-      * - dac_step idac, to 18.5 ns (seven windows), 5 and 2.5 ps
-        - largest glitch (mV), LSB (mV)
-        - 14.891, 3.185
-        - 14.880, 3.185
-        - 10,633 and 19,595
-      * - cmos_timing, to 14 ns (ten ck125 cycles), 5 and 2.5 ps
-        - capture setup, hold; select setup, hold; read setup, hold (ps)
-        - 506.83, 275.89; 256.63, 131.14; 260.71, 534.49
-        - 506.86, 275.81; 256.71, 131.03; 260.75, 534.44
-        - 9,038 and 16,534
-      * - wander, whole (both runs of 8 ns), 5 and 2.5 ps
-        - wander at the summing node, at the pad (mV)
-        - 0.6530, 0.9503
-        - 0.6529, 0.9502
-        - 9,204 and 18,258
-
-   Every decision (the timing sweep's 42 readings, the staircase's 18 steps
-   of each slicer, er's firing) was the same at both steps. Every latch
-   and CMOS output edge of a pair of runs moved by less than 0.5 ps, except
-   in the characterisation's timing deck, where the slowest regenerations
-   of its ladder moved by up to 2.2 ps between 5 and 2.5 ps, and by 0.4 ps
-   between 2 and 1 ps. No run gave a
-   stepping line. The timing sweep's 1 ps run rejected 169 time points,
-   against none at 2 ps.
-
-Characterisation timing deck
-   At 5 ps the slicers' clock delays in the timing deck were 0.26 ps
-   longer than at 2 ps (35.235 against 34.974 ps for e1), while 2.5 ps was
-   within 0.03 ps of 2 ps. Those delays are the slicers' instants in the
-   link model, so the deck now runs at 2 ps. Its iterations rose from
-   20,736 to 36,279 (59 to 137 CPU seconds at tt). The tap decks stay at
-   5 ps. Their delay and settling moved by 0.4 to 0.6 ps at half the step,
-   against a UI of 100 ps.
-
-Bench figures at the new limits
-   Each changed bench was run by ``signoff sim`` at tt, the offset bench
-   for its nominal sample only (``--samples 0``). The decks of
-   ``timing_sweep``, ``offset``, ``strobe_sweep``, ``dac_step`` and
-   ``cmos_timing`` are those of commit 024b1ec, the characterisation's of
-   commit 3ecbdec. No run gave an SOA report. The 5 stepping lines of the
-   model benches come from the operating point of the characterisation's
-   dc deck, as before this change.
+   The bench wrote its stop time with four digits, and in a first run at tt
+   with the reset in place the last window's end fell after the rounded
+   stop, so the bench failed before it measured. Its run now goes one UI
+   past the last window. Its step limit was 10 ps (``.tran 5p ... 0 10p``)
+   and is now 5 ps.
 
 
 Quad start at any codes
@@ -1925,103 +2030,6 @@ Operating-point benches
       :header-rows: 1
 
       * - bench
-        - figures at tt
-        - stepping lines
-        - CPU seconds
-      * - ``timing_sweep``
-        - capture instants e1, e0, o1, o0, er 14.572, 14.188, 18.790,
-          17.200 and 17.399 ps, ``spread_ps`` 4.602
-        - 0
-        - 561
-      * - ``offset`` (nominal sample)
-        - ``untrimmed_mv`` 2.565 and ``trimmed_mv`` 8.5 (both er), trims
-          −1, −1, −1, −1 and −2, ``path_offset_mv`` −0.712
-        - 0
-        - 255 (staircase 131)
-      * - ``strobe_sweep``
-        - ``index_changes`` 0, ``runt_pulses`` 0, nominal index 21
-        - 0
-        - 397
-      * - ``dac_step``
-        - ``summer_glitch_lsb`` 0.928, ``idac_glitch_lsb`` 5.667
-        - 0
-        - 186
-      * - ``cmos_timing``
-        - capture setup 506.8 and hold 275.8 ps, window state 256.6 and
-          131.1 ps, read setup 260.7 and hold 534.3 ps, no word error in
-          240 bits
-        - 0
-        - 247
-      * - ``model``
-        - clock delays e1, o1, er 34.974, 37.100 and 34.969 ps, snr
-          29.22 dB, 0 errors in 10,000,000 bits, settled in 377,856 UI
-        - 5
-        - 301 (characterisation 268, 215 at 5 ps)
-      * - ``model_18db``
-        - snr 24.18 dB, 0 errors in 10,000,000 bits, settled in
-          390,656 UI
-        - 5
-        - 322 (characterisation 290)
-
-   The cmos_timing margins are those of the 10 ps runs (Lane start and
-   cost) to within 0.5 ps, the offset bench's trimmed 8.5 mV is the
-   figure of design review M6, and the idac's glitch still misses its row
-   (design review M8). At ss_cold and ff_cold, the corners of its rows,
-   the strobe sweep gave no index change and no runt pulse (nominal index
-   20 and 22, commit 024b1ec). cmos_timing at ss_cold gave a capture setup
-   of 565.2 and hold of 233.9 ps, window state 170.9 and 182.8 ps, read
-   setup 237.8 and hold 557.3 ps and no word error, again the 10 ps
-   figures to within 1 ps. dac_step gave a summer glitch of 0.916 LSB and
-   an idac glitch of 3.744 LSB at ss_hot (10 stepping lines, design review
-   M3), and 0.977 and 8.989 LSB at ff_cold (commit 024b1ec).
-
-Capture spread
-   The timing sweep's spread is not a product of its step. At 2 ps it is
-   4.602 ps at tt, 5.169 at ss_cold, 2.952 at ff_cold and 6.602 at ss_hot
-   (commit 024b1ec), against 2 ps, as in design review M7. Round 1 at 2 ps
-   agrees with 1 ps to 0.003 ps. At the old 5 ps it gave the same
-   decisions and instants within 0.015 ps, but moved the ev output's edges
-   by up to 2.0 ps. At ss_hot the sweep's operating points gave 15
-   stepping lines (design review M3).
-
-Cost and caps
-   Halving a deck's step cost 1.5 to 2.5 times its Newton iterations
-   (Convergence against half the step). From 5 to 2 ps the timing sweep's round 1 went from
-   12,907 to 22,024 iterations and the characterisation's timing deck from
-   20,736 to 36,279. The timing sweep took 561 CPU seconds at tt,
-   690 at ss_cold, 989 at ff_cold and 782 at ss_hot, so the largest stays
-   inside the bench's 30-minute cap with room for a slower machine, and no
-   cap was changed. The strobe sweep took 511 CPU seconds at ss_cold and
-   444 at ff_cold. A nominal offset sample costs 255 CPU seconds at
-   tt, so the 30 samples that the sign-off runs side by side take about
-   128 CPU minutes. cmos_timing took 246 CPU seconds at ss_cold, and
-   dac_step 335 at ss_hot and 175 at ff_cold. The other changed benches
-   took at most 400 CPU seconds at tt.
-
-
-        - tt
-        - ss_cold
-        - ff_cold
-      * - index at the nominal delay
-        - 21
-        - 20
-        - 22
-      * - index changes, runts
-        - 0, 0
-        - 0, 0
-        - 0, 0
-      * - CPU seconds
-        - 409
-        - 478
-        - 445
-
-   The bench wrote its stop time with four digits, and in a first run at tt
-   with the reset in place the last window's end fell after the rounded
-   stop, so the bench failed before it measured. Its run now goes one UI
-   past the last window. Its step limit was 10 ps (``.tran 5p ... 0 10p``)
-   and is now 5 ps.
-
-
         - tt
         - ss_cold
         - ff_cold
