@@ -2134,3 +2134,39 @@ Bench model figures
    characterisation CPU s  225        346        300
    cpu_seconds             254        371        327
    ======================  =========  =========  =========
+
+
+CI run of this issue
+--------------------
+
+``.ci/run`` ran on a clean clone of commit 5bf98ad with an empty HOME and
+took 118 minutes of wall time on 8 cores. signoff's queue took the offset
+bench's 30 samples before the lanes, so the lanes started 30 minutes in.
+The tt, ss_cold and ff_cold lane benches took 55, 58 and 60 minutes, and
+the ss_hot lane bench ended at its 85-minute cap in its characterisation,
+which set the run's length. The lane's cap is now 70 minutes, so such a
+run should end near 103 minutes. The run ended SIGNOFF FAIL on one row
+that was not pending, op_quad_stepping at ss_hot. Three results were new:
+
+op_quad at ss_hot
+   With the quad's preamp outputs started free (Quad start at any codes),
+   the first point of the temperature ramp, 27 °C with the ss models, needs
+   gmin stepping (5 lines). The deck had no stepping line at ss_hot before
+   that change (commit 0df92e1). Not mended.
+
+Lane operating point at tt
+   The model's codes at tt were ctle 10, thresholds ±1 and trims −3, 2,
+   −2, 4, −2. With the quad's former start the lane reached its operating
+   point at these codes in one pass (a ``signoff sim`` run of the merged
+   lane before the quad's start changed). With the new start it needs true
+   gmin stepping (5 lines, 2,336 iterations, about 400 CPU s). The quad's
+   start therefore still depends on the codes, and the clock buffer's park,
+   which the next issue removes, is part of the cause.
+
+Settling at ss_cold
+   Bench model gave 2,087,424 UI at ss_cold against the 2,000,000 of the
+   row, where the same corner gave 1,494,528 UI before this issue. The
+   characterisation changed in three ways at once (the timing deck's 2 ps
+   step and its clock without corners, and the dc deck's fresh starts
+   below 27 °C), and SNR moved from 30.69 to 29.38 dB. Which change moved
+   the training was not traced.

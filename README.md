@@ -19,68 +19,83 @@ cki_p/n ─ clk_buf ─ ckq to quad and err_slicer, ckx to tap_select and demux_
 ## Results
 
 Every figure below comes from the transistor schematics with estimated wire
-loads (cparasitic), run through `signoff sim` at the corner named, on the
-commit or run folder named in the last column; nothing is extracted from
-layout yet. Figures from the link model say so. A run of about a thousand
-bits proves no low error rate: the bit counts say how many bits were
-simulated. Every row that is not met is listed in `signoff/pending`, which
-CI prints.
+loads (cparasitic), run through `signoff` at the corner named; nothing is
+extracted from layout yet. Unless the last column says otherwise, a figure
+comes from the CI run of commit 5bf98ad on a clean clone (`.ci/run`, 8
+cores). Figures from the link model say so. A run of about a thousand bits
+proves no low error rate: the bit counts say how many bits were simulated.
+Every row that is not met is listed in `signoff/pending`, which CI prints.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | run |
 |---|---|---|---|---|---|---|
 | channel loss at 5 GHz | 13.5 to 14.5 dB | 14.00 dB | | | | bench channel |
 | channel pulse against the FFT of S21 | 5 % or less | 0.059 % | | | | bench channel |
 | 18 dB channel (stretch) | 17.5 to 18.5 dB | 18.00 dB | | | | bench channel |
-| CTLE boost at the top code | 10 dB or more | 15.06 dB | 15.29 dB | 16.76 dB | 13.94 dB | bench ctle, commit e8524b8 |
-| return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | 9.98 dB | 10.18 dB | 12.05 dB | bench return_loss, commit e8524b8 |
-| summer 1 dB point over the CTLE's largest output | above it | 610 over 451 mV | 685 over 450 mV | 651 over 550 mV | 545 over 420 mV | bench summer, commit 21d5c99 |
-| baseline wander, 31 ones and 31 zeros | 2 mV or less | 0.65 mV | 0.60 mV | 0.70 mV | 0.70 mV | bench wander; tt on commit 0e0abbd, the others on c264851 |
-| DAC step glitch, summer tap | 1 LSB or less | 0.93 | 0.91 | 1.07 | 0.98 | bench dac_step, commit 0e0abbd |
-| DAC step glitch, h1 idac | 1 LSB or less | 5.5 | 3.7 | 4.9 | 8.8 | bench dac_step, commit 0e0abbd |
-| spread of the five capture instants | 2 ps or less | 4.61 ps | 4.74 ps | 4.29 ps | 3.10 ps | bench timing_sweep; tt on commit c264851, the others on the summer before its repair (1f6055c) |
-| strobe swept over 0.7 ns either way: index changes, runts | 0, 0 | | | 0, 0 | 0, 0 | bench strobe_sweep; ss_cold on commit 62a03d4, ff_cold on c264851 |
-| CMOS demultiplexer capture setup / hold | 150 ps or more | 507 / 276 ps | 561 / 236 ps | 565 / 234 ps | 470 / 308 ps | bench cmos_timing; ss_hot on commit c264851, the others on dd1fd62 |
-| residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | 8.5 mV nominal, 9.5 mV in the one sample of nine that finished | | | | bench offset, commit 63bceb6 (summer before its repair) |
-| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 0 | 0 | bench model in the CI run of commit fdc49c7 |
-| model: SNR at the data slicer | 19.5 dB or more | 29.22 dB | stops at its cap | 30.69 dB | 27.86 dB | as above |
-| model: estimated BER | 1e-12 or lower | below 1e-300 | stops at its cap | below 1e-300 | below 1e-300 | as above, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
-| model: settling from reset | 2,000,000 UI or less | 521,216 UI | stops at its cap | 1,494,528 UI | 408,064 UI | as above |
-| model: worst level against its DAC's full scale | 80 % or less | 39.2 % | stops at its cap | 34.8 % | 43.2 % | as above |
-| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | stops at its cap | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db in the CI run of commit fdc49c7 |
-| PRBS-7 bit errors on transistors | 0 over 1,000 bits | stops at 14.85 ns (62a03d4); 0 over 1,000 of 1,100 simulated (77d0dfe) | stalls at the operating point | 0 over 1,000 of 1,100 simulated (77d0dfe) | stops at 1.25 ns | bench lane, run outside signoff's cap; 77d0dfe has the summer before its repair |
-| energy per bit | 18 pJ or less at tt | 15.60 pJ (77d0dfe) | | 14.11 pJ (77d0dfe) | | bench lane, as above |
+| CTLE boost at the top code | 10 dB or more | 15.06 dB | 15.29 dB | 16.76 dB | 13.94 dB | bench ctle |
+| return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | 9.98 dB | 10.18 dB | 12.05 dB | bench return_loss |
+| summer 1 dB point over the CTLE's largest output | above it | 610 over 451 mV | 685 over 450 mV | 651 over 550 mV | 545 over 420 mV | bench summer |
+| baseline wander, 31 ones and 31 zeros | 2 mV or less | 0.65 mV | 0.60 mV | 0.70 mV | 0.70 mV | bench wander |
+| DAC step glitch, summer tap | 1 LSB or less | 0.93 | 0.92 | 1.07 | 0.98 | bench dac_step |
+| DAC step glitch, h1 idac | 1 LSB or less | 5.67 | 3.74 | 5.23 | 8.99 | bench dac_step |
+| spread of the five capture instants | 2 ps or less | 4.60 ps | 6.60 ps | 5.17 ps | 2.95 ps | bench timing_sweep at 2 ps |
+| strobe swept over 0.7 ns either way: index changes, runts | 0, 0 | | | 0, 0 | 0, 0 | bench strobe_sweep |
+| CMOS demultiplexer capture setup / hold | 150 ps or more | 431 / 325 ps | 419 / 323 ps | 520 / 231 ps | 422 / 338 ps | bench cmos_timing |
+| residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | 24 of 30 samples give a figure, 7.5 to 9.5 mV; 6 find no static trip point | | | | bench offset |
+| PRBS-7 bit errors on transistors | 0 over 1,000 bits | 0 over 1,000 of 1,100 | stops at its cap | 0 over 1,000 of 1,100 | 0 over 1,000 of 1,100 | bench lane |
+| conditioned eye at the summing node | 40 mV, 0.35 UI or more | 322 mV, 0.83 UI | stops at its cap | 417 mV, 0.79 UI | 397 mV, 0.80 UI | bench lane |
+| model's eye against the lane's, same codes and bits | 20 % or less | 4.52 % | stops at its cap | 3.97 % | 5.05 % | bench lane |
+| energy per bit | 18 pJ or less at tt | 15.29 pJ | | 13.82 pJ | 16.78 pJ | bench lane |
+| energy per bit (stretch) | 9 pJ or less at tt | 15.29 pJ | | | | bench lane |
+| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 0 | 0 | bench model |
+| model: SNR at the data slicer | 19.5 dB or more | 29.23 dB | stops at its cap | 29.38 dB | 27.75 dB | bench model |
+| model: estimated BER | 1e-12 or lower | below 1e-300 | stops at its cap | below 1e-300 | below 1e-300 | bench model, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
+| model: settling from reset | 2,000,000 UI or less | 377,856 UI | stops at its cap | 2,087,424 UI | 343,808 UI | bench model |
+| model: worst level against its DAC's full scale | 80 % or less | 39.2 % | stops at its cap | 34.8 % | 43.2 % | bench model |
+| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | stops at its cap | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db |
+
+Energy by block at tt (pJ/bit, the compared bits of the tt lane): quad 5.31,
+demux_cml 3.00, ctle 1.78, clk_buf 1.41, err_slicer 1.22, c2mos (ten) 1.11,
+tap_select 0.85, summer 0.26, bias 0.21, demux_cmos 0.07, rx_pad 0.06, the
+ten idacs 0.02.
 
 Each block also has an operating-point deck (benches `op_*`), and every
 bench counts the lines in which ngspice reports a NaN, gmin or source
 stepping or a singular matrix; a row of the project's own holds each count
-to zero. Every block's deck reaches its operating point in one Newton pass
-at tt, ss_cold and ff_cold, the summer's and the quad's included since the
-summer's taps steer their sign with an HBT quad. At ss_hot no deck with an
-npn13G2 can, because ngspice starts every VBIC junction far forward at
-125 °C (doc/design_notes.rst, Operating points). The characterisation decks
-of bench model step at every corner (5 lines at tt, 142 at ss_cold), and
-the model bench stops at its 30-minute cap at ss_hot. At ss_cold the
-characterisation first gave the even slicers 118 mV of sensitivity, an
-artefact of its timing deck's ladder, which now tests both clock phases
-after both sign orders (doc/design_notes.rst, Slicer ladder).
+to zero. Every op deck reaches its operating point in one Newton pass at tt,
+ss_cold and ff_cold, and at ss_hot each ends a temperature ramp from room
+temperature, so none needs gmin stepping there and op_err_slicer finds its
+operating point (doc/design_notes.rst, Hot corner start and
+characterisation operating points). AC, noise and transient analyses start
+their own operating point, and at 125 °C ngspice starts every VBIC
+junction far forward, so those still step at ss_hot. The characterisation
+that benches model, model_18db and lane run first gives no stepping line at
+ss_cold, 5 at tt and ff_cold (one sweep start in its dc deck), and at
+ss_hot it does not finish within the model bench's 30 minutes, nor within
+the lane bench's cap.
 
-The whole transistor lane is the slow part. With the CMOS demultiplexer
-built from phase-capture latches (862 transistors in place of 2,244), it
-costs 2.2 CPU seconds a bit at tt and 3.1 at ss_cold, against 4.6 and about
-23 before. At tt it carried 1,100 bits of PRBS-7 through the 14 dB stripline
-with no error over the 1,000 compared, 650 mV and 0.56 UI of conditioned
-eye and 15.60 pJ/bit in 2,450 CPU seconds, and at ss_cold no error, 765 mV
-and 0.535 UI and 14.11 pJ/bit in 3,455 CPU seconds (the bench's own command
-run to the end outside signoff's cap, on the header and netlist that
-`signoff sim` wrote, commit 77d0dfe, with the summer before its repair).
-That is still more than a whole sign-off run can give the lane within CI's
-120 minutes, so the bench ends at its 45-minute cap there and every lane
-row is in `signoff/pending`. With the summer repaired (commit 62a03d4) the
-tt lane stops at 14.85 ns with timestep too small in the error path's
-CML-to-CMOS converter, the clock-start failure of design review L2. At ff_cold the transient stops at 1.25 ns as
-the clocks start (design review L2, not mended), and at ss_hot the
-operating point stays in gmin stepping. doc/eye_tt.png is the summing node
-of an earlier tt run, drawn by `doc/plots.py`.
+The whole transistor lane runs at a 5 ps step limit, with a bench clock
+without PWL corners and a CMOS demultiplexer of hand-drawn latches (510
+MOS). The lane bench first characterises the blocks at its corner, trains
+the link model with the Verilated logic on that characterisation, and then
+runs the whole lane at the codes that the logic holds and at a clock phase
+derived from the same characterisation (doc/design_notes.rst, Lane trained
+by the model). In the CI run its transient took these figures, a Newton
+iteration being ngspice's count:
+
+| corner | transient CPU s | Newton iterations | iterations a bit | CPU s a bit | whole bench CPU s |
+|---|---|---|---|---|---|
+| tt | 3,001 | 112,573 | 102 | 2.73 | 3,261 |
+| ss_cold | 3,091 | 143,306 | 130 | 2.81 | 3,451 |
+| ff_cold | 3,145 | 148,654 | 135 | 2.86 | 3,586 |
+
+Each lane ran on a machine loaded eight deep. At tt the lane's operating
+point at the model's codes needed true gmin stepping (5 lines, 2,336
+iterations) after the quad's start was changed for other codes
+(doc/design_notes.rst, Quad start at any codes), so row lane_stepping is
+pending there. The whole sign-off run took 118 minutes of wall time on 8
+cores, with the offset bench's 30 samples ahead of the lanes in signoff's
+queue and the ss_hot lane ending at its cap. doc/eye_tt.png is the summing
+node of an earlier tt run, drawn by `doc/plots.py`.
 
 ## Training logic and link model
 
@@ -114,8 +129,11 @@ sensitivity, the short's attenuation and the input-referred noise from
 with the slicer offsets at 90 % of their trim range, and count 10,000,000
 bits of PRBS-31. The results are in the table above. The bench holds the
 two data levels to the settling band, because the error threshold switches
-between them by design. `tests/cases/model_tt.json` is a tt
-characterisation that the script wrote, and the model's tests run on it.
+between them by design. The lane bench runs the same characterisation and
+the model's lane mode, which trains with the slicers' characterised offsets
+and draws the model's eye over the lane's own compared bits (model/README.md,
+Lane mode). `tests/cases/model_tt.json` is a tt characterisation that the
+script wrote, and the model's tests run on it.
 
 ## Set-up and use
 
@@ -129,13 +147,14 @@ everything that failed is on the pending list.
 On a fresh machine:
 
 ```
-make lane      # the whole transistor lane at tt through signoff sim (ends at its 45-minute cap)
+make lane      # characterisation, model and the whole transistor lane at tt through signoff sim
 make test      # the unit tests of the benches, the model and the logic, each ending in a count
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
-parallel; 73 minutes of wall time and 423 CPU minutes on 8 cores in the CI run of commit fdc49c7). `.ci/run` installs what
-it uses, builds, runs the tests and the whole sign-off.
+parallel; 118 minutes of wall time on 8 cores in the CI run of commit
+5bf98ad). `.ci/run` installs what it uses, builds, runs the tests and the
+whole sign-off.
 
 ## Layout of the repository
 
@@ -144,7 +163,7 @@ it uses, builds, runs the tests and the whole sign-off.
 | circuits/ | one hand-written SPICE subcircuit a block, and lane.sp, which instantiates them all |
 | logic/ | the training logic in SystemVerilog, its unit benches and reset test (logic/README.md has the register map) |
 | model/ | the bit-by-bit C++ link model and its tests (model/README.md) |
-| benches/ | the channel, lane, model, offset and block benches, the review benches (wander, dac_step, timing_sweep, strobe_sweep, cmos_timing), the stripline generator and its netlists, the lane's codes |
+| benches/ | the channel, lane, model, offset and block benches, the review benches (wander, dac_step, timing_sweep, strobe_sweep, cmos_timing), the stripline generator, its netlists and their comparison |
 | welsor/ | measurement code of the benches (PRBS, raw files, bit compare, eye, energy, channel, characterisation, offset, wander, DAC glitch, capture instant, fired index and runt counts) |
 | tests/ | unit tests of the measurement code, behavioural stand-ins, their cases and the planted faults (tests/faults) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
