@@ -345,9 +345,11 @@ issue (offset, thermal memory and clock repairs) and stand open here.
      - Above 27 °C every op deck and every DC point of the
        characterisation ends a temperature ramp. AC, noise and transient
        analyses still start their own operating point by gmin stepping.
-     - The twelve op decks give no stepping line at ss_hot and
+     - The twelve op decks gave no stepping line at ss_hot and
        op_err_slicer finds its operating point (design notes, Hot corner
-       start and characterisation operating points). Open: bench model
+       start and characterisation operating points). In the CI run of
+       commit 5bf98ad op_quad stepped at the ramp's 27 °C start after the
+       quad's start changed (design notes, CI run of this issue). Open: bench model
        still reaches its 30-minute cap at ss_hot in the AC and noise
        operating points, and with it the lane bench at ss_hot
        (``signoff/pending``).
@@ -363,9 +365,11 @@ issue (offset, thermal memory and clock repairs) and stand open here.
        ``newton_iterations``.
      - 150 tt bits: 17,060 iterations with the PWL clock, 14,676 with the
        new one. 23.3 against 18.5 ms an iteration side by side with the
-       old demultiplexer. The whole tt lane took 112,394 iterations and
-       2,491 CPU s on a loaded machine (commit b19ee95), over the 25 CPU
-       minutes sought, which need 13 ms an iteration or less.
+       old demultiplexer. In the CI run of commit 5bf98ad the lane's
+       transient took 112,573, 143,306 and 148,654 iterations and 3,001,
+       3,091 and 3,145 CPU s at tt, ss_cold and ff_cold on a machine
+       loaded eight deep, over the 25 CPU minutes sought at tt, which need
+       13 ms an iteration or less. Open.
    * - M5
      - The CTLE and summer give the summing node about 40 mV rms of path
        offset with the short on, against ±47 mV of slicer trim.

@@ -94,7 +94,7 @@ iterations) after the quad's start was changed for other codes
 (doc/design_notes.rst, Quad start at any codes), so row lane_stepping is
 pending there. The whole sign-off run took 118 minutes of wall time on 8
 cores, with the offset bench's 30 samples ahead of the lanes in signoff's
-queue and the ss_hot lane ending at its cap. doc/eye_tt.png is the summing
+queue and the ss_hot lane ending at its cap of 85 minutes, now 70. doc/eye_tt.png is the summing
 node of an earlier tt run, drawn by `doc/plots.py`.
 
 ## Training logic and link model
