@@ -2136,8 +2136,8 @@ Bench model figures
    ======================  =========  =========  =========
 
 
-CI run of this issue
---------------------
+CI run of commit 5bf98ad
+------------------------
 
 ``.ci/run`` ran on a clean clone of commit 5bf98ad with an empty HOME and
 took 118 minutes of wall time on 8 cores. signoff's queue took the offset
@@ -2161,11 +2161,11 @@ Lane operating point at tt
    lane before the quad's start changed). With the new start it needs true
    gmin stepping (5 lines, 2,336 iterations, about 400 CPU s). The quad's
    start therefore still depends on the codes, and the clock buffer's park,
-   which the next issue removes, is part of the cause.
+   which the clock repairs remove, is part of the cause.
 
 Settling at ss_cold
    Bench model gave 2,087,424 UI at ss_cold against the 2,000,000 of the
-   row, where the same corner gave 1,494,528 UI before this issue. The
+   row, where the same corner gave 1,494,528 UI before the step and start changes of this round. The
    characterisation changed in three ways at once (the timing deck's 2 ps
    step and its clock without corners, and the dc deck's fresh starts
    below 27 °C), and SNR moved from 30.69 to 29.38 dB. Which change moved

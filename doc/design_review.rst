@@ -299,8 +299,8 @@ Second round
 The review of the second round (the logic, the model, the repaired summer
 and the review benches) read the CI run of commit fdc49c7 and traced the
 lane's stops and the hot corner's start in instrumented ngspice runs. Its
-findings M1 to M13 follow. M5 to M8 and M10 to M12 are brought by the next
-issue (offset, thermal memory and clock repairs) and stand open here.
+findings M1 to M13 follow. M5 to M8 and M10 to M12 come with the offset, thermal
+memory and clock repairs and stand open here.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +349,7 @@ issue (offset, thermal memory and clock repairs) and stand open here.
        op_err_slicer finds its operating point (design notes, Hot corner
        start and characterisation operating points). In the CI run of
        commit 5bf98ad op_quad stepped at the ramp's 27 °C start after the
-       quad's start changed (design notes, CI run of this issue). Open: bench model
+       quad's start changed (design notes, CI run of commit 5bf98ad). Open: bench model
        still reaches its 30-minute cap at ss_hot in the AC and noise
        operating points, and with it the lane bench at ss_hot
        (``signoff/pending``).
@@ -374,26 +374,26 @@ issue (offset, thermal memory and clock repairs) and stand open here.
      - The CTLE and summer give the summing node about 40 mV rms of path
        offset with the short on, against ±47 mV of slicer trim.
      - blocks offset_trimmed
-     - Next issue.
+     - Open, with the offset, thermal memory and clock repairs.
      - ``offset_trimmed`` in ``signoff/pending``.
    * - M6
      - A slicer's hold pair heats with its decisions and moves the
        clocked trip point by up to 8 mV.
      - blocks offset_trimmed
-     - Next issue.
+     - Open, with the offset, thermal memory and clock repairs.
      - ``offset_trimmed`` in ``signoff/pending``.
    * - M7
      - The five slicers capture up to 6.6 ps apart, partly from the clock
        buffer's 4:3 emitter ratio.
      - degrades LMS and the eye
-     - Next issue. The quad's start still relies on that ratio parking
+     - Open, with the offset, thermal memory and clock repairs. The quad's start still relies on that ratio parking
        ck_p high (design notes, Quad start at any codes).
      - ``capture_spread`` in ``signoff/pending``: 4.60, 5.17, 2.95 and
        6.60 ps at tt, ss_cold, ff_cold and ss_hot at 2 ps.
    * - M8
      - A one-LSB step of an h1 threshold idac glitches 3.7 to 9 LSB.
      - degrades tracking
-     - Next issue.
+     - Open, with the offset, thermal memory and clock repairs.
      - ``dac_step_idac`` in ``signoff/pending``.
    * - M9
      - The pending list repeated one paragraph in ten rows and held
@@ -401,24 +401,24 @@ issue (offset, thermal memory and clock repairs) and stand open here.
      - degrades honesty
      - One line a row: the corner, the figure, the run and the design
        notes' section.
-     - ``signoff/pending``, checked against this issue's CI run.
+     - ``signoff/pending``, checked against the CI run of commit 5bf98ad.
    * - M10
      - Trims sized at four sigma at tt are too narrow hot and for the
        bound of 30 samples.
      - blocks offset_trimmed in use
-     - Next issue.
+     - Open, with the offset, thermal memory and clock repairs.
      - ``offset_trimmed`` in ``signoff/pending``.
    * - M11
      - A path trim calibrated by one slicer leaves the others to cancel
        the difference.
      - blocks calibration
-     - Next issue.
+     - Open, with the offset, thermal memory and clock repairs.
      - ``offset_trimmed`` in ``signoff/pending``.
    * - M12
      - Without its built-in offset the clock buffer's random offset skews
        the two phases by up to 1.5 ps.
      - degrades LMS and the eye
-     - Next issue.
+     - Open, with the offset, thermal memory and clock repairs.
      - ``capture_spread`` in ``signoff/pending``.
    * - M13
      - With the clock at its mean at the operating point the CML
@@ -427,8 +427,8 @@ issue (offset, thermal memory and clock repairs) and stand open here.
      - The ÷2 and ÷4 latches of demux_cml take the lane's rst_n through
        an inverter and a level shifter to vcc, and a clear switch on each
        latch takes its whole tail current while the reset is asserted.
-       The thermal settling before clocked measurements is the next
-       issue's (M6).
+       The thermal settling before clocked measurements comes with the thermal
+       memory repair (M6).
      - op_demux_cml, op_clk_buf and op_quad converge in one pass at tt,
        ss_cold and ff_cold with the dividers cleared. After release the
        first ck125 and ck312 edges follow the same clock edges at all
