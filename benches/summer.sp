@@ -1188,7 +1188,7 @@ alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
 alter vc3 dc = $&high
-tran 2p 8.000e-09 0 10p
+tran 2p 8.000e-09 0 5p
 write summer_mid.raw v(sum_p) v(sum_n) v(lin_p) v(lin_n)
 
 * lone bit and PRBS-7 at the top code 15
@@ -1196,7 +1196,7 @@ alter vc0 dc = $&high
 alter vc1 dc = $&high
 alter vc2 dc = $&high
 alter vc3 dc = $&high
-tran 2p 3.450e-08 0 10p
+tran 2p 3.450e-08 0 5p
 write summer_top.raw v(sum_p) v(sum_n) v(lin_p) v(lin_n)
 
 * transfer at the top code, the transmitter held at its mean
@@ -1206,7 +1206,7 @@ echo transfer begins
 alter @vtx_p[pwl] = [ 0 -0.0724 1 -0.0724 ]
 alter @vtx_n[pwl] = [ 0 0.0724 1 0.0724 ]
 alter @vdrive[pwl] = [ 0.0000e+00 0.000 5.0000e-10 0.000 4.5000e-09 0.800 1.2500e-08 -0.800 ]
-tran 20p 1.2500e-08 0 20p
+tran 10p 1.2500e-08 0 10p
 write summer_transfer.raw v(drive) v(sum_p) v(sum_n)
 echo transfer ends
 rusage totiter

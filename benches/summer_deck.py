@@ -164,14 +164,14 @@ def deck():
     ]
     lines += code_alters(MID_CODE)
     lines += [
-        f"tran 2p {PULSE_STOP:.3e} 0 10p",
+        f"tran 2p {PULSE_STOP:.3e} 0 5p",
         "write summer_mid.raw v(sum_p) v(sum_n) v(lin_p) v(lin_n)",
         "",
         f"* lone bit and PRBS-7 at the top code {TOP_CODE}",
     ]
     lines += code_alters(TOP_CODE)
     lines += [
-        f"tran 2p {stop:.3e} 0 10p",
+        f"tran 2p {stop:.3e} 0 5p",
         "write summer_top.raw v(sum_p) v(sum_n) v(lin_p) v(lin_n)",
         "",
         "* transfer at the top code, the transmitter held at its mean",
@@ -181,7 +181,7 @@ def deck():
         f"alter @vtx_p[pwl] = [ 0 {mean:.4f} 1 {mean:.4f} ]",
         f"alter @vtx_n[pwl] = [ 0 {-mean:.4f} 1 {-mean:.4f} ]",
         "alter @vdrive[pwl] = [ " + " ".join(f"{t:.4e} {v:.3f}" for t, v in ramp()) + " ]",
-        f"tran 20p {RAMP_STOP:.4e} 0 20p",
+        f"tran 10p {RAMP_STOP:.4e} 0 10p",
         "write summer_transfer.raw v(drive) v(sum_p) v(sum_n)",
         "echo transfer ends",
         "rusage totiter",

@@ -2170,3 +2170,18 @@ Settling at ss_cold
    step and its clock without corners, and the dc deck's fresh starts
    below 27 °C), and SNR moved from 30.69 to 29.38 dB. Which change moved
    the training was not traced.
+
+Summer bench step
+   The summer bench holds the quad and the error slicer as loads with the
+   clock held at DC, so no latch regenerates, but its lone-bit and PRBS
+   transients ran at 10 ps and its transfer ramp at 20 ps without a
+   convergence run. Against half those steps (a scratch copy of the deck of
+   ``signoff sim`` at tt) the CTLE's largest output moved from 450.5 to
+   442.3 mV and the cursors by up to 2 mV (h1 at the top code −56.4 against
+   −54.5 mV), in 18,132 against 32,126 iterations. The bench now runs at
+   5 ps and its ramp at 10 ps. ``signoff sim`` after the change gave
+   compression margins of 167.8, 238.6, 108.3 and 132.6 mV at tt, ss_hot,
+   ss_cold and ff_cold (159.7, 234.9, 101.4 and 124.4 mV in the CI run),
+   no SOA line, and the same 13 stepping lines at ss_hot as before and none
+   elsewhere. These figures postdate the CI run, and the smaller steps were
+   not checked against half again.

@@ -16,6 +16,7 @@ LIMITS = {
     "cmos_timing.py": [5],
     "wander.sp": [5, 5],
     "lane.py": [5],
+    "summer_deck.py": [5, 5, 10],
 }
 
 

@@ -33,7 +33,7 @@ Every row that is not met is listed in `signoff/pending`, which CI prints.
 | 18 dB channel (stretch) | 17.5 to 18.5 dB | 18.00 dB | | | | bench channel |
 | CTLE boost at the top code | 10 dB or more | 15.06 dB | 15.29 dB | 16.76 dB | 13.94 dB | bench ctle |
 | return loss, 50 MHz to 5 GHz | 8 dB or more | 11.07 dB | 9.98 dB | 10.18 dB | 12.05 dB | bench return_loss |
-| summer 1 dB point over the CTLE's largest output | above it | 610 over 451 mV | 685 over 450 mV | 651 over 550 mV | 545 over 420 mV | bench summer |
+| summer 1 dB point over the CTLE's largest output | above it | 610 over 442 mV | 685 over 447 mV | 651 over 543 mV | 545 over 412 mV | bench summer at 5 ps, `signoff sim` after the CI run (design notes, Summer bench step) |
 | baseline wander, 31 ones and 31 zeros | 2 mV or less | 0.65 mV | 0.60 mV | 0.70 mV | 0.70 mV | bench wander |
 | DAC step glitch, summer tap | 1 LSB or less | 0.93 | 0.92 | 1.07 | 0.98 | bench dac_step |
 | DAC step glitch, h1 idac | 1 LSB or less | 5.67 | 3.74 | 5.23 | 8.99 | bench dac_step |
