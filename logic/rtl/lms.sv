@@ -5,7 +5,10 @@ module lms
   parameter int PHASE_SAMPLES = 16,
   parameter int CTLE_PAIRS = 2,
   parameter int SETTLE_EVENTS = 4,
-  parameter int TRACK_FRACTION_BITS = 4,
+  parameter int TRACK_FRACTION_BITS = 6,
+  // track starts at 2^TRACK_GEARS fine steps a vote and halves the step every GEAR_PAIRS phase pairs
+  parameter int TRACK_GEARS = 4,
+  parameter int GEAR_PAIRS = 32,
   // h1 threshold lsbs per error threshold lsb of level difference
   parameter int H1_NUMERATOR = 1,
   parameter int H1_DENOMINATOR = 1
@@ -45,6 +48,8 @@ module lms
   localparam int PAIR_WIDTH = $clog2(CTLE_PAIRS + 1);
   localparam int EVENT_WIDTH = $clog2(SETTLE_EVENTS + 1);
   localparam int FINE_WIDTH = 6 + TRACK_FRACTION_BITS;
+  localparam int GEAR_WIDTH = $clog2(TRACK_GEARS + 1) + 1;
+  localparam int GEAR_COUNT_WIDTH = $clog2(GEAR_PAIRS + 1);
   localparam logic [TRACK_FRACTION_BITS-1:0] HALF = TRACK_FRACTION_BITS'(1) << (TRACK_FRACTION_BITS - 1);
 
   logic [LOOPS-1:0][5:0]             code;
@@ -60,6 +65,8 @@ module lms
   logic [LOOPS-1:0]                  last_up;
   logic [LOOPS-1:0][EVENT_WIDTH-1:0] events;
   logic [LOOPS-1:0]                  due;
+  logic [GEAR_WIDTH-1:0]             gear;
+  logic [GEAR_COUNT_WIDTH-1:0]       gear_pairs;
 
   logic                              phase_bit;
   logic [COUNT_WIDTH-1:0]            ready_count;
@@ -141,17 +148,23 @@ module lms
     logic signed [5:0] current;
     logic signed [FINE_WIDTH-1:0] fine;
     logic [FINE_WIDTH-1:0] step;
+    logic signed [FINE_WIDTH:0] raised;
+    logic signed [FINE_WIDTH:0] lowered;
     logic room;
     assign current = code[k];
     assign fine = {code[k], fraction[k]};
     assign rising[k] = !tally[k][VOTE_WIDTH-1];
 
     // in track a vote moves a fraction of an lsb, and the code is the rounded sum
-    assign step = tracking ? FINE_WIDTH'(1) : COARSE_STEP;
+    assign step = tracking ? FINE_WIDTH'(1) << gear : COARSE_STEP;
     assign room = tracking ? (rising[k] ? fine < FINE_HIGHEST : fine > FINE_LOWEST)
                            : (rising[k] ? current < HIGHEST : current > LOWEST);
     assign moves[k] = tally[k] != '0 && room;
-    assign stepped[k] = !moves[k] ? fine : rising[k] ? fine + step : fine - step;
+    assign raised = $signed({fine[FINE_WIDTH-1], fine}) + $signed({1'b0, step});
+    assign lowered = $signed({fine[FINE_WIDTH-1], fine}) - $signed({1'b0, step});
+    assign stepped[k] = !moves[k] ? fine
+                      : rising[k] ? (raised > (FINE_WIDTH + 1)'(FINE_HIGHEST) ? FINE_HIGHEST : raised[FINE_WIDTH-1:0])
+                      : (lowered < (FINE_WIDTH + 1)'(FINE_LOWEST) ? FINE_LOWEST : lowered[FINE_WIDTH-1:0]);
     assign turning[k] = !moves[k] || moved[k] && rising[k] != last_up[k];
   end
 
@@ -186,6 +199,8 @@ module lms
       ready_count <= '0;
       accepted <= '0;
       pairs <= '0;
+      gear <= GEAR_WIDTH'(TRACK_GEARS);
+      gear_pairs <= '0;
       update <= 1'b0;
     end else if (start) begin
       code[LEVEL_ONE] <= {1'b0, level_start};
@@ -204,6 +219,8 @@ module lms
       ready_count <= '0;
       accepted <= '0;
       pairs <= '0;
+      gear <= GEAR_WIDTH'(TRACK_GEARS);
+      gear_pairs <= '0;
       update <= 1'b0;
     end else begin
       update <= phase_end;
@@ -220,6 +237,10 @@ module lms
         phase_bit <= !phase_bit;
         if (!phase_bit) begin
           pairs <= pairs == PAIR_WIDTH'(CTLE_PAIRS - 1) ? '0 : pairs + 1'b1;
+          if (tracking && gear != '0) begin
+            gear_pairs <= gear_pairs == GEAR_COUNT_WIDTH'(GEAR_PAIRS - 1) ? '0 : gear_pairs + 1'b1;
+            if (gear_pairs == GEAR_COUNT_WIDTH'(GEAR_PAIRS - 1)) gear <= gear - 1'b1;
+          end
           if (!tracking) h1 <= step_toward(h1, h1_target);
           else if (h1_fine < h1_fine_target) {h1, h1_fraction} <= h1_fine + FINE_WIDTH'(1);
           else if (h1_fine > h1_fine_target) {h1, h1_fraction} <= h1_fine - FINE_WIDTH'(1);

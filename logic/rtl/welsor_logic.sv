@@ -9,7 +9,9 @@ module welsor_logic
   parameter int PHASE_SAMPLES = 16,
   parameter int CTLE_PAIRS = 2,
   parameter int SETTLE_EVENTS = 4,
-  parameter int TRACK_FRACTION_BITS = 4,
+  parameter int TRACK_FRACTION_BITS = 6,
+  parameter int TRACK_GEARS = 4,
+  parameter int GEAR_PAIRS = 32,
   parameter int H1_NUMERATOR = 1,
   parameter int H1_DENOMINATOR = 1,
   parameter int START_TIMEOUT = 62500,
@@ -300,6 +302,8 @@ module welsor_logic
     .CTLE_PAIRS(CTLE_PAIRS),
     .SETTLE_EVENTS(SETTLE_EVENTS),
     .TRACK_FRACTION_BITS(TRACK_FRACTION_BITS),
+    .TRACK_GEARS(TRACK_GEARS),
+    .GEAR_PAIRS(GEAR_PAIRS),
     .H1_NUMERATOR(H1_NUMERATOR),
     .H1_DENOMINATOR(H1_DENOMINATOR)
   ) lms (

@@ -24,6 +24,15 @@ module lms_test;
   logic [3:0]   ctle;
   logic         settled;
   logic         update;
+  logic [5:0]   geared_threshold;
+  logic [5:0]   geared_h1;
+  logic [5:0]   geared_h2;
+  logic [5:0]   geared_h3;
+  logic [5:0]   geared_one;
+  logic [5:0]   geared_zero;
+  logic [3:0]   geared_ctle;
+  logic         geared_settled;
+  logic         geared_update;
 
   int           seed = 3;
   int           value;
@@ -36,8 +45,24 @@ module lms_test;
     .SETTLE_SAMPLES(1),
     .PHASE_SAMPLES(4),
     .CTLE_PAIRS(1),
-    .TRACK_FRACTION_BITS(4)
+    .TRACK_FRACTION_BITS(4),
+    .TRACK_GEARS(0)
   ) dut (.*);
+
+  // the same votes with steps of 4/16 and 2/16 lsb for two pairs each before 1/16
+  lms #(
+    .SETTLE_SAMPLES(1),
+    .PHASE_SAMPLES(4),
+    .CTLE_PAIRS(1),
+    .TRACK_FRACTION_BITS(4),
+    .TRACK_GEARS(2),
+    .GEAR_PAIRS(2)
+  ) geared (
+    .clk, .reset_n, .start, .run, .tracking, .hold, .ctle_start, .level_start, .lag, .window, .error_sample,
+    .sample_valid, .threshold_code(geared_threshold), .h1(geared_h1), .h2(geared_h2), .h3(geared_h3),
+    .level_one(geared_one), .level_zero(geared_zero), .threshold(geared_threshold), .ctle(geared_ctle),
+    .settled(geared_settled), .update(geared_update)
+  );
 
   assign threshold_code = threshold;
 
@@ -91,6 +116,17 @@ module lms_test;
              ctle_code, pass ? "pass" : "MISS");
   endtask
 
+  task automatic expect_geared(input string name, input int one, input int zero, input int tap2, input int tap3);
+    bit pass;
+    pass = $signed(geared_one) == one && $signed(geared_zero) == zero && $signed(geared_h2) == tap2 &&
+           $signed(geared_h3) == tap3 && geared_ctle == ctle;
+    cases++;
+    if (!pass) failures++;
+    $display("%-34s levels %0d %0d (%0d %0d), h2 %0d (%0d), h3 %0d (%0d), ctle %0d (%0d)  %s", name,
+             $signed(geared_one), $signed(geared_zero), one, zero, $signed(geared_h2), tap2, $signed(geared_h3), tap3,
+             geared_ctle, ctle, pass ? "pass" : "MISS");
+  endtask
+
   initial begin
     restart(1'b0, 5'd10);
     pairs(3);
@@ -107,9 +143,20 @@ module lms_test;
     pairs(40);
     expect_codes("track, 40 pairs", 13, 13, 3, -2, 4);
 
+    // with gears the fine sum runs 8, 12, 16, 18, 20, 21, ... sixteenths up and 8, 4, 0, -2, -4, -5, ... down
+    restart(1'b1, 5'd10);
+    pairs(2);
+    expect_geared("gears, 2 pairs", 11, 11, 1, 0);
+    pairs(4);
+    expect_geared("gears, 4 pairs", 11, 11, 1, -1);
+    pairs(40);
+    expect_geared("gears, 40 pairs", 13, 13, 3, -3);
+
     restart(1'b1, 5'd31);
     pairs(40);
     expect_codes("track, 40 pairs from the top level", 31, 31, 3, -2, 4);
+    // a step of 4/16 from 31 and 8/16 saturates at the top instead of wrapping
+    expect_geared("gears, 40 pairs from the top level", 31, 31, 3, -3);
 
     restart(1'b0, 5'd31);
     pairs(3);
