@@ -254,13 +254,21 @@ def train_model(folder, channel="14db"):
     return figures, text, instant
 
 
+def model_figures(text):
+    """Eye and training figures of the model's lane mode, which trains until its codes have settled."""
+    found = model_output.figures(text, ["eye_height_mv", "eye_width_ui", "settle_ui", "trained_ui"])
+    if not 0 <= found["settle_ui"] <= found["trained_ui"]:
+        raise model_output.ModelOutputError(f"the model settled at {found['settle_ui']:g} UI of {found['trained_ui']:g} UI trained")
+    return found
+
+
 def main():
     try:
         env = environment()
         folder = Path(env["SIGNOFF_DIR"])
         found, text, instant = train_model(folder)
         codes = model_output.codes(text)
-        eye = model_output.figures(text, ["eye_height_mv", "eye_width_ui", "settle_ui"])
+        eye = model_figures(text)
         phase = 1e-12 * found["phase_ps"]
 
         figures = {}
@@ -269,6 +277,7 @@ def main():
         figures["eye_instant_ps"] = 1e12 * instant
         figures.update({f"code_{name}": value for name, value in codes.items()})
         figures["model_settle_ui"] = eye["settle_ui"]
+        figures["model_trained_ui"] = eye["trained_ui"]
         figures["model_eye_height_mv"] = eye["eye_height_mv"]
         figures["model_eye_width_ui"] = eye["eye_width_ui"]
 

@@ -146,3 +146,32 @@ def test_lane_deck_takes_the_codes_and_phase():
     assert f"sin(pi*(time-{lane.START + 80e-12:.6e})" in text
     assert f"sin(pi*(time-{lane.START + 70e-12:.6e})" not in text
     assert "xlane pad_p pad_n cki_p cki_n iref rst_n 0\n+ 0 code_high code_high code_high\n+ 0 0 code_high\n" in text
+
+
+# the model's lane training
+
+LANE_OUTPUT = """training: state track, failure code 0, trained for 2209280 UI
+reached_track = 1 (model)
+settle_ui = 209152 (model, from the release of reset until every code and both data levels stay within 2 LSB)
+trained_ui = 2209280 (model, from the release of reset until the codes had stayed within 2 LSB for 2000000 UI)
+eye_height_mv = 334.04 (model)
+eye_width_ui = 0.910 (model)
+"""
+
+
+def test_lane_reads_how_long_the_model_trained():
+    found = lane.model_figures(LANE_OUTPUT)
+    assert found["trained_ui"] == 2209280
+    assert found["settle_ui"] == 209152
+    assert found["eye_height_mv"] == pytest.approx(334.04)
+
+
+@pytest.mark.parametrize("text", [
+    LANE_OUTPUT.replace("trained_ui = 2209280", "trained = 2209280"),
+    LANE_OUTPUT.replace("trained_ui = 2209280", "trained_ui = 109152"),
+    LANE_OUTPUT.replace("settle_ui = 209152", "settle_ui = -1"),
+    LANE_OUTPUT + "trained_ui = 2209280\n",
+])
+def test_lane_refuses_a_missing_or_short_training(text):
+    with pytest.raises(model_output.ModelOutputError):
+        lane.model_figures(text)

@@ -26,7 +26,9 @@ constexpr uint64_t checked_bits = 10000000;
 constexpr uint64_t eye_bits = 16384;
 constexpr double offset_share = 0.9;
 constexpr int trim_full_code = 31;
-constexpr uint64_t lane_train_ui = 2000000;
+// the lane trains until every code has stayed within the band this long, and fails at the limit
+constexpr uint64_t lane_hold_ui = 2000000;
+constexpr uint64_t lane_limit_ui = 20000000;
 constexpr uint64_t held_bits = 64;
 
 void figure(const char* name, double value, const char* format, const std::string& note) {
@@ -89,13 +91,14 @@ int main(int argc, char** argv) {
         Loop loop(link, logic);
         Host host(loop);
 
-        std::vector<std::vector<int>> rows;
+        SettleWatch settling(settle_band);
         std::vector<uint64_t> row_cycles;
         host.watch = [&] {
             if (loop.cycles() % snapshot_cycles) return;
-            rows.push_back(settling_columns(loop.codes(), host.read_signed(address::level_one), host.read_signed(address::level_zero)));
+            settling.add(settling_columns(loop.codes(), host.read_signed(address::level_one), host.read_signed(address::level_zero)));
             row_cycles.push_back(loop.cycles());
         };
+        auto settled_cycle = [&] { return settling.settled() < row_cycles.size() ? row_cycles[settling.settled()] : loop.cycles(); };
 
         std::clock_t start = std::clock();
         host.reset(reset_cycles);
@@ -103,27 +106,35 @@ int main(int argc, char** argv) {
         Training t = host.train(Sequence{});
 
         if (lane) {
-            uint64_t end = release + lane_train_ui / word_bits;
-            if (loop.cycles() < end) host.run(end - loop.cycles());
+            uint64_t limit = release + lane_limit_ui / word_bits;
+            auto held = [&] { return !row_cycles.empty() && row_cycles.back() - settled_cycle() >= lane_hold_ui / word_bits; };
+            while (t.reached_track && !held() && loop.cycles() < limit) host.run(1);
+            bool settled = t.reached_track && held();
             double cpu = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
-            size_t row = settled_row(rows, settle_band);
-            uint64_t settled = row < row_cycles.size() ? row_cycles[row] : loop.cycles();
-            uint64_t settle_ui = t.reached_track && settled > release ? (settled - release) * word_bits : (loop.cycles() - release) * word_bits;
+            uint64_t trained_ui = (loop.cycles() - release) * word_bits;
+            uint64_t settle_ui = settled ? (settled_cycle() > release ? settled_cycle() - release : 0) * word_bits : trained_ui;
             ConditionedEye eye = pattern_eye(link, loop.codes(), lane_pattern(lane_sent), lane_first, lane_sent - lane_first);
 
             std::printf("link model (C++) with the Verilated logic for the lane, corner %s, characterisation %s, seed %llu\n",
                         c.corner.c_str(), argv[1], static_cast<unsigned long long>(seed));
             std::printf("training: state %s, failure code %d, trained for %llu UI\n", state_names[std::min(t.state, 6)], t.failure,
-                        static_cast<unsigned long long>((loop.cycles() - release) * word_bits));
+                        static_cast<unsigned long long>(trained_ui));
             figure("reached_track", t.reached_track, "%.0f", "model");
             figure("failure", logic.ports.failure & 1, "%.0f", "model, the logic's failure port");
             figure("settle_ui", settle_ui, "%.0f", "model, from the release of reset until every code and both data levels stay within 2 LSB");
+            figure("trained_ui", trained_ui, "%.0f", "model, from the release of reset until the codes had stayed within 2 LSB for " +
+                                                         std::to_string(lane_hold_ui) + " UI");
             print_codes(loop.codes());
             figure("eye_height_mv", 1e3 * eye.worse.height_v, "%.2f", "model, h1-conditioned at the summing node over the lane's bits, noiseless");
             figure("eye_width_ui", eye.worse.width_ui, "%.3f", "model");
             figure("eye_after_one_mv", 1e3 * eye.after_one.height_v, "%.2f", "model");
             figure("eye_after_zero_mv", 1e3 * eye.after_zero.height_v, "%.2f", "model");
             figure("model_cpu_seconds", cpu, "%.2f", "model, training");
+            if (t.reached_track && !settled) {
+                std::fprintf(stderr, "model_bench: error: the codes did not stay within %d LSB for %llu UI in %llu UI of training\n",
+                             settle_band, static_cast<unsigned long long>(lane_hold_ui), static_cast<unsigned long long>(lane_limit_ui));
+                return 1;
+            }
             return t.reached_track && !(logic.ports.failure & 1) ? 0 : 1;
         }
 
@@ -132,8 +143,7 @@ int main(int argc, char** argv) {
         PrbsCount count = host.count_prbs(cycles);
         double cpu = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
 
-        size_t row = settled_row(rows, settle_band);
-        uint64_t settled = row < row_cycles.size() ? row_cycles[row] : loop.cycles();
+        uint64_t settled = settled_cycle();
         uint64_t settle_ui = (settled > release ? settled - release : 0) * word_bits;
         if (!t.reached_track) settle_ui = (loop.cycles() - release) * word_bits;
 

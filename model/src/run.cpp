@@ -46,6 +46,41 @@ size_t settled_row(const std::vector<std::vector<int>>& rows, int band) {
     return row;
 }
 
+void SettleWatch::add(const std::vector<int>& row) {
+    if (!rows_.empty() && row.size() != rows_.back().size()) throw std::invalid_argument("rows of codes differ in length");
+    rows_.push_back(row);
+    if (rows_.size() == 1) {
+        low_ = high_ = row;
+        return;
+    }
+    bool inside = true;
+    for (size_t i = 0; i < row.size(); ++i)
+        if (std::max(high_[i], row[i]) - std::min(low_[i], row[i]) > band_) inside = false;
+    if (inside) {
+        for (size_t i = 0; i < row.size(); ++i) {
+            low_[i] = std::min(low_[i], row[i]);
+            high_[i] = std::max(high_[i], row[i]);
+        }
+        return;
+    }
+
+    // the new row breaks the band, so the start moves to where the backward walk stops
+    start_ = rows_.size() - 1;
+    low_ = high_ = row;
+    while (start_ > 0) {
+        const auto& codes = rows_[start_ - 1];
+        bool fits = true;
+        for (size_t i = 0; i < codes.size(); ++i)
+            if (std::max(high_[i], codes[i]) - std::min(low_[i], codes[i]) > band_) fits = false;
+        if (!fits) break;
+        for (size_t i = 0; i < codes.size(); ++i) {
+            low_[i] = std::min(low_[i], codes[i]);
+            high_[i] = std::max(high_[i], codes[i]);
+        }
+        --start_;
+    }
+}
+
 std::vector<int> settling_columns(const Codes& codes, int level_one, int level_zero) {
     return {codes.ctle, codes.h2, codes.h3, codes.threshold[e1], codes.threshold[e0], codes.threshold[o1],
             codes.threshold[o0], level_one, level_zero, codes.trim[e1], codes.trim[e0], codes.trim[o1], codes.trim[o0],

@@ -98,6 +98,24 @@ uint64_t settled_word(const std::vector<Codes>& words, int band);
 // first row after which every column stays within the band, peak to peak, up to the last row
 size_t settled_row(const std::vector<std::vector<int>>& rows, int band);
 
+// settled_row of the rows added so far, kept up to date one row at a time
+class SettleWatch {
+public:
+    explicit SettleWatch(int band) : band_(band) {}
+
+    void add(const std::vector<int>& row);
+
+    // first row after which every column stays within the band, up to the last row added
+    size_t settled() const { return start_; }
+    size_t rows() const { return rows_.size(); }
+
+private:
+    int band_;
+    std::vector<std::vector<int>> rows_;
+    size_t start_ = 0;
+    std::vector<int> low_, high_;
+};
+
 // columns of settled_row for the trained logic; the error threshold alternates between the two data levels by
 // design, 2 h1 apart, so the levels stand in its place
 std::vector<int> settling_columns(const Codes& codes, int level_one, int level_zero);

@@ -592,6 +592,29 @@ std::vector<std::pair<std::string, std::function<void()>>> tests = {
          CHECK(settled_row(rows(12, 5), 2) == 12);
          CHECK(settled_row(rows(5, 30), 3) == 0);
 
+         // the watch gives settled_row of the rows so far after every row
+         SettleWatch watch(2);
+         for (int r = 0; r < 6; ++r) watch.add({r < 3 ? 0 : 5, 1});
+         CHECK(watch.settled() == 3);
+         watch.add({7, 1});
+         CHECK(watch.settled() == 3);
+         watch.add({8, 1});
+         CHECK(watch.settled() == 6);
+         watch.add({6, 4});
+         CHECK(watch.settled() == 8);
+         thrown<std::invalid_argument>([&] { watch.add({6}); });
+         Random random(5);
+         std::vector<std::vector<int>> walk;
+         SettleWatch walked(2);
+         int code = 0, level = 10;
+         for (int r = 0; r < 3000; ++r) {
+             if (random.bit() && random.bit()) code += random.bit() ? 1 : -1;
+             if (r % 7 == 0) level += random.bit() ? 1 : -1;
+             walk.push_back({code, level});
+             walked.add(walk.back());
+             if (walked.settled() != settled_row(walk, 2)) throw Failure{"watch and settled_row differ at row " + std::to_string(r)};
+         }
+
          Characterisation c = bench();
          cursor(c, 0, 0.175);
          CHECK(quick_run(c, Codes{}, 10000).settle_ui == 0);

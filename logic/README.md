@@ -140,15 +140,18 @@ when both levels, h2, h3 and the CTLE code have each counted `SETTLE_EVENTS`
 events. The CTLE code is then frozen, and the other loops go on tracking.
 
 In the track state each loop keeps `TRACK_FRACTION_BITS` bits below its LSB,
-and an update moves the sum by one step of that fraction (1/16 LSB by
-default). The code applied is the sum rounded to the nearest LSB, with a tie
-rounded up, and the sum stops at the ends of the code's range. The fraction
-is set to one half at the start of adaptation, so track begins at the code
-that adaptation reached, and from a whole code 8 updates up or 9 down move
-the code by one LSB. The small step averages the votes, which near the
-optimum are mostly noise.
+and an update moves the sum by a step of that fraction. The step starts at
+2^`TRACK_GEARS` fractional LSBs and halves after every `GEAR_PAIRS` pairs of
+phases until it is one fractional LSB, so by default track moves 1/4, 1/8,
+1/16, 1/32 and from 128 pairs on 1/64 LSB a vote. The code applied is the
+sum rounded to the nearest LSB, with a tie rounded up, and the sum stops at
+the ends of the code's range. The fraction is set to one half at the start
+of adaptation, so track begins at the code that adaptation reached. The
+small final step averages the votes, which near the optimum are mostly
+noise. The larger first steps move each loop quickly from the code at which
+adaptation stopped, which can lie several LSB from the optimum.
 
-In track h1 keeps the same fraction and moves one step of it after each pair
+In track h1 keeps the same fraction and moves one fractional LSB after each pair
 of phases toward the middle of its target code. Its target is the difference
 of two codes that each dither by an LSB, so a whole-LSB step would pass the
 dither of both levels on to the h1 thresholds.
@@ -218,7 +221,9 @@ before it reads them.
 | PHASE_SAMPLES | 16 | samples used in each phase |
 | CTLE_PAIRS | 2 | pairs of phases in each CTLE update |
 | SETTLE_EVENTS | 4 | settling events of each loop that end adaptation |
-| TRACK_FRACTION_BITS | 4 | bits below the LSB of each adapted code in track, 1 or more |
+| TRACK_FRACTION_BITS | 6 | bits below the LSB of each adapted code in track, 1 or more |
+| TRACK_GEARS | 4 | halvings of the track step, at most TRACK_FRACTION_BITS |
+| GEAR_PAIRS | 32 | pairs of phases at each track step but the last |
 | H1_NUMERATOR, H1_DENOMINATOR | 1, 1 | h1 threshold LSBs per error threshold LSB of level difference |
 | START_TIMEOUT to TRACK_TIMEOUT | see the sequence | time-outs in cycles |
 | LOCK_WORDS | 2 | clean words to lock |

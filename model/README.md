@@ -166,8 +166,10 @@ model_bench CHARACTERISATION SEED --lane SENT FIRST
 
 In this mode the slicers keep their characterised offsets, because the
 transistor lane has exactly those. The host trains as above, and the loop
-then runs in track until 2,000,000 UI after the release of reset, the
-specification's settling limit. No PRBS-31 is counted. The eye is drawn at
+then runs in track until every code and both data levels have stayed within
+the 2 LSB band of `settle_ui` for 2,000,000 UI. The bench fails with exit
+code 1 if that has not happened 20,000,000 UI after the release of reset.
+No PRBS-31 is counted. The eye is drawn at
 the final codes over the lane bench's own pattern: PRBS-7 from an all-ones
 register for SENT bits (with the last level held, as the bench's transmitter
 does), bits FIRST to SENT − 1, each conditioned on the bit before it. The
@@ -176,7 +178,8 @@ bench passes 1,100 and 100, so these are exactly the bits that it compares.
 | output | meaning |
 |---|---|
 | reached_track, failure | as in the model bench |
-| settle_ui | as in the model bench, over the 2,000,000 UI |
+| settle_ui | as in the model bench, over the whole training |
+| trained_ui | UI from the release of reset to the end of training |
 | code_ctle, code_h2, code_h3, code_position | final codes |
 | code_thr_e1 … code_thr_er, code_trim_e1 … code_trim_er | final threshold and trim codes |
 | eye_height_mv, eye_width_ui | h1-conditioned eye at the summing node over the lane's bits, worse of the two, noiseless |
