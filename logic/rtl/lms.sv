@@ -3,7 +3,7 @@ module lms
 #(
   parameter int SETTLE_SAMPLES = 3,
   parameter int PHASE_SAMPLES = 16,
-  parameter int CTLE_PAIRS = 2,
+  parameter int CTLE_PAIRS = 4,
   parameter int SETTLE_EVENTS = 4,
   parameter int TRACK_FRACTION_BITS = 6,
   // track starts at 2^TRACK_GEARS fine steps a vote and halves the step every GEAR_PAIRS phase pairs

@@ -7,7 +7,7 @@ module welsor_logic
   parameter int ALIGN_WORDS = 32,
   parameter int ALIGN_MISMATCHES = 3,
   parameter int PHASE_SAMPLES = 16,
-  parameter int CTLE_PAIRS = 2,
+  parameter int CTLE_PAIRS = 4,
   parameter int SETTLE_EVENTS = 4,
   parameter int TRACK_FRACTION_BITS = 6,
   parameter int TRACK_GEARS = 4,

@@ -128,6 +128,12 @@ votes +1 when it agrees and -1 otherwise:
 | h3 | error equals d[n-3] | a level-one and a level-zero phase |
 | CTLE | error equals d[n-4] | `CTLE_PAIRS` pairs of phases |
 
+The residual at d[n-4] is a few mV, against an error slicer whose decisions
+are random within 14 to 20 mV of its threshold, so the CTLE's vote is taken
+over four pairs (128 samples). Over two pairs it reversed often enough by
+chance to end adaptation at a code several LSB short of the one that its own
+residual pointed to.
+
 In the adapt state an update moves the code one LSB in the direction of the
 vote, and a zero vote moves nothing. After each pair of phases h1 moves one
 LSB toward `(level_one - level_zero) * H1_NUMERATOR / H1_DENOMINATOR`. The
@@ -219,7 +225,7 @@ before it reads them.
 | ALIGN_WORDS | 32 | error samples for each position code |
 | ALIGN_MISMATCHES | 3 | mismatches allowed at the matching lag |
 | PHASE_SAMPLES | 16 | samples used in each phase |
-| CTLE_PAIRS | 2 | pairs of phases in each CTLE update |
+| CTLE_PAIRS | 4 | pairs of phases in each CTLE update |
 | SETTLE_EVENTS | 4 | settling events of each loop that end adaptation |
 | TRACK_FRACTION_BITS | 6 | bits below the LSB of each adapted code in track, 1 or more |
 | TRACK_GEARS | 4 | halvings of the track step, at most TRACK_FRACTION_BITS |
