@@ -2185,3 +2185,146 @@ Summer bench step
    no SOA line, and the same 13 stepping lines at ss_hot as before and none
    elsewhere. These figures postdate the CI run, and the smaller steps were
    not checked against half again.
+
+
+Settling in track and the CTLE vote
+-----------------------------------
+
+In track every LMS loop now starts with a step of 1/4 LSB a vote, which
+halves after every 32 pairs of phases down to 1/64 LSB (``TRACK_GEARS`` 4,
+``GEAR_PAIRS`` 32, ``TRACK_FRACTION_BITS`` 6). The CTLE's vote is taken over
+four pairs of phases instead of two (``CTLE_PAIRS`` 4). The model's lane mode
+trains until every code and both data levels have stayed inside the 2 LSB
+band of ``settle_ui`` for 2,000,000 UI, fails at 20,000,000 UI, and prints
+``trained_ui``, which bench lane records as ``model_trained_ui``. The
+settling band, the measure and the row are unchanged.
+
+The characterisations used below were written by bench model: at ss_cold by
+a run on commit 3b34cf1 (its file is identical to the one of the ss_cold run
+listed at the end), at tt and ff_cold by ``signoff sim signoff/welsor.toml
+model --corner tt`` and ``--corner ff_cold`` started on the same commit. The
+model bench was run directly on them with the logic of the commit named.
+Each run takes 4 to 8 CPU seconds.
+
+Trace at ss_cold
+   On commit 3b34cf1 the model bench gives 2,087,424 UI at ss_cold with seed
+   1, as in the CI run. The last code to leave its band is h3, which moves
+   between 3 and 5 until then. On the same characterisation, seeds 1 to 8
+   gave 2,087,424, 1,442,048, 2,586,368, 363,520, 1,554,688, 1,105,664,
+   373,248 and 2,456,320 UI, always ended by h2 or h3 walking in track. The
+   round's 1,494,528 and 2,087,424 UI both lie inside this spread, and the
+   slicers' sensitivities at ss_cold are those of the ladder (e1 and e0
+   19.1 mV, o1 and o0 14.7 mV, er 20.4 mV, as in Slicer ladder), so the
+   characterisation changes of the round moved a random walk and not the
+   training's behaviour. SNR follows the CTLE code at which adaptation
+   stopped: 29.38 dB at seed 1 (CTLE 12), 30.4 to 31.0 dB at the seeds that
+   reached 15.
+
+   The walk has two parts. The error slicer decides at random within
+   20.4 mV of its threshold at ss_cold (14.2 mV at tt), while an h2 or h3
+   LSB is 2 mV and the residual ISI about 8 mV rms, so most error samples
+   carry no information. Adaptation, in whole LSBs, therefore stops with the
+   taps up to 4 or 5 LSB from their optimum. At seed 3 the taps and levels
+   had counted their settling events while the CTLE still climbed from 11 to
+   15 (300,000 to 366,000 UI), and track began at h2 4 and h3 5. Track at
+   1/16 LSB then needs about 2,000,000 UI to walk that far, and near the
+   optimum it wanders by ±2 LSB. In a scratch harness that trains as the
+   bench does and then tracks for 10,000,000 UI, the committed tt
+   characterisation with the error slicer's sensitivity set to 0.5 mV
+   settled within 409,000 to 539,000 UI at seeds 1, 3 and 4, against
+   1,724,416 to 3,576,064 UI with its own 25.5 mV.
+
+Track gears
+   A finer step alone keeps the wander smaller but lengthens the walk: with
+   1/64 LSB h2 moved from 4 to 0 over 8,000,000 UI at seed 3 (2,232,576 UI).
+   Gears do both. They were chosen in the scratch harness at ss_cold. A
+   final step of 1/32 LSB with three gears left seed 12 at 3,226,368 UI
+   (with the CTLE rule below still in place). A final step of 1/64 LSB with
+   four gears settled seeds 1 to 16 within 285,440 to 794,624 UI. A rule that cleared the taps' and levels' settling events
+   when the CTLE stepped twice the same way was tried as well and dropped,
+   because adaptation then ended later and no closer to the optimum
+   (5,863,168 UI at seed 1 with the former track step).
+
+   The step saturates at the ends of a code's range, where 1/4 LSB from the
+   top code would otherwise wrap the sum. The logic's LMS test checks the
+   gears and the saturation at the top level. The fault patch that swaps the
+   two steps was moved to the new line, and the logic bench with it still
+   misses row logic_failures (normal_training settle_ui 11,264,768 UI).
+
+CTLE at 10 in the lane at tt
+   The CI run's lane at tt received CTLE 10 and thresholds ±1, and the
+   model's lane mode on commit 3b34cf1 gives the same codes at seed 1. At
+   CTLE 10 h1 is −10.8 mV (−10.7 mV at the summing node through the summer),
+   1.67 threshold LSB of 6.39 mV, and the two data levels lie 1.43 error
+   threshold LSB apart, so a level difference of one and thresholds of ±1
+   are what the h1 rule gives at that code. At the reference code 14 h1 is
+   −47.1 mV (7.2 LSB). The fault is the CTLE code. The residual at d[n−4],
+   which the CTLE loop nulls, is +5.2 to +6.1 mV at every code from 10 to 15,
+   so the loop must end at 15, but its vote over 64 samples reversed often
+   enough by chance to end adaptation at 10 at two of eight seeds (eye 334
+   and 336 mV, against 440 to 443 mV at 15). With 128 samples the lane mode reaches
+   15 at all eight seeds at tt and ff_cold, and at six of eight at ss_cold
+   (14 and 12 at the others).
+
+   The h1 rule assumes an error threshold LSB twice the data threshold LSB.
+   The characterisations give 2.33 at tt (14.88 against 6.39 mV) and 2.47
+   at ss_cold (18.85 against 7.63 mV), so the thresholds come out 14 to 19 %
+   short of h1 (−7 where h1 is 8.6 LSB at CTLE 15 and tt). This is not
+   changed here.
+
+Lane mode
+   The lane mode trained for 2,000,000 UI whatever its codes did. It now
+   keeps the settling rows as the model bench does, with the start of the
+   last band found one row at a time (a model test holds this against the
+   whole measure over 3,000 rows of random codes), and trains until that
+   start lies 2,000,000 UI back. It stops with exit code 1 and an error
+   line if that has not happened 20,000,000 UI after the release of reset.
+   A scratch copy with a limit of 1,000,000 UI failed so at tt.
+
+Runs
+   Model bench at seeds 1 to 8, settle_ui in thousands of UI, on commit
+   3b34cf1 and on commit 4afc4d0 (gears and the CTLE vote):
+
+   ==========  ============================================  ============================================
+   corner      3b34cf1                                       4afc4d0
+   ==========  ============================================  ============================================
+   ss_cold     2,087 1,442 2,586 364 1,555 1,106 373 2,456    709 667 696 662 628 717 601 589
+   tt          378 350 530 560 959 392 392 406                633 500 641 844 653 851 747 654
+   ff_cold     344 407 346 399 417 392 400 365                644 645 689 604 678 647 679 533
+   ==========  ============================================  ============================================
+
+   Every run counted no PRBS-31 error. SNR on 4afc4d0 was 30.7 to 31.0 dB at
+   ss_cold (29.4 to 31.0 before), 29.2 dB at tt (28.9 to 29.2) and 27.8 to
+   27.9 dB at ff_cold (the same). The exception is seed 2 at tt, which
+   stopped at CTLE 12 and gave 27.80 dB, so the CTLE vote still does not
+   reach the rail at every seed. Adaptation takes longer, because
+   the CTLE steps half as often, so settling at tt and ff_cold is later than
+   before but stays under 900,000 UI. The lane mode on 4afc4d0 trained for
+   2,449,408 to 2,757,888 UI at the three corners and seeds 1 to 8.
+
+   ``signoff sim signoff/welsor.toml model --corner ss_cold`` and ``--corner
+   tt`` were started on commit 062e77a, and their model builds, which run at
+   the end of the bench, took the logic of commit 4afc4d0 (the
+   characterisation does not depend on the logic):
+
+   ==================  ============  ============
+   figure              ss_cold       tt
+   ==================  ============  ============
+   settle_ui           709,376 UI    633,088 UI
+   snr_db              30.98         29.18
+   bit_errors          0             0
+   levels_worst_pct    34.8 %        39.2 %
+   final CTLE, h1      15, −9        15, −7
+   stepping_reports    0             5
+   CPU seconds         806           591
+   ==================  ============  ============
+
+   The five stepping lines at tt are in the characterisation decks and were
+   there on commit 3b34cf1 as well (612 CPU seconds). The ff_cold run
+   (started on 3b34cf1, built with the gears of commit 33b78b4) gave
+   343,808 UI, 27.77 dB, no error, levels 43.2 % and five stepping lines.
+   No deck changed, so Newton iterations were not compared. Bench logic
+   (``signoff sim signoff/welsor.toml logic`` on 4afc4d0) met its rows with
+   9 cases and no failure. Its normal_training settled at 493,568 UI and
+   adapted in 450,368 UI (307,968 and 233,984 UI with the gears alone, commit
+   33b78b4). Bench lane was not run.
