@@ -2211,7 +2211,8 @@ Trace at ss_cold
    1, as in the CI run. The last code to leave its band is h3, which moves
    between 3 and 5 until then. On the same characterisation, seeds 1 to 8
    gave 2,087,424, 1,442,048, 2,586,368, 363,520, 1,554,688, 1,105,664,
-   373,248 and 2,456,320 UI, always ended by h2 or h3 walking in track. The
+   373,248 and 2,456,320 UI, and h2 or h3 walking in track set every
+   figure above 1,000,000 UI. The
    round's 1,494,528 and 2,087,424 UI both lie inside this spread, and the
    slicers' sensitivities at ss_cold are those of the ladder (e1 and e0
    19.1 mV, o1 and o0 14.7 mV, er 20.4 mV, as in Slicer ladder), so the
