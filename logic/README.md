@@ -128,6 +128,12 @@ votes +1 when it agrees and -1 otherwise:
 | h3 | error equals d[n-3] | a level-one and a level-zero phase |
 | CTLE | error equals d[n-4] | `CTLE_PAIRS` pairs of phases |
 
+The residual at d[n-4] is a few mV, against an error slicer whose decisions
+are random within 14 to 20 mV of its threshold, so the CTLE's vote is taken
+over four pairs (128 samples). Over two pairs it reversed often enough by
+chance to end adaptation at a code several LSB short of the one that its own
+residual pointed to.
+
 In the adapt state an update moves the code one LSB in the direction of the
 vote, and a zero vote moves nothing. After each pair of phases h1 moves one
 LSB toward `(level_one - level_zero) * H1_NUMERATOR / H1_DENOMINATOR`. The
@@ -140,15 +146,18 @@ when both levels, h2, h3 and the CTLE code have each counted `SETTLE_EVENTS`
 events. The CTLE code is then frozen, and the other loops go on tracking.
 
 In the track state each loop keeps `TRACK_FRACTION_BITS` bits below its LSB,
-and an update moves the sum by one step of that fraction (1/16 LSB by
-default). The code applied is the sum rounded to the nearest LSB, with a tie
-rounded up, and the sum stops at the ends of the code's range. The fraction
-is set to one half at the start of adaptation, so track begins at the code
-that adaptation reached, and from a whole code 8 updates up or 9 down move
-the code by one LSB. The small step averages the votes, which near the
-optimum are mostly noise.
+and an update moves the sum by a step of that fraction. The step starts at
+2^`TRACK_GEARS` fractional LSBs and halves after every `GEAR_PAIRS` pairs of
+phases until it is one fractional LSB, so by default track moves 1/4, 1/8,
+1/16, 1/32 and from 128 pairs on 1/64 LSB a vote. The code applied is the
+sum rounded to the nearest LSB, with a tie rounded up, and the sum stops at
+the ends of the code's range. The fraction is set to one half at the start
+of adaptation, so track begins at the code that adaptation reached. The
+small final step averages the votes, which near the optimum are mostly
+noise. The larger first steps move each loop quickly from the code at which
+adaptation stopped, which can lie several LSB from the optimum.
 
-In track h1 keeps the same fraction and moves one step of it after each pair
+In track h1 keeps the same fraction and moves one fractional LSB after each pair
 of phases toward the middle of its target code. Its target is the difference
 of two codes that each dither by an LSB, so a whole-LSB step would pass the
 dither of both levels on to the h1 thresholds.
@@ -216,9 +225,11 @@ before it reads them.
 | ALIGN_WORDS | 32 | error samples for each position code |
 | ALIGN_MISMATCHES | 3 | mismatches allowed at the matching lag |
 | PHASE_SAMPLES | 16 | samples used in each phase |
-| CTLE_PAIRS | 2 | pairs of phases in each CTLE update |
+| CTLE_PAIRS | 4 | pairs of phases in each CTLE update |
 | SETTLE_EVENTS | 4 | settling events of each loop that end adaptation |
-| TRACK_FRACTION_BITS | 4 | bits below the LSB of each adapted code in track, 1 or more |
+| TRACK_FRACTION_BITS | 6 | bits below the LSB of each adapted code in track, 1 or more |
+| TRACK_GEARS | 4 | halvings of the track step, at most TRACK_FRACTION_BITS |
+| GEAR_PAIRS | 32 | pairs of phases at each track step but the last |
 | H1_NUMERATOR, H1_DENOMINATOR | 1, 1 | h1 threshold LSBs per error threshold LSB of level difference |
 | START_TIMEOUT to TRACK_TIMEOUT | see the sequence | time-outs in cycles |
 | LOCK_WORDS | 2 | clean words to lock |
