@@ -64,9 +64,6 @@ xwsh shift gnd cparasitic c=2f
 * on level and common 0.95 v below them, between the tt and ss_cold on states.
 * Without xre the starts of common that converge at every corner are scattered
 * over a few tens of millivolts, with it any start from 1.0 v to 1.25 v does.
-* The emitter starts 0.8 v under the bases. Left free with both bases held, it
-* took the sign pair's first step and gave vbic's nan at codes that moved with
-* the quad's start. 0.72 v failed at ss and 0.63 v at ff_cold.
-.nodeset v(top)=2.1 v(base_p)=2.1 v(base_n)=2.1 v(emit)=1.3 v(common)=1.15
+.nodeset v(top)=2.1 v(base_p)=2.1 v(base_n)=2.1 v(common)=1.15
 
 .ends
