@@ -60,11 +60,11 @@ xw24 hco_n gnd cparasitic c=5f
 
 * start state
 * Newton from 0 V throws the latch loads far off and lands on metastable
-* latches, so the quad starts parked with ck_p high. Every node whose parked
-* level the clock and the held latches fix starts there, with the latches and
-* the select loop at one. The preamps and the odd masters get no start, because
-* the masters are transparent in the parked state and both follow the
-* threshold and trim codes.
+* latches, so the quad starts parked as the clock buffer leaves it (ck_p high)
+* with every latch and the select loop at one.
+* The preamps get no start. Their outputs carry the threshold and trim
+* currents, and a balanced start held them against those codes while the odd
+* masters, transparent in the parked state, followed them.
 
 * clock gates, even side passing ck_p high
 .nodeset v(xe1.g_p)={vcc-0.74} v(xe1.g_n)={vcc-0.9} v(xe0.g_p)={vcc-0.74} v(xe0.g_n)={vcc-0.9}
@@ -73,6 +73,7 @@ xw24 hco_n gnd cparasitic c=5f
 
 * slicer latches at one
 .nodeset v(xe1.m_p)={vcc} v(xe1.m_n)={vcc-0.2} v(xe0.m_p)={vcc} v(xe0.m_n)={vcc-0.2}
+.nodeset v(xo1.m_p)={vcc} v(xo1.m_n)={vcc-0.2} v(xo0.m_p)={vcc} v(xo0.m_n)={vcc-0.2}
 .nodeset v(se1_p)={vcc} v(se1_n)={vcc-0.2} v(se0_p)={vcc} v(se0_n)={vcc-0.2}
 .nodeset v(so1_p)={vcc} v(so1_n)={vcc-0.2} v(so0_p)={vcc} v(so0_n)={vcc-0.2}
 
