@@ -2185,3 +2185,210 @@ Summer bench step
    no SOA line, and the same 13 stepping lines at ss_hot as before and none
    elsewhere. These figures postdate the CI run, and the smaller steps were
    not checked against half again.
+
+
+Quad start against the codes
+----------------------------
+
+The quad's start is unchanged at the end of this work: commit 832eff8
+restores ``circuits/quad.sp`` and ``circuits/idac.sp`` as they were at
+commit 3b34cf1, with the preamp outputs started free and every latch,
+including the odd masters, started at one. Every start that was tried
+converged in one Newton pass at some code sets and corners and gave VBIC's
+NaN line at others, so none was kept. Both results of the CI run of commit
+5bf98ad (op_quad at ss_hot and the lane's operating point at the model's
+tt codes) remain open. No ramp was changed, and every op deck keeps the
+convention of Hot corner start and characterisation operating points: the
+ramp starts at 27 °C in steps of 7 °C or less, and only op_summer and
+op_idac, whose cold start at 27 °C with the ss models steps, start at
+10 °C in steps of 5 °C or less. The ramp was not the fault, because
+op_quad with the odd masters started free ramped from 27 °C with no
+stepping line.
+
+Method
+   The lane deck came from ``signoff sim signoff/welsor.toml lane --corner
+   tt`` on commit 3b34cf1, stopped once ``lane.sp`` was written. In copies
+   of it the transient and control block were replaced by ``op`` and
+   ``rusage totiter``, the code lines were set per code set, and the header
+   was swapped for the tt, ss_cold or ff_cold one. op_quad was run the same
+   way from the deck that signoff wrote, with ``op`` at 27 °C and the ss
+   models, which is the first point of its ramp at ss_hot. Each run was
+   stopped at its first NaN or stepping line. The decks are under
+   ``build/scratch`` and are not committed. Every code set keeps the
+   model's tt codes (ctle 10, h2 6, h3 5, position 0, thresholds −1, 1,
+   −1, 1, 12, trims −3, 2, −2, 4, −2) except where the table says
+   otherwise. Thresholds and trims are listed as e1, e0, o1, o0, er.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - set
+        - codes that differ
+      * - model
+        - none
+      * - former
+        - ctle 14, h2 3, h3 4, thresholds −9, 9, −9, 9, 12, trims −18 each
+      * - thr8, thr15, thr31
+        - thresholds −N, N, −N, N, 12
+      * - thr31 swapped
+        - thresholds 31, −31, 31, −31, 12
+      * - trims a
+        - trims 31, −31, −31, 31, 17
+      * - trims b
+        - trims −31, 31, 31, −31, −17
+      * - ctle0, ctle15
+        - ctle 0 or 15
+
+Starts tried
+   A is the start of commit 3b34cf1. B is the start before commit e6186ec
+   (preamp outputs balanced at vcc − 0.075 V). C drops the odd masters'
+   start from A, so that only the nodes whose parked level the clock and
+   the held latches fix are started, and D starts the odd masters
+   balanced at vcc − 0.1 V. E adds to C a start of the idac sign pair's
+   emitter at vcc − 1.15 V, and E' the same emitter at 1.30 V or 1.34 V.
+   Newton iterations, or NaN where the run gave VBIC's NaN line (a run that
+   was not stopped there went on to gmin stepping):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - deck, corner, set
+        - A
+        - B
+        - C
+        - D
+        - E
+        - E' 1.30
+        - E' 1.34
+      * - lane, tt, model
+        - NaN
+        - 61
+        - 64
+        - 59
+        - 55
+        - NaN
+        - 54
+      * - lane, tt, former
+        -
+        -
+        - NaN
+        - NaN
+        - 54
+        - NaN
+        - 54
+      * - lane, tt, trims b
+        -
+        -
+        - NaN
+        - NaN
+        - 54
+        - NaN
+        -
+      * - lane, ss_cold, model
+        -
+        -
+        - 43
+        -
+        - 45
+        - NaN
+        - NaN
+      * - lane, ff_cold, model
+        - 50
+        -
+        - 50
+        -
+        - NaN
+        - 50
+        - NaN
+      * - op_quad, tt
+        - 73
+        -
+        - NaN
+        - NaN
+        -
+        -
+        -
+      * - op_quad, 27 °C ss
+        - NaN
+        -
+        - 35
+        - 35
+        - 35
+        - 35
+        - 35
+
+   With C the lane at tt also converged at thr8 (59), thr15, thr31, trims a
+   (54 each), ctle0 and ctle15 (64 each), and at ss_cold at thr31 (41).
+   With E every one of the ten sets converged at tt (54 or 55) and at
+   ss_cold (41 to 45), while ff_cold failed at the model, former, thr8 and
+   thr15 sets. An emitter start at 1.38 V converged at tt but not at 27 °C
+   with the ss models, and one at vcc − 0.4 V for the idac's top and bases
+   with the emitter at vcc − 1.15 V failed at ff_cold. Starting the idac's
+   top and common alone, and starting only the held latches of the quad,
+   failed everywhere that was tried. With start C (``signoff sim`` on
+   commit 97f4475), op_quad at ss_hot ramped with no stepping line in 105
+   iterations, against 5 lines and 2,127 iterations with A, and its levels
+   agreed with the stepped solution within 0.1 mV. The same start then
+   stepped at tt, where A converges.
+
+What was learned
+   The NaN does not follow the quad's logic. In the solution that B found
+   at the model's codes the o0 slave, held in the parked state and started
+   at one, had flipped to zero, so the start only shapes Newton's path and
+   the parked state is not a fixed point of the first iterations. The
+   idac's sign pair starts with both bases held at 2.1 V, its emitter free
+   and its collectors on the preamp outputs, which is the single-HBT case
+   of kit notes, Operating points (a base on a stiff source). A start on
+   that emitter moved the failures from one corner to another within
+   80 mV of start, so it is a second sensitive start and not a mend. The
+   error slicer's threshold at −31 (unit 10) gave the NaN line at tt with
+   A, with C and with emitter starts of 1.38 V on either (E and E' were not
+   run at that code), so the lane does not reach its operating point at
+   any codes even apart from the quad.
+
+Open
+   A start that converges at every code set must be found from the device
+   that gives the NaN, which needs an ngspice with its VBIC load
+   instrumented (kit notes, Transient with regenerating latches), and is
+   most likely a circuit mend at the idac's sign pair. Until then the
+   quad's start also relies on the clock buffer's 4:3 emitter ratio to
+   park ck_p high. The whole lane was not run.
+
+Benches at the end
+   ``signoff sim`` on commit 832eff8 (the circuits of 3b34cf1):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench, corner
+        - stepping lines
+        - Newton iterations
+      * - op_quad, tt
+        - 0
+        - 73
+      * - op_quad, ss_cold
+        - 0
+        - 24
+      * - op_quad, ff_cold
+        - 0
+        - 41
+      * - op_quad, ss_hot
+        - 5
+        - 2,127
+      * - op_clk_buf, tt
+        - 0
+        - 43
+      * - op_clk_buf, ss_hot
+        - 0
+        - 101
+      * - op_err_slicer, tt
+        - 0
+        - 35 to 39 a pass
+      * - op_err_slicer, ss_hot
+        - 0
+        - 122 a pass
+
+   op_quad at ss_hot is the run of commit 3b34cf1 (run folder
+   ``build/opq_sshot_base``), which took 8 minutes of wall time, nearly all
+   of it in gmin stepping at the ramp's first point. The others took 8 to
+   31 seconds of wall time each.
