@@ -15,6 +15,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,11 @@ THRESHOLD_CODES = (-31, -15, -8, 8, 15, 31)
 THRESHOLD_STEPS = {"e1": (15, 31), "e0": (15, 31), "o1": (15, 31), "o0": (15, 31), "er": (8, 15)}
 RAMP_START = 10.0
 RAMP_STEP = 5.0
+# the shared machine's cores allow four single-threaded runs of one bench
+RUNS_AT_ONCE = 4
+AC_RUNS = 4
+DC_HOT_RUNS = 4
+POLL_SECONDS = 0.2
 
 
 class BenchError(Exception):
@@ -200,11 +206,12 @@ def dc_points(temperature, sweep=""):
     """A dc analysis for the corner's temperature. Below 27 C every value of
     `sweep` starts its own operating point, because continuing from the last
     point needed gmin stepping there; at 27 C a sweep continues, because a
-    fresh start there steps at some inputs. At a hot corner every value ends
-    a temperature ramp from RAMP_START, the inner sweep."""
-    if temperature > 27:
+    fresh start there steps at some inputs. At a hot corner a single point
+    ends a temperature ramp from RAMP_START, and a sweep continues from a
+    first point that gmin stepping finds, as an ac analysis does."""
+    if temperature > 27 and not sweep:
         steps = int(np.ceil((temperature - RAMP_START) / RAMP_STEP))
-        return f"dc temp {RAMP_START:g} {temperature:g} {(temperature - RAMP_START) / steps:.6g} {sweep}".rstrip()
+        return f"dc temp {RAMP_START:g} {temperature:g} {(temperature - RAMP_START) / steps:.6g}"
     if temperature < 27 or not sweep:
         return f"dc temp {temperature:g} {temperature:g} 1 {sweep}".rstrip()
     return f"dc {sweep}"
@@ -230,12 +237,38 @@ def at_corner(table, temperature):
 
 
 def control(body):
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + body + [".endc", ".end"]
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + body + ["rusage totiter", ".endc", ".end"]
 
 
-def ac_deck(env, channel):
+def ac_analyses():
+    """The linear analyses in the order that the ac runs take them: every
+    ctle code, the shorted ctle at SHORT_CODE, then noise at codes 0 and 15."""
+    return [("ac", code) for code in range(16)] + [("short", SHORT_CODE), ("noise", 0), ("noise", 15)]
+
+
+def split(items, count):
+    """`items` in at most `count` runs of consecutive items, whose lengths
+    differ by one at most, the longer ones first."""
+    if count < 1:
+        raise ValueError("at least one run is needed")
+    count = min(count, len(items))
+    size, extra = divmod(len(items), count)
+    parts, start = [], 0
+    for index in range(count):
+        end = start + size + (1 if index < extra else 0)
+        parts.append(items[start:end])
+        start = end
+    return parts
+
+
+def ac_outputs(analyses):
+    names = {"ac": "ac_{}.txt", "short": "ac_short.txt", "noise": "noise_{}.txt"}
+    return [names[kind].format(code) for kind, code in analyses]
+
+
+def ac_deck(env, channel, analyses):
     vdd = float(env["SIGNOFF_VDD"])
-    lines = preamble(env, "characterisation ac: transmitter, stripline, pad, ctle and summer at every ctle code, loaded by the slicers", channel)
+    lines = preamble(env, "characterisation ac: transmitter, stripline, pad, ctle and summer at ctle codes, loaded by the slicers", channel)
     lines += [
         "",
         "* transmitter, 1 V open-circuit differential",
@@ -252,37 +285,60 @@ def ac_deck(env, channel):
     lines += [""] + front_end() + [""] + static_taps() + [""] + summer() + [""] + static_clock() + [""] + slicers()
     body = []
     stop = AC_STEP * AC_POINTS
-    for code in range(16):
+    for kind, code in analyses:
         body += [f"alter vc{k} dc = {vdd if code >> k & 1 else 0}" for k in range(4)]
-        body += [
-            f"ac lin {AC_POINTS} {AC_STEP:g} {stop:g}",
-            "let sr = real(v(sum_p) - v(sum_n))",
-            "let si = imag(v(sum_p) - v(sum_n))",
-            "let lr = real(v(lin_p) - v(lin_n))",
-            "let li = imag(v(lin_p) - v(lin_n))",
-            f"wrdata ac_{code}.txt sr si lr li",
-        ]
-    body += [f"alter vc{k} dc = {vdd if SHORT_CODE >> k & 1 else 0}" for k in range(4)]
-    body += [
-        f"alter vshort dc = {vdd}",
-        f"ac lin {AC_POINTS} {AC_STEP:g} {stop:g}",
-        "let sr = real(v(sum_p) - v(sum_n))",
-        "let si = imag(v(sum_p) - v(sum_n))",
-        "wrdata ac_short.txt sr si",
-        "alter vshort dc = 0",
-    ]
-    for code in (0, 15):
-        body += [f"alter vc{k} dc = {vdd if code >> k & 1 else 0}" for k in range(4)]
-        body += [
-            f"noise v(sum_p, sum_n) vtx_p dec 20 1e6 {stop:g}",
-            "setplot previous",
-            "let density = onoise_spectrum",
-            f"wrdata noise_{code}.txt density",
-        ]
+        if kind == "ac":
+            body += [
+                f"ac lin {AC_POINTS} {AC_STEP:g} {stop:g}",
+                "let sr = real(v(sum_p) - v(sum_n))",
+                "let si = imag(v(sum_p) - v(sum_n))",
+                "let lr = real(v(lin_p) - v(lin_n))",
+                "let li = imag(v(lin_p) - v(lin_n))",
+                f"wrdata ac_{code}.txt sr si lr li",
+            ]
+        elif kind == "short":
+            body += [
+                f"alter vshort dc = {vdd}",
+                f"ac lin {AC_POINTS} {AC_STEP:g} {stop:g}",
+                "let sr = real(v(sum_p) - v(sum_n))",
+                "let si = imag(v(sum_p) - v(sum_n))",
+                "wrdata ac_short.txt sr si",
+                "alter vshort dc = 0",
+            ]
+        elif kind == "noise":
+            body += [
+                f"noise v(sum_p, sum_n) vtx_p dec 20 1e6 {stop:g}",
+                "setplot previous",
+                "let density = onoise_spectrum",
+                f"wrdata noise_{code}.txt density",
+            ]
+        else:
+            raise ValueError(f"no linear analysis called {kind}")
     return "\n".join(lines + [""] + control(body)) + "\n"
 
 
-def dc_deck(env, unit):
+def dc_sweeps():
+    """The dc decks' sweeps of the input: name, dac, code, low, high, step.
+    Every sweep runs from its negative end, as the first one does; sweeps
+    that started at zero with a code set needed gmin stepping."""
+    sweeps = [("zero", None, 0, -0.2, 0.2, 0.04)]
+    sweeps += [(f"trim{value}", "trim", value, -0.3, 0.3, 0.05) for value in TRIM_CODES]
+    sweeps += [(f"thr{value}", "thr", value, -1.0, 1.0, 0.1) for value in THRESHOLD_CODES]
+    return sweeps + [("ctle", "ctle", 15, -2.0, 2.0, 0.2)]
+
+
+def dc_runs(temperature):
+    """The dc decks as runs: name, whether it finds the common mode, and its
+    sweeps. At a hot corner the sweeps go to runs of their own beside the
+    operating point, because each starts with gmin stepping there."""
+    sweeps = dc_sweeps()
+    if temperature <= 27:
+        return [("dc", True, sweeps)]
+    parts = split(sweeps, DC_HOT_RUNS)
+    return [("dc", True, [])] + [(f"dc{index}", False, part) for index, part in enumerate(parts, 1)]
+
+
+def dc_deck(env, unit, operating_point=True, sweeps=None):
     vdd = float(env["SIGNOFF_VDD"])
     lines = preamble(env, "characterisation dc: trip points, trims and thresholds of the five slicers behind pad, ctle and summer")
     lines += [
@@ -300,36 +356,37 @@ def dc_deck(env, unit):
     vectors = "vs " + " ".join(f"p{s}" for s in SLICERS)
     lets = ["let vs = v(sum_p) - v(sum_n)"] + [f"let p{s} = v({PREAMP[s]}_p) - v({PREAMP[s]}_n)" for s in SLICERS]
     temperature = float(env["SIGNOFF_TEMP"])
-    body = [
-        dc_points(temperature),
-        *last_point(temperature),
-        "let cm = ((v(lin_p) + v(lin_n)) / 2)$last",
-        'echo "lin_cm = $&cm"',
-    ]
-    # Every sweep runs from its negative end, as the first one does; sweeps
-    # that started at zero with a code set needed gmin stepping.
-    settings = [("zero", None, 0, -0.2, 0.2, 0.04)]
-    for value in TRIM_CODES:
-        settings.append((f"trim{value}", "trim", value, -0.3, 0.3, 0.05))
-    for value in THRESHOLD_CODES:
-        settings.append((f"thr{value}", "thr", value, -1.0, 1.0, 0.1))
-    for name, dac, value, low, high, step in settings:
+    body = []
+    if operating_point:
+        body += [
+            dc_points(temperature),
+            *last_point(temperature),
+            "let cm = ((v(lin_p) + v(lin_n)) / 2)$last",
+            'echo "lin_cm = $&cm"',
+        ]
+    for name, dac, value, low, high, step in dc_sweeps() if sweeps is None else sweeps:
+        if dac == "ctle":
+            body += [f"alter vc{k} dc = {vdd if value >> k & 1 else 0}" for k in range(4)]
+            body += [
+                dc_points(temperature, f"vdiff {low:g} {high:g} {step:g}"),
+                "let vl = v(lin_p) - v(lin_n)",
+                "let vs = v(sum_p) - v(sum_n)",
+                f"wrdata dc_{name}.txt vl vs",
+            ]
+            continue
         if dac:
             body += alter_code(dac, value, vdd)
         body += [dc_points(temperature, f"vdiff {low:g} {high:g} {step:g}")] + lets + [f"wrdata dc_{name}.txt {vectors}"]
         if dac:
             body += alter_code(dac, 0, vdd)
-    body += [f"alter vc{k} dc = {vdd}" for k in range(4)]
-    body += [
-        dc_points(temperature, "vdiff -2 2 0.2"),
-        "let vl = v(lin_p) - v(lin_n)",
-        "let vs = v(sum_p) - v(sum_n)",
-        "wrdata dc_ctle.txt vl vs",
-    ]
     return "\n".join(lines + [""] + control(body)) + "\n"
 
 
-def summer_deck(env, lin_cm):
+SUMMER_HALVES = (("up", 0.25, 0.0025), ("down", -0.25, -0.0025))
+TAP_CODES = (-31, -15, 15, 31)
+
+
+def summer_deck(env, lin_cm, halves=True, taps=True):
     vdd = float(env["SIGNOFF_VDD"])
     lines = preamble(env, "characterisation summer: large-signal transfer and tap steps, loaded by the slicers")
     lines += [
@@ -350,15 +407,15 @@ def summer_deck(env, lin_cm):
     # each half of the sweep starts at zero input, because a start at the end needed gmin stepping
     body = []
     # half the differential a side: 0.5 V, just past the ctle's largest output
-    for name, end, step in (("up", 0.25, 0.0025), ("down", -0.25, -0.0025)):
+    for name, end, step in SUMMER_HALVES if halves else ():
         body += [
             dc_points(temperature, f"vin_p 0 {end:g} {step:g}"),
             "let vs = v(sum_p) - v(sum_n)",
             "let vi = v(lin_p) - v(lin_n)",
             f"wrdata summer_{name}.txt vi vs",
         ]
-    for tap in ("h2", "h3"):
-        for value in (-31, -15, 15, 31):
+    for tap in ("h2", "h3") if taps else ():
+        for value in TAP_CODES:
             body += alter_code(tap, value, vdd) + [
                 dc_points(temperature),
                 *last_point(temperature),
@@ -367,6 +424,15 @@ def summer_deck(env, lin_cm):
             ]
         body += alter_code(tap, 0, vdd)
     return "\n".join(lines + [""] + control(body)) + "\n"
+
+
+def summer_runs(temperature):
+    """The summer deck as runs: name, whether it sweeps the halves, whether
+    it sets the tap codes. At a hot corner the tap levels, each the end of
+    a ramp, go to a run of their own."""
+    if temperature <= 27:
+        return [("summer", True, True)]
+    return [("summer", True, False), ("levels", False, True)]
 
 
 def timing_pattern():
@@ -502,19 +568,94 @@ def tap_deck(env, lin_cm, stop, tap, instants, clock_to_q):
 
 # runs
 
-def run_ngspice(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not (folder / ".spiceinit").exists():
-        shutil.copy(init, folder / ".spiceinit")
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, env=env)
-    log = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|aborted|doAnalyses", log, re.IGNORECASE | re.MULTILINE):
-        tail = "\n".join(log.splitlines()[-15:])
-        raise BenchError(f"ngspice failed on {name}.sp (exit {result.returncode}):\n{tail}")
-    return log
+FAILURE = re.compile(r"^\s*Error|simulation interrupted|aborted|doAnalyses|timestep too small", re.IGNORECASE | re.MULTILINE)
+
+
+class Runs:
+    """ngspice runs in one folder, at most `most` of them at once, started
+    in the order asked (`first` puts a run ahead of those waiting). A run
+    that fails (non-zero exit, a failure line in its log, or an output file
+    missing) stops the others and raises BenchError."""
+
+    def __init__(self, folder, most=RUNS_AT_ONCE, command=("ngspice", "-b")):
+        self.folder = Path(folder)
+        self.most = most
+        self.command = list(command)
+        self.waiting = []
+        self.running = {}
+        self.logs = {}
+        self.wall = {}
+        self.cpu = {}
+        init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+        if self.command[0] == "ngspice" and not (self.folder / ".spiceinit").exists():
+            shutil.copy(init, self.folder / ".spiceinit")
+        self.env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
+
+    def start(self, name, text, outputs=(), first=False):
+        if name in self.logs or name in self.running or any(name == job[0] for job in self.waiting):
+            raise BenchError(f"a run called {name} was asked for twice")
+        job = (name, text, list(outputs))
+        if first:
+            self.waiting.insert(0, job)
+        else:
+            self.waiting.append(job)
+        self.advance()
+
+    def wait(self, *names):
+        """Logs of the named runs, or of every run asked for if none is named."""
+        wanted = list(names) or [job[0] for job in self.waiting] + list(self.running) + list(self.logs)
+        unknown = [name for name in wanted if name not in self.logs and name not in self.running and all(name != job[0] for job in self.waiting)]
+        if unknown:
+            raise BenchError(f"no run called {', '.join(unknown)}")
+        while any(name not in self.logs for name in wanted):
+            time.sleep(POLL_SECONDS)
+            self.advance()
+        return {name: self.logs[name] for name in wanted}
+
+    def advance(self):
+        try:
+            for name in list(self.running):
+                self.reap(name)
+            while self.waiting and len(self.running) < self.most:
+                self.launch(*self.waiting.pop(0))
+        except BaseException:
+            self.stop()
+            raise
+
+    def launch(self, name, text, outputs):
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        (self.folder / f"{name}.sp").write_text(text)
+        log = open(self.folder / f"{name}.log", "w")
+        process = subprocess.Popen(self.command + [f"{name}.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT, env=self.env)
+        self.running[name] = (process, log, outputs, time.monotonic())
+
+    def reap(self, name):
+        process, log, outputs, began = self.running[name]
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid == 0:
+            return
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        del self.running[name]
+        self.wall[name] = time.monotonic() - began
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        text = (self.folder / f"{name}.log").read_text(errors="replace")
+        if process.returncode != 0 or FAILURE.search(text):
+            tail = "\n".join(text.splitlines()[-15:])
+            raise BenchError(f"ngspice failed on {name}.sp (exit {process.returncode}):\n{tail}")
+        missing = [output for output in outputs if not (self.folder / output).is_file()]
+        if missing:
+            raise BenchError(f"{name}.sp wrote no {', '.join(missing)}")
+        self.logs[name] = text
+
+    def stop(self):
+        self.waiting.clear()
+        for name, (process, log, _, _) in list(self.running.items()):
+            process.kill()
+            process.wait()
+            log.close()
+            del self.running[name]
 
 
 def echoed(log, name):
@@ -596,44 +737,36 @@ def clock_delays(vectors, stop):
     return delay["input"], delay["source"]
 
 
-def main_characterise(channel, output):
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    env = environment()
-    corner = env["SIGNOFF_CORNER"]
+def dc_outputs(sweeps):
+    return [f"dc_{sweep[0]}.txt" for sweep in sweeps]
+
+
+def measure_blocks(runs, env, channel, unit):
+    """Every deck of the characterisation through `runs`: the ac and dc runs
+    side by side, then the summer deck and the chain of timing, h2 and h3
+    decks that hangs on the dc deck's common mode."""
     temperature = float(env["SIGNOFF_TEMP"])
-    folder = Path(env["SIGNOFF_DIR"])
-    unit = units()
-    logs = {}
-    figures = {}
+    folder = runs.folder
+    dc = dc_runs(temperature)
+    runs.start("dc", dc_deck(env, unit, True, dc[0][2]), dc_outputs(dc[0][2]))
+    parts = split(ac_analyses(), AC_RUNS)
+    for index, part in enumerate(parts, 1):
+        runs.start(f"ac{index}", ac_deck(env, channel, part), ac_outputs(part))
+    for name, _, sweeps in dc[1:]:
+        runs.start(name, dc_deck(env, unit, False, sweeps), dc_outputs(sweeps))
 
-    # linear path
-    logs["ac"] = run_ngspice(folder, "ac", ac_deck(env, channel))
-    t, at_sum, at_input, shorted = pulses(folder)
-    code, peak = reference_code(t, at_sum)
-    noise = max(ch.rms_noise(*(lambda d: (d["frequency"], d["density"]))(ch.read_table(folder / f"noise_{c}.txt", ["density"]))) for c in (0, 15))
-    short_db = 20 * np.log10(np.max(np.abs(at_sum[SHORT_CODE])) / np.max(np.abs(shorted)))
-
-    # static levels
-    logs["dc"] = run_ngspice(folder, "dc", dc_deck(env, unit))
-    lin_cm = echoed(logs["dc"], "lin_cm")
-    trip = trips(folder, temperature)
-    ctle = at_corner(ch.read_table(folder / "dc_ctle.txt", ["vl", "vs"]), temperature)
-    logs["summer"] = run_ngspice(folder, "summer", summer_deck(env, lin_cm))
-    halves = [at_corner(ch.read_table(folder / f"summer_{name}.txt", ["vi", "vs"]), temperature) for name in ("up", "down")]
-    transfer = {key: np.concatenate([half[key] for half in halves]) for key in ("vi", "vs")}
-    order = np.argsort(transfer["vi"])
-    transfer = {key: value[order] for key, value in transfer.items()}
-    keep = np.concatenate(([True], np.diff(transfer["vi"]) > 0))
-    transfer = {key: value[keep] for key, value in transfer.items()}
-    taps = {}
-    for tap in ("h2", "h3"):
-        levels = {value: echoed(logs["summer"], f"{tap}_{value}") for value in (-31, -15, 15, 31)}
-        taps[tap] = -ch.dac_step(levels)
-
-    # clock path, clock-to-q and sensitivity
+    # common mode for the decks behind the ctle
+    lin_cm = echoed(runs.wait("dc")["dc"], "lin_cm")
     levels, ladder = timing_pattern()
     stop = TIMING_LEAD + SAMPLE_GUESS + len(levels) * UI
-    logs["timing"] = run_ngspice(folder, "timing", timing_deck(env, lin_cm, stop))
+    summer_parts = summer_runs(temperature)
+    for name, halves, tap_codes in summer_parts:
+        outputs = [f"summer_{half}.txt" for half, _, _ in SUMMER_HALVES] if halves else []
+        runs.start(name, summer_deck(env, lin_cm, halves, tap_codes), outputs, first=True)
+    runs.start("timing", timing_deck(env, lin_cm, stop), ["timing.raw"], first=True)
+
+    # clock path, clock-to-q and sensitivity
+    runs.wait("timing")
     vectors = rawfile.read(folder / "timing.raw")
     delay, source_delay = clock_delays(vectors, stop)
     t_run = rawfile.vector(vectors, "time")
@@ -647,6 +780,17 @@ def main_characterise(channel, output):
         moments = np.array([TIMING_LEAD + base + m * UI for m in range(phase, len(levels), 2)])
         clock_to_q[name] = ch.latest_delay(moments, ch.crossings_both(t_run, latch), 2 * UI)
 
+    # tap decks from the decision instants
+    bit_instants = np.array([TIMING_LEAD + (mean_even if m % 2 == 0 else mean_odd) + m * UI for m in range(len(LARGE_BITS))])
+    tap_stop = TIMING_LEAD + (len(LARGE_BITS) + 3) * UI
+    for tap in ("h3", "h2"):
+        runs.start(tap, tap_deck(env, lin_cm, tap_stop, tap, bit_instants, clock_to_q), [f"{tap}.raw"], first=True)
+
+    # static levels
+    runs.wait(*(name for name, _, _ in dc))
+    trip = trips(folder, temperature)
+    ctle = at_corner(ch.read_table(folder / "dc_ctle.txt", ["vl", "vs"]), temperature)
+
     sense = {}
     for slicer in SLICERS:
         q = rawfile.vector(vectors, f"v({DECISION[slicer]}_p)") - rawfile.vector(vectors, f"v({DECISION[slicer]}_n)")
@@ -659,12 +803,23 @@ def main_characterise(channel, output):
         except ch.CharacteriseError as error:
             raise BenchError(f"slicer {slicer}: {error}") from None
 
-    # tap delay and settling from the decision instants
-    bit_instants = np.array([TIMING_LEAD + (mean_even if m % 2 == 0 else mean_odd) + m * UI for m in range(len(LARGE_BITS))])
-    tap_stop = TIMING_LEAD + (len(LARGE_BITS) + 3) * UI
+    # summer transfer and tap steps
+    summer_logs = runs.wait(*(name for name, _, _ in summer_parts))
+    tap_log = "".join(summer_logs[name] for name, _, tap_codes in summer_parts if tap_codes)
+    tap_levels = {tap: {value: echoed(tap_log, f"{tap}_{value}") for value in TAP_CODES} for tap in ("h2", "h3")}
+    halves = [at_corner(ch.read_table(folder / f"summer_{name}.txt", ["vi", "vs"]), temperature) for name, _, _ in SUMMER_HALVES]
+    transfer = {key: np.concatenate([half[key] for half in halves]) for key in ("vi", "vs")}
+    order = np.argsort(transfer["vi"])
+    transfer = {key: value[order] for key, value in transfer.items()}
+    keep = np.concatenate(([True], np.diff(transfer["vi"]) > 0))
+    transfer = {key: value[keep] for key, value in transfer.items()}
+    taps = {}
+    for tap in ("h2", "h3"):
+        taps[tap] = -ch.dac_step(tap_levels[tap])
+
     tap_timing = {}
     for tap in ("h2", "h3"):
-        logs[tap] = run_ngspice(folder, tap, tap_deck(env, lin_cm, tap_stop, tap, bit_instants, clock_to_q))
+        runs.wait(tap)
         other = rawfile.read(folder / f"{tap}.raw")
         t_tap = rawfile.vector(other, "time")
         if t_tap[-1] < tap_stop * 0.999:
@@ -675,6 +830,49 @@ def main_characterise(channel, output):
             tap_timing[tap] = ch.tap_timing(t_tap[keep], level[keep], bit_instants, np.array(LARGE_BITS), UI, sign=-1)
         except ch.CharacteriseError as error:
             raise BenchError(f"tap {tap}: {error}") from None
+
+    # linear path
+    runs.wait()
+    t, at_sum, at_input, shorted = pulses(folder)
+    code, peak = reference_code(t, at_sum)
+    noise = max(ch.rms_noise(*(lambda d: (d["frequency"], d["density"]))(ch.read_table(folder / f"noise_{c}.txt", ["density"]))) for c in (0, 15))
+    short_db = 20 * np.log10(np.max(np.abs(at_sum[SHORT_CODE])) / np.max(np.abs(shorted)))
+    return {"t": t, "at_sum": at_sum, "at_input": at_input, "code": code, "peak": peak, "noise": noise, "short_db": short_db,
+            "trip": trip, "ctle": ctle, "transfer": transfer, "taps": taps, "delay": delay, "source_delay": source_delay,
+            "clock_to_q": clock_to_q, "sense": sense, "tap_timing": tap_timing}
+
+
+def iterations(log):
+    found = re.findall(r"^Total iterations = (\d+)", log, re.MULTILINE)
+    return int(found[-1]) if found else -1
+
+
+def write_run_table(path, runs):
+    rows = [f"{'run':8} {'wall_s':>8} {'cpu_s':>8} {'stepping':>8} {'iterations':>10}"]
+    for name in runs.logs:
+        log = runs.logs[name]
+        rows.append(f"{name:8} {runs.wall[name]:8.1f} {runs.cpu[name]:8.1f} {measure.stepping_reports(log):8d} {iterations(log):10d}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def main_characterise(channel, output):
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    env = environment()
+    corner = env["SIGNOFF_CORNER"]
+    folder = Path(env["SIGNOFF_DIR"])
+    unit = units()
+    figures = {}
+    runs = Runs(folder)
+    try:
+        found = measure_blocks(runs, env, channel, unit)
+    except BaseException:
+        runs.stop()
+        raise
+    write_run_table(folder / "characterisation_runs.txt", runs)
+    logs = runs.logs
+    t, at_sum, at_input, code, peak = (found[name] for name in ("t", "at_sum", "at_input", "code", "peak"))
+    noise, short_db, trip, ctle, transfer, taps = (found[name] for name in ("noise", "short_db", "trip", "ctle", "transfer", "taps"))
+    delay, source_delay, clock_to_q, sense, tap_timing = (found[name] for name in ("delay", "source_delay", "clock_to_q", "sense", "tap_timing"))
 
     # model file
     first, last = ch.crop(at_sum[code], PULSE_STEP, BEFORE_PEAK, AFTER_PEAK)

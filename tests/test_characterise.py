@@ -314,8 +314,8 @@ def test_cold_corner_points_start_afresh_at_the_corner():
 
 
 def test_hot_corner_points_end_a_ramp_at_the_corner():
-    words = bench.dc_points(125.0, "vin_p 0 0.25 0.0025").split()
-    assert words[:2] == ["dc", "temp"] and words[5:] == ["vin_p", "0", "0.25", "0.0025"]
+    words = bench.dc_points(125.0).split()
+    assert words[:2] == ["dc", "temp"] and len(words) == 5
     start, stop, step = (float(word) for word in words[2:5])
     assert (start, stop) == (bench.RAMP_START, 125.0)
     assert step <= bench.RAMP_STEP
@@ -325,6 +325,23 @@ def test_hot_corner_points_end_a_ramp_at_the_corner():
     assert start + round((stop - start) / step) * step == pytest.approx(126.0)
     assert step <= bench.RAMP_STEP
     assert bench.last_point(125.0)[-1] == 'set last = "[$&ramp_end]"'
+
+
+def test_hot_corner_sweeps_continue_at_the_corner():
+    assert bench.dc_points(125.0, "vin_p 0 0.25 0.0025") == "dc vin_p 0 0.25 0.0025"
+
+
+def test_dc_runs_split_only_at_a_hot_corner():
+    sweeps = bench.dc_sweeps()
+    assert [name for name, *_ in sweeps] == ["zero", "trim-31", "trim-15", "trim15", "trim31",
+                                              "thr-31", "thr-15", "thr-8", "thr8", "thr15", "thr31", "ctle"]
+    for temperature in (-40.0, 27.0):
+        assert bench.dc_runs(temperature) == [("dc", True, sweeps)]
+    runs = bench.dc_runs(125.0)
+    assert runs[0] == ("dc", True, [])
+    assert [name for name, _, _ in runs[1:]] == [f"dc{k}" for k in range(1, bench.DC_HOT_RUNS + 1)]
+    assert not any(point for _, point, _ in runs[1:])
+    assert [sweep for _, _, part in runs for sweep in part] == sweeps
 
 
 def test_rows_at_the_corner_are_the_ramp_ends():
@@ -337,3 +354,126 @@ def test_rows_at_the_corner_are_the_ramp_ends():
         bench.at_corner(table, -40.0)
     swept = {"v-sweep": np.array([-0.2, 0.2]), "vs": np.array([-1.0, 1.0])}
     assert list(bench.at_corner(swept, 27.0)["vs"]) == [-1.0, 1.0]
+
+
+# linear decks and parallel runs
+
+def test_split_keeps_order_and_balances_lengths():
+    assert bench.split(list(range(19)), 4) == [list(range(0, 5)), list(range(5, 10)), list(range(10, 15)), list(range(15, 19))]
+    assert bench.split([1, 2], 4) == [[1], [2]]
+    assert bench.split([1, 2, 3], 1) == [[1, 2, 3]]
+    with pytest.raises(ValueError):
+        bench.split([1, 2], 0)
+
+
+def test_ac_runs_hold_every_analysis_once():
+    analyses = bench.ac_analyses()
+    assert len(analyses) == 19
+    parts = bench.split(analyses, bench.AC_RUNS)
+    outputs = [name for part in parts for name in bench.ac_outputs(part)]
+    assert sorted(outputs) == sorted([f"ac_{c}.txt" for c in range(16)] + ["ac_short.txt", "noise_0.txt", "noise_15.txt"])
+
+
+def test_ac_deck_sets_each_code_before_its_analysis():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.2"}
+    text = bench.ac_deck(env, "14db", [("ac", 5), ("short", 8), ("noise", 15)])
+    body = text.split(".control")[1].splitlines()
+    first = body.index("wrdata ac_5.txt sr si lr li")
+    assert ["alter vc0 dc = 1.2", "alter vc1 dc = 0", "alter vc2 dc = 1.2", "alter vc3 dc = 0"] == [line for line in body[:first] if line.startswith("alter vc")]
+    short = body.index("wrdata ac_short.txt sr si")
+    assert "alter vshort dc = 1.2" in body[first:short] and "alter vc3 dc = 1.2" in body[first:short]
+    assert body[short + 1] == "alter vshort dc = 0"
+    assert body.index("wrdata noise_15.txt density") > short
+    assert text.count("ac lin ") == 2 and text.count("noise v(sum_p, sum_n)") == 1
+    with pytest.raises(ValueError):
+        bench.ac_deck(env, "14db", [("tran", 0)])
+
+
+STAND_IN = """import sys, time
+from pathlib import Path
+deck = Path(sys.argv[-1]).read_text()
+for line in deck.splitlines():
+    words = line.split()
+    if words[:1] == ["sleep"]:
+        time.sleep(float(words[1]))
+    if words[:1] == ["write"]:
+        Path(words[1]).write_text("done\\n")
+    if words[:1] == ["say"]:
+        print(" ".join(words[1:]))
+    if words[:1] == ["exit"]:
+        sys.exit(int(words[1]))
+"""
+
+
+def stand_in_runs(tmp_path, most=2):
+    program = tmp_path / "stand_in.py"
+    program.write_text(STAND_IN)
+    return bench.Runs(tmp_path, most, command=(sys.executable, str(program)))
+
+
+def test_runs_finish_with_their_logs_and_outputs(tmp_path):
+    runs = stand_in_runs(tmp_path)
+    runs.start("one", "say lin_cm = 2.1\nwrite one.txt\n", ["one.txt"])
+    runs.start("two", "write two.txt\n", ["two.txt"])
+    runs.start("three", "write three.txt\n", ["three.txt"])
+    assert bench.echoed(runs.wait("one")["one"], "lin_cm") == pytest.approx(2.1)
+    assert set(runs.wait()) == {"one", "two", "three"}
+    assert all((tmp_path / f"{name}.txt").is_file() for name in ("one", "two", "three"))
+    assert set(runs.wall) == {"one", "two", "three"} and min(runs.cpu.values()) >= 0.0
+
+
+def test_runs_keep_to_their_limit_and_let_a_first_run_ahead(tmp_path):
+    runs = stand_in_runs(tmp_path, most=1)
+    runs.start("slow", "sleep 0.3\nwrite slow.txt\n", ["slow.txt"])
+    runs.start("later", "write later.txt\n", ["later.txt"])
+    runs.start("urgent", "write urgent.txt\n", ["urgent.txt"], first=True)
+    assert len(runs.running) == 1
+    runs.wait("urgent")
+    assert "later" not in runs.logs
+    runs.wait()
+    order = sorted(("slow", "urgent", "later"), key=lambda name: (tmp_path / f"{name}.txt").stat().st_mtime_ns)
+    assert order == ["slow", "urgent", "later"]
+
+
+@pytest.mark.parametrize("deck, outputs", [
+    ("write a.txt\nexit 1\n", ["a.txt"]),
+    ("say doAnalyses: TRAN:  Timestep too small; time = 1e-9\nwrite a.txt\n", ["a.txt"]),
+    ("say Error: no such vector\nwrite a.txt\n", ["a.txt"]),
+    ("write b.txt\n", ["a.txt"]),
+])
+def test_a_failed_run_stops_the_others(tmp_path, deck, outputs):
+    runs = stand_in_runs(tmp_path)
+    runs.start("long", "sleep 30\nwrite long.txt\n", ["long.txt"])
+    runs.start("bad", deck, outputs)
+    with pytest.raises(bench.BenchError):
+        runs.wait()
+    assert not runs.running and not runs.waiting
+    assert not (tmp_path / "long.txt").exists()
+
+
+def test_a_stale_output_does_not_count(tmp_path):
+    (tmp_path / "a.txt").write_text("from an earlier run\n")
+    runs = stand_in_runs(tmp_path)
+    runs.start("quiet", "say nothing\n", ["a.txt"])
+    with pytest.raises(bench.BenchError):
+        runs.wait("quiet")
+
+
+def test_runs_refuse_a_name_twice_and_an_unknown_name(tmp_path):
+    runs = stand_in_runs(tmp_path)
+    runs.start("one", "write one.txt\n")
+    with pytest.raises(bench.BenchError):
+        runs.start("one", "write one.txt\n")
+    with pytest.raises(bench.BenchError):
+        runs.wait("none")
+    runs.wait()
+
+
+def test_summer_runs_keep_the_tap_levels_apart_only_when_hot():
+    assert bench.summer_runs(27.0) == [("summer", True, True)]
+    assert bench.summer_runs(125.0) == [("summer", True, False), ("levels", False, True)]
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "125"}
+    halves = bench.summer_deck(env, 2.1, True, False)
+    assert "wrdata summer_up.txt vi vs" in halves and "h2_-31" not in halves
+    levels = bench.summer_deck(env, 2.1, False, True)
+    assert "summer_up" not in levels and levels.count("dc temp 10 125") == 8
