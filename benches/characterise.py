@@ -13,6 +13,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -607,16 +608,20 @@ class Runs:
         unknown = [name for name in wanted if name not in self.logs and name not in self.running and all(name != job[0] for job in self.waiting)]
         if unknown:
             raise BenchError(f"no run called {', '.join(unknown)}")
-        while any(name not in self.logs for name in wanted):
-            time.sleep(POLL_SECONDS)
+        # A slot freed by a run that was waited for stays free until the
+        # caller has asked for the runs that follow from it.
+        while True:
+            self.advance(launch=False)
+            if all(name in self.logs for name in wanted):
+                return {name: self.logs[name] for name in wanted}
             self.advance()
-        return {name: self.logs[name] for name in wanted}
+            time.sleep(POLL_SECONDS)
 
-    def advance(self):
+    def advance(self, launch=True):
         try:
             for name in list(self.running):
                 self.reap(name)
-            while self.waiting and len(self.running) < self.most:
+            while launch and self.waiting and len(self.running) < self.most:
                 self.launch(*self.waiting.pop(0))
         except BaseException:
             self.stop()
@@ -863,6 +868,8 @@ def main_characterise(channel, output):
     unit = units()
     figures = {}
     runs = Runs(folder)
+    # a bench stopped at its cap must not leave its ngspice runs behind
+    signal.signal(signal.SIGTERM, lambda *_: sys.exit("characterisation stopped"))
     try:
         found = measure_blocks(runs, env, channel, unit)
     except BaseException:

@@ -477,3 +477,14 @@ def test_summer_runs_keep_the_tap_levels_apart_only_when_hot():
     assert "wrdata summer_up.txt vi vs" in halves and "h2_-31" not in halves
     levels = bench.summer_deck(env, 2.1, False, True)
     assert "summer_up" not in levels and levels.count("dc temp 10 125") == 8
+
+
+def test_a_slot_freed_by_an_awaited_run_goes_to_the_runs_asked_next(tmp_path):
+    runs = stand_in_runs(tmp_path, most=1)
+    runs.start("first", "write first.txt\n", ["first.txt"])
+    runs.start("queued", "write queued.txt\n", ["queued.txt"])
+    runs.wait("first")
+    assert not runs.running
+    runs.start("next", "write next.txt\n", ["next.txt"], first=True)
+    assert list(runs.running) == ["next"]
+    runs.wait()
