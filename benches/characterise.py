@@ -764,11 +764,11 @@ def measure_blocks(runs, env, channel, unit):
     lin_cm = echoed(runs.wait("dc")["dc"], "lin_cm")
     levels, ladder = timing_pattern()
     stop = TIMING_LEAD + SAMPLE_GUESS + len(levels) * UI
+    runs.start("timing", timing_deck(env, lin_cm, stop), ["timing.raw"], first=True)
     summer_parts = summer_runs(temperature)
     for name, halves, tap_codes in summer_parts:
         outputs = [f"summer_{half}.txt" for half, _, _ in SUMMER_HALVES] if halves else []
         runs.start(name, summer_deck(env, lin_cm, halves, tap_codes), outputs, first=True)
-    runs.start("timing", timing_deck(env, lin_cm, stop), ["timing.raw"], first=True)
 
     # clock path, clock-to-q and sensitivity
     runs.wait("timing")
