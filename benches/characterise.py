@@ -67,7 +67,7 @@ RAMP_STEP = 5.0
 # the shared machine's cores allow four single-threaded runs of one bench
 RUNS_AT_ONCE = 4
 AC_RUNS = 4
-DC_HOT_RUNS = 4
+DC_HOT_RUNS = 6
 POLL_SECONDS = 0.2
 
 
