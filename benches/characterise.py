@@ -330,11 +330,14 @@ def dc_sweeps():
 
 def dc_runs(temperature):
     """The dc decks as runs: name, whether it finds the common mode, and its
-    sweeps. At a hot corner the sweeps go to runs of their own beside the
-    operating point, because each starts with gmin stepping there."""
+    sweeps. The first run finds the common mode alone, so the decks behind
+    the ctle need not wait for the sweeps. Up to 27 C the sweeps run as one
+    deck behind the same operating point, as they always have, because a
+    sweep's first point there depends on the analyses before it. At a hot
+    corner they go to several runs, because each starts with gmin stepping."""
     sweeps = dc_sweeps()
     if temperature <= 27:
-        return [("dc", True, sweeps)]
+        return [("dc", True, []), ("dc1", True, sweeps)]
     parts = split(sweeps, DC_HOT_RUNS)
     return [("dc", True, [])] + [(f"dc{index}", False, part) for index, part in enumerate(parts, 1)]
 
@@ -757,8 +760,8 @@ def measure_blocks(runs, env, channel, unit):
     parts = split(ac_analyses(), AC_RUNS)
     for index, part in enumerate(parts, 1):
         runs.start(f"ac{index}", ac_deck(env, channel, part), ac_outputs(part))
-    for name, _, sweeps in dc[1:]:
-        runs.start(name, dc_deck(env, unit, False, sweeps), dc_outputs(sweeps))
+    for name, operating_point, sweeps in dc[1:]:
+        runs.start(name, dc_deck(env, unit, operating_point, sweeps), dc_outputs(sweeps))
 
     # common mode for the decks behind the ctle
     lin_cm = echoed(runs.wait("dc")["dc"], "lin_cm")

@@ -336,7 +336,7 @@ def test_dc_runs_split_only_at_a_hot_corner():
     assert [name for name, *_ in sweeps] == ["zero", "trim-31", "trim-15", "trim15", "trim31",
                                               "thr-31", "thr-15", "thr-8", "thr8", "thr15", "thr31", "ctle"]
     for temperature in (-40.0, 27.0):
-        assert bench.dc_runs(temperature) == [("dc", True, sweeps)]
+        assert bench.dc_runs(temperature) == [("dc", True, []), ("dc1", True, sweeps)]
     runs = bench.dc_runs(125.0)
     assert runs[0] == ("dc", True, [])
     assert [name for name, _, _ in runs[1:]] == [f"dc{k}" for k in range(1, bench.DC_HOT_RUNS + 1)]
