@@ -2185,3 +2185,176 @@ Summer bench step
    no SOA line, and the same 13 stepping lines at ss_hot as before and none
    elsewhere. These figures postdate the CI run, and the smaller steps were
    not checked against half again.
+
+
+Characterisation in parallel runs and at the hot corner
+-------------------------------------------------------
+
+The characterisation's decks run as separate ngspice runs, at most four at
+a time, each single-threaded. The ac deck's 19 analyses are split in order
+into four runs (codes 0 to 4, 5 to 9, 10 to 14, and code 15 with the
+shorted CTLE and both noise analyses). The CTLE's common mode comes from a
+run that holds the dc deck's operating point alone. The timing deck starts
+as soon as that run ends, ahead of any waiting run, and the h2 and h3
+decks follow it, because these three form the longest chain. The summer
+deck starts at the same time, and the dc sweeps run beside the ac runs.
+Every run is checked as it ends. A non-zero exit, a line of error,
+``doAnalyses`` or ``timestep too small`` in its log, or an output file that
+it did not write stops the other runs and fails the bench. Each output is
+deleted before its run starts, so a file of an earlier run cannot pass for
+a new one. The bench writes ``characterisation_runs.txt`` with each run's
+wall time, CPU seconds, stepping lines and Newton iterations, which a
+closing ``rusage totiter`` prints in every log.
+
+At tt, ss_cold and ff_cold the dc sweeps stay in one deck behind the same
+operating point, and the summer, timing and tap decks are unchanged,
+because a sweep's first point at these corners depends on the analyses
+before it (Characterisation at tt). The ac analyses keep their order
+within each run.
+
+Hot corner form
+   A DC operating point at a hot corner remains the end of a temperature
+   ramp from 10 °C in steps of 5 °C (the common mode and the summer's
+   eight tap levels, which run in a deck of their own). A DC sweep at a
+   hot corner is one analysis at 125 °C whose first point is found by gmin
+   stepping, as for an AC analysis, and whose other points continue from
+   the one before. The twelve dc sweeps run in six runs of two.
+
+   One ramp followed by continuation at 125 °C, the form that was asked
+   for, cannot be written as an ngspice dc analysis. Only the inner sweep
+   continues from point to point. Each step of the outer sweep, like the
+   first point of every ``dc`` command, starts afresh with the junction
+   initialisation, and at 125 °C that start puts every VBIC junction at its
+   untempered limit. Scratch decks made from the dc deck at ss_hot (header
+   and cells of the run of main in ``build/s9_model_sshot``) showed this:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - deck
+        - result
+      * - temperature as the outer sweep
+          (``dc vdiff -0.2 0.2 0.04 temp 10 125 5``)
+        - true gmin stepping at the first point (10 °C, −0.2 V) and again
+          at a later temperature, each a fresh start
+      * - the former form, a ramp nested under every input
+        - gmin stepping at the fresh start of 0 V at 10 °C, and about 65 s
+          for each input
+      * - ramp alone at −0.2 V, 24 points of 5 °C
+        - no stepping, 152 iterations in 38 s, of which 3 s were matrix
+          work, so each temperature point costs about 1.5 s of device
+          temperature updates
+      * - ramp alone at −0.2 V through 10, 67.5 and 125 °C
+        - no stepping, 42 iterations, 7.1 s
+      * - ramp from 10 to 125 °C in one step, or starting at 27 or 40 °C
+        - gmin stepping
+      * - ramp of three points nested under the eleven inputs of the zero
+          sweep
+        - gmin stepping at 0 V, 2,025 iterations, 195 s
+      * - every supply and bias source scaled up from zero by one swept
+          control at 125 °C
+        - NaN line and gmin stepping at the first point, because VBIC's
+          start does not depend on the circuit
+      * - the input and every code line driven by one swept control, so
+          that the code sets follow one another within a continued sweep
+        - the zero sweep continued, but the change to threshold code −31
+          needed gmin stepping, whether the lines switched within one
+          point or moved over ten, before or after the input moved
+      * - plain sweep at 125 °C (``dc vdiff -0.2 0.2 0.04``)
+        - gmin stepping at the first point only (4 lines), 2,059
+          iterations, 166 s
+
+   The plain sweep agrees with the three-point ramp under each input
+   within 0.82 µV at the summing node and 0.58 µV at the five preamp
+   outputs over the whole zero-code sweep. A code change does not
+   continue, so each code set needs a fresh start, and each dc sweep and
+   each half of the summer's transfer costs one stepping. A ramp under
+   every input would cost about 420 ramps (over an hour of CPU) and would
+   still step at zero input. A ``stop`` and ``resume`` of a sweep with
+   ``alter`` in between was not tried.
+
+   The ramp starts at 10 °C, the one start in the characterisation. A
+   fresh start of the dc deck with the ss models stepped at 27 °C and at
+   40 °C, and converged at 10 °C away from zero input. At zero input it
+   steps at 10 °C as well (the common-mode run, 5 lines with the NaN line).
+
+Runs
+   Bench model at ss_hot (``signoff sim signoff/welsor.toml model --corner
+   ss_hot``, commit 510ca75) finished in 25.9 minutes of wall time, of
+   which the characterisation took 24.9 minutes and 4,505 CPU seconds on a
+   machine with a load of about 9 on 8 cores. The same bench on main,
+   started at 09:48, spent 25.1 minutes in its single ac deck (76 stepping
+   lines) and was stopped at its 30-minute cap in the dc deck's first
+   ramp. Commit 510ca75 ran the summer run ahead of the timing deck and
+   held the dc sweeps in four runs of three. The later commits give the
+   timing deck the first free slot, split the sweeps into six runs, and
+   move the common mode into a run of its own. They were not run at
+   ss_hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run at ss_hot
+        - analyses
+        - wall s
+        - CPU s
+        - stepping lines
+        - iterations
+      * - dc (common mode)
+        - 1 ramp
+        - 119
+        - 119
+        - 5
+        - 1,670
+      * - ac1, ac2, ac3, ac4
+        - 5, 5, 5, 4
+        - 439, 472, 441, 428
+        - 381, 401, 381, 344
+        - 21, 21, 21, 17
+        - 8,354, 8,355, 8,355, 6,683
+      * - dc1 to dc4
+        - 3 sweeps each
+        - 646, 603, 472, 497
+        - 550, 519, 449, 474
+        - 13, 13, 14, 13
+        - 5,858, 6,003, 5,892, 6,223
+      * - summer (two halves)
+        - 2 sweeps
+        - 172
+        - 147
+        - 9
+        - 4,390
+      * - levels (tap codes)
+        - 8 ramps
+        - 123
+        - 104
+        - 0
+        - 1,036
+      * - timing
+        - 1 transient
+        - 525
+        - 424
+        - 5
+        - 33,255
+      * - h2, h3
+        - 1 transient each
+        - 127, 128
+        - 111, 103
+        - 5, 5
+        - 3,619, 3,626
+
+   Its figures were settle_ui 814,080, snr_db 27.05, bit_errors 0 in 10^7
+   bits, ber_log10 −300, levels_worst_pct_fs 36.03, reference code 14,
+   e1 offset 1.01 mV and sensitivity 17.5 mV, 162 stepping lines and no
+   SOA line. All stepping lines come from the fresh starts at 125 °C (the
+   first points of the 19 AC and noise analyses, the 14 sweeps and the 3
+   transients) and from the common mode's start at 10 °C. The eight tap
+   levels gave none.
+
+   Bench model at tt on commit 94f82fd printed every figure of the
+   characterisation and the model exactly as the same bench on commit
+   3b34cf1, run just before it, and wrote a byte-identical characterisation
+   file. Its wall time was 8.2 minutes against 9.3 (characterisation 504
+   against 474 CPU seconds, 5 stepping lines in both, from the dc
+   deck). The chain of dc deck, timing deck and tap decks set that time
+   (188, 237 and 14 s).
