@@ -2357,4 +2357,10 @@ Runs
    file. Its wall time was 8.2 minutes against 9.3 (characterisation 504
    against 474 CPU seconds, 5 stepping lines in both, from the dc
    deck). The chain of dc deck, timing deck and tap decks set that time
-   (188, 237 and 14 s).
+   (188, 237 and 14 s). On commit 99283ff, with the common mode in its own
+   run (6 s), the timing deck started beside the dc sweeps. The bench then
+   took 5.4 minutes (characterisation 4.4 minutes, 523 CPU seconds), and
+   its figures and characterisation file were again identical to those of
+   commit 3b34cf1. The lane bench runs the same characterisation, so its
+   share of the lane's wall time falls by as much. The lane bench and the
+   cold corners were not run.
