@@ -2364,3 +2364,14 @@ Runs
    commit 3b34cf1. The lane bench runs the same characterisation, so its
    share of the lane's wall time falls by as much. The lane bench and the
    cold corners were not run.
+
+   Bench model_18db at ss_hot on commit 99283ff (``signoff sim
+   signoff/welsor.toml model_18db --corner ss_hot``) finished in 26.1
+   minutes, of which the characterisation took 25.2 minutes and 5,035 CPU
+   seconds. It gave 0 errors in 10^7 bits, snr_db 24.61, settle_ui 620,288,
+   levels_worst_pct_fs 31.53, 164 stepping lines and no SOA line. The six
+   dc runs took 343 to 452 s each, and a stepped start cost about 200 CPU
+   seconds against about 165 in the run of commit 510ca75, so the ss_hot
+   bench stays near 26 minutes on this shared machine. That is within the
+   30-minute cap but not well within it. The 33 fresh starts at 125 °C,
+   each 65 to 200 CPU seconds of gmin stepping, are most of its cost.
