@@ -112,11 +112,11 @@ the synthetic characterisation: normal training, a calibration that cannot
 succeed, a silent far end, a late data-present command, injected PRBS-31
 errors, LMS from either side, reset during training, a moved error sample
 and a live far end during calibration. That meets rows `logic_cases` and `logic_failures`. In normal training every
-adapted code stays within 2 LSB from 307,968 UI after reset (settle_ui,
+adapted code stays within 2 LSB from 493,568 UI after reset (settle_ui,
 against the specification's 2,000,000) to the end of 10,000,000 checked
 bits, because in track the LMS moves each code by 1/4 LSB a vote, halving
 to 1/64 LSB, and the DAC takes the rounded sum (bench `logic` at tt, commit
-33b78b4).
+4afc4d0).
 
 The link model (`model/`) forms each UI's summing-node voltage from pulse
 responses, decides it with the unrolled quad and the error slicer, and hands
