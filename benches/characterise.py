@@ -64,8 +64,12 @@ THRESHOLD_CODES = (-31, -15, -8, 8, 15, 31)
 THRESHOLD_STEPS = {"e1": (15, 31), "e0": (15, 31), "o1": (15, 31), "o0": (15, 31), "er": (8, 15)}
 RAMP_START = 10.0
 RAMP_STEP = 5.0
-# the shared machine's cores allow four single-threaded runs of one bench
-RUNS_AT_ONCE = 4
+# The sign-off gives each bench one core and runs eight side by side, so
+# the decks run one at a time there. Four runs of every characterisation
+# at once loaded the machine sixteen deep in a whole sign-off run and halved
+# the lanes' transients. A bench run alone may ask for more.
+RUNS_AT_ONCE = 1
+RUNS_VARIABLE = "WELSOR_CHARACTERISATION_RUNS"
 AC_RUNS = 4
 DC_HOT_RUNS = 6
 POLL_SECONDS = 0.2
@@ -863,6 +867,13 @@ def write_run_table(path, runs):
     path.write_text("\n".join(rows) + "\n")
 
 
+def runs_at_once(environ=os.environ):
+    text = environ.get(RUNS_VARIABLE, str(RUNS_AT_ONCE)).strip()
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"{RUNS_VARIABLE} must be a count of one or more, not {text!r}")
+    return int(text)
+
+
 def main_characterise(channel, output):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = environment()
@@ -870,7 +881,7 @@ def main_characterise(channel, output):
     folder = Path(env["SIGNOFF_DIR"])
     unit = units()
     figures = {}
-    runs = Runs(folder)
+    runs = Runs(folder, most=runs_at_once())
     # a bench stopped at its cap must not leave its ngspice runs behind
     signal.signal(signal.SIGTERM, lambda *_: sys.exit("characterisation stopped"))
     try:

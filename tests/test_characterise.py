@@ -488,3 +488,11 @@ def test_a_slot_freed_by_an_awaited_run_goes_to_the_runs_asked_next(tmp_path):
     runs.start("next", "write next.txt\n", ["next.txt"], first=True)
     assert list(runs.running) == ["next"]
     runs.wait()
+
+
+def test_runs_at_once_is_one_unless_a_count_is_asked():
+    assert bench.runs_at_once({}) == 1
+    assert bench.runs_at_once({bench.RUNS_VARIABLE: "4"}) == 4
+    for garbled in ("0", "-2", "four", "2.5", ""):
+        with pytest.raises(bench.BenchError):
+            bench.runs_at_once({bench.RUNS_VARIABLE: garbled})
