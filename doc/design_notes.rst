@@ -2726,3 +2726,41 @@ Runs
    bench stays near 26 minutes on this shared machine. That is within the
    30-minute cap but not well within it. The 33 fresh starts at 125 °C,
    each 65 to 200 CPU seconds of gmin stepping, are most of its cost.
+
+
+Characterisation under the sign-off
+-----------------------------------
+
+The sign-off gives each bench one core and runs eight benches side by side.
+In the CI run of commit 78ef6e3 the characterisation ran four decks at
+once in every bench that holds it (benches model, model_18db and lane at
+four corners), and with the offset bench's samples and the lanes' own
+transients the machine ran 15 to 18 deep on its 8 cores for most of an
+hour. The lanes' transients then ran at about half the speed of the CI run
+of commit 5bf98ad: the tt lane reached 18.5 ns of its 120 ns in its first
+25 minutes of transient. Since commit c9f1dab the characterisation runs its
+decks one at a time unless ``WELSOR_CHARACTERISATION_RUNS`` asks for more
+(a count, for a bench run alone). Bench model at tt on that commit
+(``signoff sim signoff/welsor.toml model --corner tt``, beside the CI run,
+load 15 to 18) wrote a characterisation file identical to that of the CI
+run's four-at-once bench and printed the same figures (settle_ui 633,088,
+snr_db 29.18, 0 errors over 10^7 bits, levels 39.17 %, 5 stepping lines
+from the dc deck), in 19.7 minutes of wall time and 443 CPU seconds for the
+characterisation. The whole CI was not run again on that commit.
+
+At ss_hot one deck at a time costs the characterisation's whole 4,500 to
+5,000 CPU seconds in series, so benches model, model_18db and lane reach
+their caps there under the sign-off, as before this round. The hot form and
+the four-at-once runs that finish bench model at ss_hot in 26 minutes are
+in Characterisation in parallel runs and at the hot corner.
+
+The lane bench at ss_hot was also started alone with a raised cap on commit
+402a299 (its own worktree, cap 150 minutes, beside the CI run). Its
+characterisation took 34 minutes of wall time with four decks at once
+(5,774 CPU seconds over its 16 runs), and the model's lane mode gave
+ctle 15, thresholds ±6 and an error threshold of 11 after 2,737,920 UI of
+training (settled at 737,792 UI), with a model eye of 424 mV. The lane's
+operating point at 125 °C needed gmin stepping (4 lines), and the lane deck
+reached 18.8 ns of 120 ns 63 minutes after it started (44 CPU minutes with
+its operating point) under the CI run's load. It was stopped there, so
+there is no transistor figure at ss_hot.

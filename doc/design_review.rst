@@ -342,17 +342,24 @@ memory and clock repairs and stand open here.
        untempered IS, so every HBT deck stepped, op_err_slicer found no
        operating point and bench model overran its cap.
      - blocked every model row at ss_hot
-     - Above 27 °C every op deck and every DC point of the
-       characterisation ends a temperature ramp. AC, noise and transient
-       analyses still start their own operating point by gmin stepping.
+     - Above 27 °C every op deck and every single DC point of the
+       characterisation ends a temperature ramp. A DC sweep at 125 °C
+       cannot continue from a ramp in ngspice, so each sweep, like each
+       AC, noise and transient analysis, starts once by gmin stepping
+       and then continues. The characterisation runs its decks four at a
+       time.
      - The twelve op decks gave no stepping line at ss_hot and
        op_err_slicer finds its operating point (design notes, Hot corner
-       start and characterisation operating points). In the CI run of
-       commit 5bf98ad op_quad stepped at the ramp's 27 °C start after the
-       quad's start changed (design notes, CI run of commit 5bf98ad). Open: bench model
-       still reaches its 30-minute cap at ss_hot in the AC and noise
-       operating points, and with it the lane bench at ss_hot
-       (``signoff/pending``).
+       start and characterisation operating points). op_quad steps at the
+       ramp's 27 °C start since the quad's start changed (design notes,
+       Quad start against the codes). Run alone with four decks at once,
+       bench model finished at ss_hot in 26 minutes with 162 stepping
+       lines, all from fresh starts at 125 °C, and met its settling,
+       error, SNR, BER and levels rows there (design notes,
+       Characterisation in parallel runs and at the hot corner). Under
+       the sign-off the decks run one at a time (design notes,
+       Characterisation under the sign-off), so bench model, model_18db
+       and lane still reach their caps at ss_hot in CI. Open.
    * - M4
      - The lane cost 9.5 ms an iteration and 76 iterations a bit at
        10 ps, more at 5 ps. The CMOS demultiplexer's 862 MOS cost as much
