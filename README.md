@@ -22,7 +22,8 @@ Every figure below comes from the transistor schematics with estimated wire
 loads (cparasitic), run through `signoff` at the corner named; nothing is
 extracted from layout yet. Unless the last column says otherwise, a figure
 comes from the CI run of commit 5bf98ad on a clean clone (`.ci/run`, 8
-cores). Figures from the link model say so. A run of about a thousand bits
+cores); the model's rows come from the CI run of commit 78ef6e3, in which
+the lanes reached their cap (see below). Figures from the link model say so. A run of about a thousand bits
 proves no low error rate: the bit counts say how many bits were simulated.
 Every row that is not met is listed in `signoff/pending`, which CI prints.
 
@@ -46,12 +47,12 @@ Every row that is not met is listed in `signoff/pending`, which CI prints.
 | model's eye against the lane's, same codes and bits | 20 % or less | 4.52 % | stops at its cap | 3.97 % | 5.05 % | bench lane |
 | energy per bit | 18 pJ or less at tt | 15.29 pJ | | 13.82 pJ | 16.78 pJ | bench lane |
 | energy per bit (stretch) | 9 pJ or less at tt | 15.29 pJ | | | | bench lane |
-| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 0 | 0 | bench model |
-| model: SNR at the data slicer | 19.5 dB or more | 29.23 dB | stops at its cap | 29.38 dB | 27.75 dB | bench model |
+| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 0 | 0 | bench model; at ss_hot 0 in a run alone with four decks at once (commit 510ca75) |
+| model: SNR at the data slicer | 19.5 dB or more | 29.18 dB | stops at its cap | 30.98 dB | 27.86 dB | bench model; 27.05 dB at ss_hot run alone (510ca75) |
 | model: estimated BER | 1e-12 or lower | below 1e-300 | stops at its cap | below 1e-300 | below 1e-300 | bench model, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
-| model: settling from reset | 2,000,000 UI or less | 377,856 UI | stops at its cap | 2,087,424 UI | 343,808 UI | bench model |
+| model: settling from reset | 2,000,000 UI or less | 633,088 UI | stops at its cap | 709,376 UI | 643,584 UI | bench model; 814,080 UI at ss_hot run alone (510ca75) |
 | model: worst level against its DAC's full scale | 80 % or less | 39.2 % | stops at its cap | 34.8 % | 43.2 % | bench model |
-| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | stops at its cap | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db |
+| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | stops at its cap | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db; 0 at ss_hot run alone (99283ff) |
 
 Energy by block at tt (pJ/bit, the compared bits of the tt lane): quad 5.31,
 demux_cml 3.00, ctle 1.78, clk_buf 1.41, err_slicer 1.22, c2mos (ten) 1.11,
@@ -69,9 +70,14 @@ characterisation operating points). AC, noise and transient analyses start
 their own operating point, and at 125 °C ngspice starts every VBIC
 junction far forward, so those still step at ss_hot. The characterisation
 that benches model, model_18db and lane run first gives no stepping line at
-ss_cold, 5 at tt and ff_cold (one sweep start in its dc deck), and at
-ss_hot it does not finish within the model bench's 30 minutes, nor within
-the lane bench's cap.
+ss_cold, 5 at tt and ff_cold (one sweep start in its dc deck). At ss_hot it
+makes 33 fresh starts at 125 °C by gmin stepping (a DC sweep there cannot
+continue from a temperature ramp in ngspice), which cost 4,500 to 5,000 CPU
+seconds. Run alone with four decks at once (`WELSOR_CHARACTERISATION_RUNS=4`)
+bench model finished at ss_hot in 26 minutes and met its rows there except
+model_stepping. Under the sign-off, which gives a bench one core, the decks
+run one at a time, so benches model, model_18db and lane still reach their
+caps at ss_hot (doc/design_notes.rst, Characterisation under the sign-off).
 
 The whole transistor lane runs at a 5 ps step limit, with a bench clock
 without PWL corners and a CMOS demultiplexer of hand-drawn latches (510
@@ -79,7 +85,7 @@ MOS). The lane bench first characterises the blocks at its corner, trains
 the link model with the Verilated logic on that characterisation, and then
 runs the whole lane at the codes that the logic holds and at a clock phase
 derived from the same characterisation (doc/design_notes.rst, Lane trained
-by the model). In the CI run its transient took these figures, a Newton
+by the model). In the CI run of commit 5bf98ad its transient took these figures, a Newton
 iteration being ngspice's count:
 
 | corner | transient CPU s | Newton iterations | iterations a bit | CPU s a bit | whole bench CPU s |
@@ -88,13 +94,21 @@ iteration being ngspice's count:
 | ss_cold | 3,091 | 143,306 | 130 | 2.81 | 3,451 |
 | ff_cold | 3,145 | 148,654 | 135 | 2.86 | 3,586 |
 
-Each lane ran on a machine loaded eight deep. At tt the lane's operating
-point at the model's codes needed true gmin stepping (5 lines, 2,336
-iterations) after the quad's start was changed for other codes
-(doc/design_notes.rst, Quad start at any codes), so row lane_stepping is
-pending there. The whole sign-off run took 118 minutes of wall time on 8
-cores, with the offset bench's 30 samples ahead of the lanes in signoff's
-queue and the ss_hot lane ending at its cap of 85 minutes, now 70. doc/eye_tt.png is the summing
+Each lane ran on a machine loaded eight deep, at the model's codes of that
+round (ctle 10, thresholds ±1). The model's lane mode now trains until the
+codes have stayed within 2 LSB for 2,000,000 UI and hands the lane ctle 15
+and thresholds ±6 to ±8 (doc/design_notes.rst, Settling in track and the
+CTLE vote). In the CI run of commit 78ef6e3 the lanes' operating points at
+these codes converged in one pass at tt, ss_cold and ff_cold, but every
+characterisation ran four decks at once, the machine ran 15 to 18 deep, and
+the lanes reached their 70-minute cap before the end of their transient.
+The characterisation now runs one deck at a time under the sign-off, as in
+the CI run of commit 5bf98ad; the whole CI was not run again after that
+change. In the CI run of commit 5bf98ad the whole sign-off took 118 minutes
+of wall time on 8 cores with the lane's cap at 85 minutes, and the landing
+run of commit 3b34cf1, with the cap at 70, passed in 101 minutes; the
+offset bench's 30 samples come ahead of the lanes in signoff's queue, so
+the lanes start about 30 minutes in. doc/eye_tt.png is the summing
 node of an earlier tt run, drawn by `doc/plots.py`.
 
 ## Training logic and link model
@@ -153,8 +167,8 @@ make test      # the unit tests of the benches, the model and the logic, each en
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
-parallel; 118 minutes of wall time on 8 cores in the CI run of commit
-5bf98ad). `.ci/run` installs what it uses, builds, runs the tests and the
+parallel; 101 minutes of wall time on 8 cores in the landing run of
+commit 3b34cf1). `.ci/run` installs what it uses, builds, runs the tests and the
 whole sign-off.
 
 ## Layout of the repository
