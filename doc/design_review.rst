@@ -408,7 +408,9 @@ memory and clock repairs and stand open here.
      - degrades honesty
      - One line a row: the corner, the figure, the run and the design
        notes' section.
-     - ``signoff/pending``, checked against the CI run of commit 5bf98ad.
+     - ``signoff/pending``, checked against the CI run of commit 78ef6e3;
+       the lane rows at tt, ss_cold and ff_cold against the CI run of
+       commit 5bf98ad, because the later run's lanes reached their cap.
    * - M10
      - Trims sized at four sigma at tt are too narrow hot and for the
        bound of 30 samples.
