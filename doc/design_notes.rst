@@ -2755,7 +2755,7 @@ the four-at-once runs that finish bench model at ss_hot in 26 minutes are
 in Characterisation in parallel runs and at the hot corner.
 
 The lane bench at ss_hot was also started alone with a raised cap on commit
-402a299 (its own worktree, cap 150 minutes, beside the CI run). Its
+42477a5 (its own worktree, cap 150 minutes, beside the CI run). Its
 characterisation took 34 minutes of wall time with four decks at once
 (5,774 CPU seconds over its 16 runs), and the model's lane mode gave
 ctle 15, thresholds ±6 and an error threshold of 11 after 2,737,920 UI of
