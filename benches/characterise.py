@@ -26,7 +26,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from welsor import characterise as ch  # noqa: E402
-from welsor import measure, netlist, rawfile  # noqa: E402
+from welsor import measure, netlist, rawfile, warm  # noqa: E402
 from welsor.codes import dac_lines  # noqa: E402
 
 import lane  # noqa: E402
@@ -71,7 +71,6 @@ RAMP_STEP = 5.0
 RUNS_AT_ONCE = 1
 RUNS_VARIABLE = "WELSOR_CHARACTERISATION_RUNS"
 AC_RUNS = 4
-DC_HOT_RUNS = 6
 POLL_SECONDS = 0.2
 
 
@@ -212,8 +211,8 @@ def dc_points(temperature, sweep=""):
     `sweep` starts its own operating point, because continuing from the last
     point needed gmin stepping there; at 27 C a sweep continues, because a
     fresh start there steps at some inputs. At a hot corner a single point
-    ends a temperature ramp from RAMP_START, and a sweep continues from a
-    first point that gmin stepping finds, as an ac analysis does."""
+    ends a temperature ramp from RAMP_START, and a sweep's first point
+    starts from a ramp's last point (start_warm)."""
     if temperature > 27 and not sweep:
         steps = int(np.ceil((temperature - RAMP_START) / RAMP_STEP))
         return f"dc temp {RAMP_START:g} {temperature:g} {(temperature - RAMP_START) / steps:.6g}"
@@ -338,34 +337,55 @@ def dc_runs(temperature):
     the ctle need not wait for the sweeps. Up to 27 C the sweeps run as one
     deck behind the same operating point, as they always have, because a
     sweep's first point there depends on the analyses before it. At a hot
-    corner they go to several runs, because each starts with gmin stepping."""
+    corner each sweep is a deck of its own, whose sources start at the
+    sweep's codes and first input, so that a ramp of that netlist starts it
+    (start_warm), because a warm start across a change of code fails there.
+    The zero sweep then gives the common mode, because the ramp at zero
+    input needs gmin stepping at its start and one from the sweep's first
+    input does not."""
     sweeps = dc_sweeps()
     if temperature <= 27:
         return [("dc", True, []), ("dc1", True, sweeps)]
-    parts = split(sweeps, DC_HOT_RUNS)
-    return [("dc", True, [])] + [(f"dc{index}", False, part) for index, part in enumerate(parts, 1)]
+    return [(f"dc_{sweep[0]}", sweep[0] == "zero", [sweep]) for sweep in sweeps]
 
 
-def dc_deck(env, unit, operating_point=True, sweeps=None):
+def zero_index(low, step):
+    index = round(-low / step)
+    if index < 0 or abs(low + index * step) > 1e-9:
+        raise ValueError(f"a sweep from {low:g} in steps of {step:g} holds no zero input")
+    return index
+
+
+def dc_deck(env, unit, operating_point=True, sweeps=None, start=None):
+    """The dc deck. `start` (a sweep) sets its codes and first input in the
+    sources themselves, so that a ramp of the netlist ends at that point,
+    and then `operating_point` takes the common mode at the sweep's zero
+    input."""
     vdd = float(env["SIGNOFF_VDD"])
+    codes = {"thr": 0, "trim": 0, "ctle": SHORT_CODE}
+    first = 0.0
+    if start:
+        _, dac, value, first, _, _ = start
+        if dac:
+            codes[dac] = value
     lines = preamble(env, "characterisation dc: trip points, trims and thresholds of the five slicers behind pad, ctle and summer")
     lines += [
         "",
         "* dc-coupled differential drive at the pad through 50 ohm a side",
-        "vdiff pin_p pin_n dc 0",
+        f"vdiff pin_p pin_n dc {first:g}",
         "rin_p pin_p pad_p 50",
         "rin_n pin_n pad_n 50",
         "",
         "vshort short 0 0",
-    ] + [f"vc{k} c{k} 0 {vdd if SHORT_CODE >> k & 1 else 0}" for k in range(4)]
-    lines += code_sources("thr", 0, vdd) + code_sources("trim", 0, vdd)
+    ] + [f"vc{k} c{k} 0 {vdd if codes['ctle'] >> k & 1 else 0}" for k in range(4)]
+    lines += code_sources("thr", codes["thr"], vdd) + code_sources("trim", codes["trim"], vdd)
     lines += [""] + front_end() + [""] + static_taps() + [""] + summer() + [""] + static_clock() + [""] + slicers()
     lines += [""] + idacs(unit)
     vectors = "vs " + " ".join(f"p{s}" for s in SLICERS)
     lets = ["let vs = v(sum_p) - v(sum_n)"] + [f"let p{s} = v({PREAMP[s]}_p) - v({PREAMP[s]}_n)" for s in SLICERS]
     temperature = float(env["SIGNOFF_TEMP"])
     body = []
-    if operating_point:
+    if operating_point and not start:
         body += [
             dc_points(temperature),
             *last_point(temperature),
@@ -373,6 +393,13 @@ def dc_deck(env, unit, operating_point=True, sweeps=None):
             'echo "lin_cm = $&cm"',
         ]
     for name, dac, value, low, high, step in dc_sweeps() if sweeps is None else sweeps:
+        if start:
+            body += [dc_points(temperature, f"vdiff {low:g} {high:g} {step:g}")]
+            body += (["let vl = v(lin_p) - v(lin_n)", "let vs = v(sum_p) - v(sum_n)", f"wrdata dc_{name}.txt vl vs"] if dac == "ctle"
+                     else lets + [f"wrdata dc_{name}.txt {vectors}"])
+            if operating_point:
+                body += [f"let cm = ((v(lin_p) + v(lin_n)) / 2)[{zero_index(low, step)}]", 'echo "lin_cm = $&cm"']
+            continue
         if dac == "ctle":
             body += [f"alter vc{k} dc = {vdd if value >> k & 1 else 0}" for k in range(4)]
             body += [
@@ -599,20 +626,28 @@ class Runs:
             shutil.copy(init, self.folder / ".spiceinit")
         self.env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="ihp-sg13g2")
 
-    def start(self, name, text, outputs=(), first=False):
-        if name in self.logs or name in self.running or any(name == job[0] for job in self.waiting):
+    def start(self, name, text, outputs=(), first=False, after=None):
+        """Asks for a run. `text` may be a function that writes the deck
+        when the run is launched, and `after` names a run that must have
+        ended by then."""
+        if self.known(name):
             raise BenchError(f"a run called {name} was asked for twice")
-        job = (name, text, list(outputs))
+        if after is not None and not self.known(after):
+            raise BenchError(f"{name} waits for {after}, which was never asked for")
+        job = (name, text, list(outputs), after)
         if first:
             self.waiting.insert(0, job)
         else:
             self.waiting.append(job)
         self.advance()
 
+    def known(self, name):
+        return name in self.logs or name in self.running or any(name == job[0] for job in self.waiting)
+
     def wait(self, *names):
         """Logs of the named runs, or of every run asked for if none is named."""
         wanted = list(names) or [job[0] for job in self.waiting] + list(self.running) + list(self.logs)
-        unknown = [name for name in wanted if name not in self.logs and name not in self.running and all(name != job[0] for job in self.waiting)]
+        unknown = [name for name in wanted if not self.known(name)]
         if unknown:
             raise BenchError(f"no run called {', '.join(unknown)}")
         # A slot freed by a run that was waited for stays free until the
@@ -628,13 +663,19 @@ class Runs:
         try:
             for name in list(self.running):
                 self.reap(name)
-            while launch and self.waiting and len(self.running) < self.most:
-                self.launch(*self.waiting.pop(0))
+            while launch and len(self.running) < self.most:
+                ready = [job for job in self.waiting if job[3] is None or job[3] in self.logs]
+                if not ready:
+                    break
+                self.waiting.remove(ready[0])
+                self.launch(*ready[0][:3])
         except BaseException:
             self.stop()
             raise
 
     def launch(self, name, text, outputs):
+        if callable(text):
+            text = text()
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
         (self.folder / f"{name}.sp").write_text(text)
@@ -712,10 +753,20 @@ def reference_code(t, volts):
     return best[0], best[2]
 
 
-def trips(folder, temperature):
+def dc_tables(folder, temperature):
+    """The dc sweeps' tables by name."""
+    sweeps = dc_sweeps()
+    tables = {}
+    for name, dac, *_ in sweeps:
+        columns = ["vl", "vs"] if dac == "ctle" else ["vs"] + [f"p{s}" for s in SLICERS]
+        tables[name] = at_corner(ch.read_table(folder / f"dc_{name}.txt", columns), temperature)
+    return tables
+
+
+def trips(tables):
     found = {}
     for name in ["zero"] + [f"trim{v}" for v in TRIM_CODES] + [f"thr{v}" for v in THRESHOLD_CODES]:
-        table = at_corner(ch.read_table(folder / f"dc_{name}.txt", ["vs"] + [f"p{s}" for s in SLICERS]), temperature)
+        table = tables[name]
         for slicer in SLICERS:
             if name.startswith("thr") and abs(int(name[3:])) not in THRESHOLD_STEPS[slicer]:
                 continue
@@ -753,6 +804,27 @@ def dc_outputs(sweeps):
     return [f"dc_{sweep[0]}.txt" for sweep in sweeps]
 
 
+def start_warm(runs, name, text, outputs, temperature, first=False, ramp=None):
+    """Starts a deck whose analyses begin with their own operating point.
+    At a hot corner a ramp of its netlist runs first (named `ramp`, shared
+    by decks of one netlist) and the deck starts from its last point."""
+    if temperature <= 27:
+        runs.start(name, text, outputs, first)
+        return
+    ramp = ramp or f"{name}_ramp"
+    raw = runs.folder / f"{ramp}.raw"
+    if not runs.known(ramp):
+        runs.start(ramp, warm.ramp_deck(text, RAMP_START, temperature, RAMP_STEP, raw.name), [raw.name], first)
+
+    def warmed():
+        try:
+            return warm.from_raw(text, raw, temperature)
+        except warm.WarmStartError as error:
+            raise BenchError(f"{name}.sp: {error}") from None
+
+    runs.start(name, warmed, outputs, first, after=ramp)
+
+
 def measure_blocks(runs, env, channel, unit):
     """Every deck of the characterisation through `runs`: the ac and dc runs
     side by side, then the summer deck and the chain of timing, h2 and h3
@@ -760,22 +832,35 @@ def measure_blocks(runs, env, channel, unit):
     temperature = float(env["SIGNOFF_TEMP"])
     folder = runs.folder
     dc = dc_runs(temperature)
-    runs.start("dc", dc_deck(env, unit, True, dc[0][2]), dc_outputs(dc[0][2]))
+    common = [name for name, operating_point, _ in dc if operating_point][0]
+    hot = temperature > 27
+    name, operating_point, sweeps = dc[0]
+    if hot:
+        start_warm(runs, name, dc_deck(env, unit, operating_point, sweeps, start=sweeps[0]), dc_outputs(sweeps), temperature)
+    else:
+        runs.start(name, dc_deck(env, unit, operating_point, sweeps), dc_outputs(sweeps))
     parts = split(ac_analyses(), AC_RUNS)
     for index, part in enumerate(parts, 1):
-        runs.start(f"ac{index}", ac_deck(env, channel, part), ac_outputs(part))
+        start_warm(runs, f"ac{index}", ac_deck(env, channel, part), ac_outputs(part), temperature, ramp="ac_ramp")
     for name, operating_point, sweeps in dc[1:]:
-        runs.start(name, dc_deck(env, unit, operating_point, sweeps), dc_outputs(sweeps))
+        if hot:
+            start_warm(runs, name, dc_deck(env, unit, operating_point, sweeps, start=sweeps[0]), dc_outputs(sweeps), temperature)
+        else:
+            runs.start(name, dc_deck(env, unit, operating_point, sweeps), dc_outputs(sweeps))
 
     # common mode for the decks behind the ctle
-    lin_cm = echoed(runs.wait("dc")["dc"], "lin_cm")
+    lin_cm = echoed(runs.wait(common)[common], "lin_cm")
     levels, ladder = timing_pattern()
     stop = TIMING_LEAD + SAMPLE_GUESS + len(levels) * UI
-    runs.start("timing", timing_deck(env, lin_cm, stop), ["timing.raw"], first=True)
+    start_warm(runs, "timing", timing_deck(env, lin_cm, stop), ["timing.raw"], temperature, first=True)
     summer_parts = summer_runs(temperature)
     for name, halves, tap_codes in summer_parts:
         outputs = [f"summer_{half}.txt" for half, _, _ in SUMMER_HALVES] if halves else []
-        runs.start(name, summer_deck(env, lin_cm, halves, tap_codes), outputs, first=True)
+        text = summer_deck(env, lin_cm, halves, tap_codes)
+        if halves:
+            start_warm(runs, name, text, outputs, temperature, first=True)
+        else:
+            runs.start(name, text, outputs, first=True)
 
     # clock path, clock-to-q and sensitivity
     runs.wait("timing")
@@ -796,12 +881,13 @@ def measure_blocks(runs, env, channel, unit):
     bit_instants = np.array([TIMING_LEAD + (mean_even if m % 2 == 0 else mean_odd) + m * UI for m in range(len(LARGE_BITS))])
     tap_stop = TIMING_LEAD + (len(LARGE_BITS) + 3) * UI
     for tap in ("h3", "h2"):
-        runs.start(tap, tap_deck(env, lin_cm, tap_stop, tap, bit_instants, clock_to_q), [f"{tap}.raw"], first=True)
+        start_warm(runs, tap, tap_deck(env, lin_cm, tap_stop, tap, bit_instants, clock_to_q), [f"{tap}.raw"], temperature, first=True)
 
     # static levels
     runs.wait(*(name for name, _, _ in dc))
-    trip = trips(folder, temperature)
-    ctle = at_corner(ch.read_table(folder / "dc_ctle.txt", ["vl", "vs"]), temperature)
+    tables = dc_tables(folder, temperature)
+    trip = trips(tables)
+    ctle = tables["ctle"]
 
     sense = {}
     for slicer in SLICERS:

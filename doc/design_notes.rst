@@ -2764,3 +2764,86 @@ operating point at 125 °C needed gmin stepping (4 lines), and the lane deck
 reached 18.8 ns of 120 ns 63 minutes after it started (44 CPU minutes with
 its operating point) under the CI run's load. It was stopped there, so
 there is no transistor figure at ss_hot.
+
+
+Warm start at the hot corner
+----------------------------
+
+At a hot corner every characterisation deck whose analyses start their own
+operating point (the ac and noise runs, the timing, h2 and h3 transients,
+the summer's halves and the dc sweeps) now starts from a ramp of its own
+netlist. ``welsor/warm.py`` writes the ramp deck (the netlist without its
+``.save`` lines, ``dc temp 10 125 5`` and ``write NAME.raw all``). The deck
+proper then gets a ``.nodeset`` on every circuit node at the ramp's last
+point and ``alter @q...[off]=1`` on every HBT that the ramp's vectors name.
+With ``off`` VBIC starts the junctions at 0 V in the first Newton pass
+instead of at its limit from the untempered IS, the nodesets hold every
+node at the ramp's point until that pass has converged, and Newton then
+finishes from there. Either half alone fails. On the ss_hot ac deck of the
+CI run of commit 78ef6e3 (scratch copy, one ``op``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - start
+     - Newton iterations
+     - CPU s
+     - stepping
+   * - fresh (as before)
+     - 1,670
+     - 57
+     - NaN, dynamic gmin failed, true gmin
+   * - nodesets from the ramp
+     - 1,250
+     - 102
+     - NaN, dynamic gmin
+   * - nodesets and HBTs off
+     - 13
+     - 5 (mostly loading)
+     - none
+
+The warm operating point lies within 5 µV of the gmin-stepped one at the
+summing node and the CTLE output, and the four ac analyses of that deck's
+first run (codes 0 to 3, 77 iterations for all four operating points)
+agree with the CI run's within 1.1e-4 of their peak.
+
+A warm start does not carry across a change of code. With the nodesets of
+the code-0 ramp, the sweep at trim code -31 needed gmin stepping whichever
+nodes were held (all 1,800, all but the idacs', only the top level, all but
+the idacs' and slicers'): 2 to 5 stepping lines and about 3,000 iterations
+each. Two chains were also tried, in which one dc sweep of a chain source
+drives the input and every code line through B sources (``pwl`` of the
+chain), so that ngspice continues from point to point. With each change of
+code spread over 20 points the chain needed true gmin stepping three times
+in its first 200 points. With the codes walked one step at a time over 4
+points each (sign lines alone, at zero magnitude) it needed it three times
+in its first 1,048 of 1,571 points, after 10 minutes. Both were stopped.
+At the hot corner each of the twelve sweeps is therefore a deck of its own,
+whose sources start at the sweep's codes and first input, and whose ramp
+ends at that point. Eleven of the twelve ramps converged with no stepping
+line at 150 to 170 iterations, the warm sweeps at 67 to 78, and the ramp
+for trim code 31 took dynamic gmin stepping at 10 °C (run of bench model at
+ss_hot on the working tree, stopped by the former 30-minute cap in the last
+sweep pair). A ramp at zero input needs gmin stepping at 10 °C (the common
+mode's run, 5 lines and 1,670 iterations), so at the hot corner the common
+mode is taken from the zero sweep at its zero input. Up to 27 °C nothing
+changes: the decks' texts at tt and -40 °C are identical to those of the
+previous commit.
+
+The start stays at 10 °C. On the dc deck a single point converged with no
+stepping at 27, 0, -20 and -40 °C, yet a ramp starting at -40 °C stepped at
+its first point (3,498 iterations against 1,670 from 10 °C), so the start
+is empirical, as Op decks at ss_hot found. The ramps of the timing, h2 and h3
+decks step at 10 °C (3 lines each, 1,200 to 1,500 iterations), which costs
+less than their former fresh starts at 125 °C.
+
+The whole lane keeps its own operating point at 125 °C (about 290 CPU s
+of gmin stepping). A ramp of the lane deck from 10 °C was still in dynamic
+gmin stepping at its first point after 13 minutes, and ramps from -40 and
+27 °C also began with dynamic gmin stepping; all three were stopped.
+
+A DC Newton iteration of the dc deck costs 45 to 65 ms with the machine
+lightly loaded and two to four times that when it is loaded seven deep,
+against about 6 ms for an iteration of the timing deck's transient at the
+same corner (characterisation_runs.txt of the ss_cold lane, this round).
+That is why the hot corner's dc sweeps still dominate its characterisation.

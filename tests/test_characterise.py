@@ -331,17 +331,46 @@ def test_hot_corner_sweeps_continue_at_the_corner():
     assert bench.dc_points(125.0, "vin_p 0 0.25 0.0025") == "dc vin_p 0 0.25 0.0025"
 
 
-def test_dc_runs_split_only_at_a_hot_corner():
+def test_dc_sweeps_run_one_a_deck_only_when_hot():
     sweeps = bench.dc_sweeps()
     assert [name for name, *_ in sweeps] == ["zero", "trim-31", "trim-15", "trim15", "trim31",
                                               "thr-31", "thr-15", "thr-8", "thr8", "thr15", "thr31", "ctle"]
     for temperature in (-40.0, 27.0):
         assert bench.dc_runs(temperature) == [("dc", True, []), ("dc1", True, sweeps)]
     runs = bench.dc_runs(125.0)
-    assert runs[0] == ("dc", True, [])
-    assert [name for name, _, _ in runs[1:]] == [f"dc{k}" for k in range(1, bench.DC_HOT_RUNS + 1)]
-    assert not any(point for _, point, _ in runs[1:])
-    assert [sweep for _, _, part in runs for sweep in part] == sweeps
+    assert runs == [(f"dc_{sweep[0]}", sweep[0] == "zero", [sweep]) for sweep in sweeps]
+    assert runs[0][0] == "dc_zero"
+
+
+def test_a_hot_sweep_deck_starts_its_sources_at_the_sweep():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "125"}
+    unit = {"unit_er": 1e-6, "unit_h1": 2e-6, "unit_trim": 3e-6}
+    sweep = ("trim-15", "trim", -15, -0.3, 0.3, 0.05)
+    text = bench.dc_deck(env, unit, False, [sweep], start=sweep)
+    netlist, control = text.split(".control")
+    assert "vdiff pin_p pin_n dc -0.3" in netlist
+    assert "vtrim_s trim_s 0 1.2" in netlist and "vtrim_t7 trim_t7 0 1.2" in netlist and "vtrim_t8 trim_t8 0 0" in netlist
+    assert "vthr_s thr_s 0 0" in netlist and "vc3 c3 0 1.2" in netlist
+    assert "alter" not in control and "dc vdiff -0.3 0.3 0.05" in control and "wrdata dc_trim-15.txt vs" in control
+    ctle = ("ctle", "ctle", 15, -2.0, 2.0, 0.2)
+    text = bench.dc_deck(env, unit, False, [ctle], start=ctle)
+    assert all(f"vc{k} c{k} 0 1.2" in text for k in range(4)) and "wrdata dc_ctle.txt vl vs" in text
+    assert "lin_cm" not in text
+
+
+def test_the_hot_zero_sweep_gives_the_common_mode_at_zero_input():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "125"}
+    unit = {"unit_er": 1e-6, "unit_h1": 2e-6, "unit_trim": 3e-6}
+    zero = ("zero", None, 0, -0.2, 0.2, 0.04)
+    text = bench.dc_deck(env, unit, True, [zero], start=zero)
+    control = text.split(".control")[1]
+    assert "dc temp" not in control and "let cm = ((v(lin_p) + v(lin_n)) / 2)[5]" in control
+    assert control.index("dc vdiff -0.2 0.2 0.04") < control.index('echo "lin_cm = $&cm"')
+    assert bench.zero_index(-1.0, 0.1) == 10 and bench.zero_index(-0.3, 0.05) == 6
+    with pytest.raises(ValueError):
+        bench.zero_index(-0.25, 0.1)
+    with pytest.raises(ValueError):
+        bench.zero_index(0.1, 0.05)
 
 
 def test_rows_at_the_corner_are_the_ramp_ends():
@@ -496,3 +525,35 @@ def test_runs_at_once_is_one_unless_a_count_is_asked():
     for garbled in ("0", "-2", "four", "2.5", ""):
         with pytest.raises(bench.BenchError):
             bench.runs_at_once({bench.RUNS_VARIABLE: garbled})
+
+
+def test_a_run_after_another_waits_for_it_and_writes_its_deck_late(tmp_path):
+    runs = stand_in_runs(tmp_path, most=2)
+    runs.start("ramp", "sleep 0.3\nwrite ramp.txt\n", ["ramp.txt"])
+    seen = []
+
+    def deck():
+        seen.append((tmp_path / "ramp.txt").is_file())
+        return "write deck.txt\n"
+
+    runs.start("deck", deck, ["deck.txt"], after="ramp")
+    runs.start("other", "write other.txt\n", ["other.txt"])
+    assert set(runs.running) == {"ramp", "other"}
+    runs.wait()
+    assert seen == [True]
+    with pytest.raises(bench.BenchError):
+        runs.start("orphan", "write orphan.txt\n", after="none")
+
+
+def test_start_warm_ramps_once_a_netlist_and_only_when_hot(tmp_path):
+    runs = stand_in_runs(tmp_path, most=1)
+    deck = "title\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    bench.start_warm(runs, "cool", deck, [], 27.0)
+    assert runs.known("cool") and not runs.known("cool_ramp")
+    bench.start_warm(runs, "one", deck, [], 125.0, ramp="shared")
+    bench.start_warm(runs, "two", deck, [], 125.0, ramp="shared")
+    names = [job[0] for job in runs.waiting] + list(runs.running)
+    assert names.count("shared") == 1 and "one_ramp" not in names
+    ramp = [job[1] for job in runs.waiting if job[0] == "shared"]
+    assert ramp and "dc temp 10 125" in ramp[0]
+    runs.stop()
