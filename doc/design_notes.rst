@@ -2847,3 +2847,28 @@ lightly loaded and two to four times that when it is loaded seven deep,
 against about 6 ms for an iteration of the timing deck's transient at the
 same corner (characterisation_runs.txt of the ss_cold lane, this round).
 That is why the hot corner's dc sweeps still dominate its characterisation.
+
+Runs
+   Bench model at ss_hot (``signoff sim signoff/welsor.toml model --corner
+   ss_hot``, working tree of commit c68f69b, machine loaded about six deep)
+   finished in 24.5 minutes of wall time. Its characterisation took 1,416
+   CPU seconds over 38 runs and 48,542 Newton iterations, against 4,500 to
+   5,000 CPU seconds and 162 stepping lines before; it printed 19 stepping
+   lines, from the ramps of the timing, h2 and h3 decks (3 each) and of the
+   sweeps at trim code 31 and at ctle code 15 (5 each), every one at the
+   ramp's 10 °C start. The timing deck (2 ps limit, 31,611 iterations, 235
+   CPU s) and the twelve ramp and sweep pairs (about 50 s a pair, 145 s
+   where the ramp stepped) are most of the rest. The model then gave
+   948,480 UI of settling, an SNR of 29.35 dB, 0 errors over 10^7 bits, a
+   BER estimate below 1e-300 and levels at 36.0 % of full scale. Benches
+   model and model_18db now have a 60-minute cap, because the lanes' cap
+   sets the whole run's time and a model bench runs beside them.
+
+   The whole lane at tt, ss_cold and ff_cold (``signoff sim ... lane``,
+   commit 898f10b, the three corners and bench model side by side, load
+   six to seven) reached the bench's 70-minute cap in each case, after
+   8.5, 11 and 13 minutes of characterisation and model. Their transients
+   had run 61, 58 and 57 CPU minutes without finishing, against 50 to 52
+   CPU minutes for the whole transient in the CI run of commit 5bf98ad. So
+   no lane row has a figure on the present codes, and the lane's cost
+   (design review M4) now blocks every lane row.

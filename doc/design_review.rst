@@ -343,23 +343,22 @@ memory and clock repairs and stand open here.
        operating point and bench model overran its cap.
      - blocked every model row at ss_hot
      - Above 27 °C every op deck and every single DC point of the
-       characterisation ends a temperature ramp. A DC sweep at 125 °C
-       cannot continue from a ramp in ngspice, so each sweep, like each
-       AC, noise and transient analysis, starts once by gmin stepping
-       and then continues. The characterisation runs its decks four at a
-       time.
+       characterisation ends a temperature ramp. Every other deck of the
+       characterisation (ac, noise, transient, each dc sweep at its own
+       codes and first input) starts from a ramp of its own netlist: a
+       nodeset on every node at the ramp's last point and every HBT
+       started off (``welsor/warm.py``).
      - The twelve op decks gave no stepping line at ss_hot and
        op_err_slicer finds its operating point (design notes, Hot corner
        start and characterisation operating points). op_quad steps at the
        ramp's 27 °C start since the quad's start changed (design notes,
-       Quad start against the codes). Run alone with four decks at once,
-       bench model finished at ss_hot in 26 minutes with 162 stepping
-       lines, all from fresh starts at 125 °C, and met its settling,
-       error, SNR, BER and levels rows there (design notes,
-       Characterisation in parallel runs and at the hot corner). Under
-       the sign-off the decks run one at a time (design notes,
-       Characterisation under the sign-off), so bench model, model_18db
-       and lane still reach their caps at ss_hot in CI. Open.
+       Quad start against the codes). Bench model at ss_hot finished in
+       24.5 minutes on commit c68f69b with 1,416 CPU seconds of
+       characterisation and 19 stepping lines, all at ramps' 10 °C starts,
+       and met its settling, error, SNR, BER and levels rows there (design
+       notes, Warm start at the hot corner). The whole lane keeps its own
+       operating point at 125 °C, because a ramp of the lane deck steps
+       longer than that. Open for the lane, whose cost blocks it (M4).
    * - M4
      - The lane cost 9.5 ms an iteration and 76 iterations a bit at
        10 ps, more at 5 ps. The CMOS demultiplexer's 862 MOS cost as much
@@ -376,7 +375,11 @@ memory and clock repairs and stand open here.
        transient took 112,573, 143,306 and 148,654 iterations and 3,001,
        3,091 and 3,145 CPU s at tt, ss_cold and ff_cold on a machine
        loaded eight deep, over the 25 CPU minutes sought at tt, which need
-       13 ms an iteration or less. Open.
+       13 ms an iteration or less. On commit 898f10b, at the present codes,
+       the transients at tt, ss_cold and ff_cold had run about 57 to 61 CPU
+       minutes at a load of six to seven when the bench reached its
+       70-minute cap (design notes, Warm start at the hot corner), so every
+       lane row now waits on this repair. Open.
    * - M5
      - The CTLE and summer give the summing node about 40 mV rms of path
        offset with the short on, against ±47 mV of slicer trim.
