@@ -68,16 +68,16 @@ temperature, so none needs gmin stepping there and op_err_slicer finds its
 operating point (doc/design_notes.rst, Hot corner start and
 characterisation operating points). AC, noise and transient analyses start
 their own operating point, and at 125 °C ngspice starts every VBIC
-junction far forward, so those still step at ss_hot. The characterisation
-that benches model, model_18db and lane run first gives no stepping line at
-ss_cold, 5 at tt and ff_cold (one sweep start in its dc deck). At ss_hot it
-makes 33 fresh starts at 125 °C by gmin stepping (a DC sweep there cannot
-continue from a temperature ramp in ngspice), which cost 4,500 to 5,000 CPU
-seconds. Run alone with four decks at once (`WELSOR_CHARACTERISATION_RUNS=4`)
-bench model finished at ss_hot in 26 minutes and met its rows there except
-model_stepping. Under the sign-off, which gives a bench one core, the decks
-run one at a time, so benches model, model_18db and lane still reach their
-caps at ss_hot (doc/design_notes.rst, Characterisation under the sign-off).
+junction far forward, so those still step at ss_hot where they start cold.
+The characterisation that benches model, model_18db and lane run first
+gives no stepping line at ss_cold, 5 at tt and ff_cold (one sweep start in
+its dc deck). At ss_hot each of its decks starts from a temperature ramp of
+its own netlist, with a nodeset on every node at the ramp's end and every
+HBT started off, and each dc sweep is a deck of its own at its codes
+(`welsor/warm.py`). Bench model then finished at ss_hot in 24.5 minutes
+with 1,416 CPU seconds of characterisation, against 4,500 to 5,000 before,
+and 19 stepping lines from ramps that step at their 10 °C start
+(doc/design_notes.rst, Warm start at the hot corner).
 
 The whole transistor lane runs at a 5 ps step limit, with a bench clock
 without PWL corners and a CMOS demultiplexer of hand-drawn latches (510
