@@ -2872,3 +2872,110 @@ Runs
    CPU minutes for the whole transient in the CI run of commit 5bf98ad. So
    no lane row has a figure on the present codes, and the lane's cost
    (design review M4) now blocks every lane row.
+
+
+Lane cost at the hot corner
+---------------------------
+
+The lane's transient at ss_hot costs no more than at tt or ss_cold. The
+slow ss_hot lane is slow in its operating point, which needs true gmin
+stepping there, and every Newton iteration of that operating point costs
+about a second because of the circuit's 391 nodesets.
+
+Runs
+   The ss_hot deck of the CI run of commit 78ef6e3 was copied to a scratch
+   folder, pointed at the lane netlist and stripline of commit 898f10b (the
+   same circuits), cut to a 6 ns transient at the bench's 5 ps limit, and
+   run with every node saved and ``rusage all``. The tt and ss_cold decks
+   are the same deck with the header's library sections, temperature and
+   supplies swapped, so all three hold the ss_hot codes. They ran two at a
+   time (``ngspice -b lane.sp``, ``num_threads=1``) beside five to seven
+   other ngspice runs on the eight cores.
+
+   =============================  ==========  ==========  ==========
+   figure                         ss_hot      ss_cold     tt
+   =============================  ==========  ==========  ==========
+   operating point                true gmin   one pass    true gmin
+   operating point iterations     1,918       42          1,931
+   operating point CPU s          2,216       43          1,666
+   transient time points          1,362       1,362       1,366
+   rejected time points           0           0           1
+   time points a ns               227         227         228
+   transient iterations           4,877       6,493       5,360
+   iterations a time point        3.58        4.77        3.92
+   transient CPU s                200         227         232
+   transient CPU s a ns           33          38          39
+   =============================  ==========  ==========  ==========
+
+   The operating point's CPU seconds are the total analysis time less the
+   transient analysis time. At ss_hot and tt the operating point printed the
+   NaN line of the temperature limiting function, then dynamic gmin stepping
+   failed and true gmin stepping completed.
+
+Time step
+   No device limits the step at any of the three corners. At ss_hot and
+   ss_cold the step sequences are the same: 1,096 of the 1,361 steps sit at
+   the 5 ps limit, and 264 of the other 265 end within 10 ps after a corner
+   of the transmitter's or the reset's PWL source. tt differs by three
+   points. Iterations a point are lower at ss_hot than at tt.
+
+Operating point
+   A profile of the ss_hot run during true gmin stepping (``perf record``
+   for 25 s) put 97 % of the samples in one loop of ngspice's matrix load.
+   The disassembly matches the nodeset branch of ngspice's CKTload. In
+   every DC iteration in the junction start or fix mode, each node that has
+   a nodeset has its matrix row searched for an element in the column of
+   every node of the circuit. The lane holds 391 nodesets after
+   expansion and 15,059 equations, so each such iteration makes about 5.9
+   million element searches. An operating point iteration cost 1.16 s at
+   ss_hot, 0.86 s at tt and 1.0 s at ss_cold, against 35 to 43 ms for a
+   transient iteration.
+
+   ==========================  =========
+   block                       nodesets
+   ==========================  =========
+   CMOS demultiplexer lanes    112
+   CMOS demultiplexer, rest    74
+   demux_cml splits            60
+   quad                        40
+   idacs                       40
+   error slicer                24
+   summer taps                 14
+   demux_cml, rest             13
+   tap select                  8
+   bias                        6
+   ==========================  =========
+
+   The cost between corners therefore follows the number of operating point
+   iterations, 42 at ss_cold against about 1,900 where true gmin stepping
+   runs. The 290 CPU s of the kit notes (Hot corner start) were measured
+   on an earlier lane. If the run of commit 42477a5 (Characterisation under
+   the sign-off) spent as long in its operating point as this one, its
+   transient reached 18.8 ns in about 7 of its 44 CPU minutes, close to
+   the transient rates measured here. That run's split was not measured.
+
+   The same two decks with every nodeset removed found no operating point
+   at ss_hot or tt: dynamic gmin, true gmin and source stepping all failed
+   within 4.7 CPU minutes and ngspice went on to its transient operating
+   point method (optran), where the runs were stopped. The nodesets are
+   therefore needed as they stand.
+
+   At ss_cold an operating point alone (the deck's transient replaced by
+   ``op``) converged in one pass of 42 iterations and 27.8 s with every
+   nodeset. With the CMOS demultiplexer's 186 nodesets removed it went into
+   dynamic gmin stepping and had not converged after 7.7 CPU minutes, when
+   it was stopped. Those nodesets are what gives the one-pass start there.
+
+Open
+   No mend was made. The cost lies in ngspice's handling of nodesets
+   multiplied by the hot corner's true gmin stepping, not in the
+   transient. At 125 °C no circuit avoids the stepping (kit notes, Hot
+   corner start), so there only fewer nodesets can cut the cost, and the
+   nodesets tried so far cannot go without losing a start elsewhere. At tt
+   a start that converges in one pass, as the quad's former start did (CI
+   run of commit 5bf98ad), would cut it too. Any such change moves the
+   lane's start and needs a whole tt lane to show unchanged decisions,
+   which did not fit in this round. From the figures
+   above, the whole ss_hot lane at this machine load needs about 2,200 CPU s
+   for its operating point and 4,000 CPU s for 120 ns of transient. The full
+   ss_hot lane, ss_cold lane and tt lane were not run.
