@@ -2979,3 +2979,21 @@ Open
    above, the whole ss_hot lane at this machine load needs about 2,200 CPU s
    for its operating point and 4,000 CPU s for 120 ns of transient. The full
    ss_hot lane, ss_cold lane and tt lane were not run.
+
+
+Caps under the sign-off
+-----------------------
+
+A CI run of commit 553e53e (clean clone, empty HOME) was stopped 19
+minutes into the sign-off. By then only 14 of the 30 offset samples had
+started: those that finished took 2 to 9 minutes, while samples 2 to 5 were
+still in their static trip-point runs after 19 minutes, as in the CI run of
+commit 78ef6e3, where 13 samples reached the 30-minute cap. The lanes come
+behind the samples in the queue, so with the lanes' 70-minute cap the run
+would have ended well past two hours. Since the lane's transient alone ran
+over 57 CPU minutes at tt, ss_cold and ff_cold with the machine loaded seven
+deep (Warm start at the hot corner, Runs), no cap that keeps the whole run
+within 100 minutes lets a lane finish until its cost comes down (design
+review M4). The lane's cap is now 50 minutes and an offset sample's 10, so
+the lanes start about 25 minutes in and the run ends near 90 minutes. Both
+benches' rows are in the pending list with these reasons.
