@@ -98,17 +98,17 @@ Each lane ran on a machine loaded eight deep, at the model's codes of that
 round (ctle 10, thresholds ±1). The model's lane mode now trains until the
 codes have stayed within 2 LSB for 2,000,000 UI and hands the lane ctle 15
 and thresholds ±6 to ±8 (doc/design_notes.rst, Settling in track and the
-CTLE vote). In the CI run of commit 78ef6e3 the lanes' operating points at
-these codes converged in one pass at tt, ss_cold and ff_cold, but every
-characterisation ran four decks at once, the machine ran 15 to 18 deep, and
-the lanes reached their 70-minute cap before the end of their transient.
-The characterisation now runs one deck at a time under the sign-off, as in
-the CI run of commit 5bf98ad; the whole CI was not run again after that
-change. In the CI run of commit 5bf98ad the whole sign-off took 118 minutes
-of wall time on 8 cores with the lane's cap at 85 minutes, and the landing
-run of commit 3b34cf1, with the cap at 70, passed in 101 minutes; the
-offset bench's 30 samples come ahead of the lanes in signoff's queue, so
-the lanes start about 30 minutes in. doc/eye_tt.png is the summing
+CTLE vote). At these codes the transients at tt, ss_cold and ff_cold had
+run 57 to 61 CPU minutes without finishing when the bench reached a
+70-minute cap (runs of commit 898f10b, machine loaded seven deep). A
+transient iteration of the lane costs 35 to 43 ms at that load, against
+about 9.5 ms with two runs at once, and at ss_hot the lane's own operating
+point takes about 37 CPU minutes of gmin stepping (doc/design_notes.rst,
+Lane cost at the hot corner). The whole sign-off must end within 100
+minutes, and the lanes start about half an hour in, behind the offset
+samples, so the lane's cap is 50 minutes and an offset sample's 10. No lane
+row has a figure on the present codes until the lane's cost comes down
+(doc/design_review.rst, M4). CI_RUN_SENTENCE doc/eye_tt.png is the summing
 node of an earlier tt run, drawn by `doc/plots.py`.
 
 ## Training logic and link model
