@@ -2997,3 +2997,17 @@ within 100 minutes lets a lane finish until its cost comes down (design
 review M4). The lane's cap is now 50 minutes and an offset sample's 10, so
 the lanes start about 25 minutes in and the run ends near 90 minutes. Both
 benches' rows are in the pending list with these reasons.
+
+The CI run of commit e3582f2 (clean clone, empty HOME, ``.ci/run``) ended
+SIGNOFF OPEN in 112.5 minutes: make test passed, the sign-off's spec check
+took 6,422 s and its faults 199 s. The offset samples took the first 35
+minutes of the queue (22 reached the 10-minute cap, 2 found no static trip
+point, 6 gave 9.5 mV). The lanes started 32 to 37 minutes in and all four
+reached their 50-minute cap, and the review benches queued behind them
+set the end. Benches model and model_18db finished at every corner, at
+ss_hot with the figures of Warm start at the hot corner. The lane's cap is
+now 30 minutes and an offset sample's 6. That moves no row between met and
+unmet, because in that run no lane finished and no offset sample that
+took over 6 minutes gave a figure below the staircase's edge, and it brings
+the run's estimated end to about 95 minutes. That estimate was not checked
+by a whole run.
