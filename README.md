@@ -21,9 +21,10 @@ cki_p/n ─ clk_buf ─ ckq to quad and err_slicer, ckx to tap_select and demux_
 Every figure below comes from the transistor schematics with estimated wire
 loads (cparasitic), run through `signoff` at the corner named; nothing is
 extracted from layout yet. Unless the last column says otherwise, a figure
-comes from the CI run of commit 5bf98ad on a clean clone (`.ci/run`, 8
-cores); the model's rows come from the CI run of commit 78ef6e3, in which
-the lanes reached their cap (see below). Figures from the link model say so. A run of about a thousand bits
+comes from the CI run of commit e3582f2 on a clean clone (`.ci/run`, 8
+cores). No lane finished in that run (see below), so the lane's figures
+are the last ones, from the CI run of commit 5bf98ad at the model's former
+codes. Figures from the link model say so. A run of about a thousand bits
 proves no low error rate: the bit counts say how many bits were simulated.
 Every row that is not met is listed in `signoff/pending`, which CI prints.
 
@@ -41,18 +42,18 @@ Every row that is not met is listed in `signoff/pending`, which CI prints.
 | spread of the five capture instants | 2 ps or less | 4.60 ps | 6.60 ps | 5.17 ps | 2.95 ps | bench timing_sweep at 2 ps |
 | strobe swept over 0.7 ns either way: index changes, runts | 0, 0 | | | 0, 0 | 0, 0 | bench strobe_sweep |
 | CMOS demultiplexer capture setup / hold | 150 ps or more | 431 / 325 ps | 419 / 323 ps | 520 / 231 ps | 422 / 338 ps | bench cmos_timing |
-| residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | 24 of 30 samples give a figure, 7.5 to 9.5 mV; 6 find no static trip point | | | | bench offset |
-| PRBS-7 bit errors on transistors | 0 over 1,000 bits | 0 over 1,000 of 1,100 | stops at its cap | 0 over 1,000 of 1,100 | 0 over 1,000 of 1,100 | bench lane |
-| conditioned eye at the summing node | 40 mV, 0.35 UI or more | 322 mV, 0.83 UI | stops at its cap | 417 mV, 0.79 UI | 397 mV, 0.80 UI | bench lane |
-| model's eye against the lane's, same codes and bits | 20 % or less | 4.52 % | stops at its cap | 3.97 % | 5.05 % | bench lane |
-| energy per bit | 18 pJ or less at tt | 15.29 pJ | | 13.82 pJ | 16.78 pJ | bench lane |
-| energy per bit (stretch) | 9 pJ or less at tt | 15.29 pJ | | | | bench lane |
-| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | stops at its cap | 0 | 0 | bench model; at ss_hot 0 in a run alone with four decks at once (commit 510ca75) |
-| model: SNR at the data slicer | 19.5 dB or more | 29.18 dB | stops at its cap | 30.98 dB | 27.86 dB | bench model; 27.05 dB at ss_hot run alone (510ca75) |
-| model: estimated BER | 1e-12 or lower | below 1e-300 | stops at its cap | below 1e-300 | below 1e-300 | bench model, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
-| model: settling from reset | 2,000,000 UI or less | 633,088 UI | stops at its cap | 709,376 UI | 643,584 UI | bench model; 814,080 UI at ss_hot run alone (510ca75) |
-| model: worst level against its DAC's full scale | 80 % or less | 39.2 % | stops at its cap | 34.8 % | 43.2 % | bench model |
-| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | stops at its cap | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db; 0 at ss_hot run alone (99283ff) |
+| residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | 6 of 30 samples give 9.5 mV (the staircase's edge); 2 find no static trip point, 22 reach the bench's cap | | | | bench offset |
+| PRBS-7 bit errors on transistors | 0 over 1,000 bits | 0 over 1,000 of 1,100 | stops at its cap | 0 over 1,000 of 1,100 | 0 over 1,000 of 1,100 | bench lane, CI run of 5bf98ad; every lane stops at its cap in that of e3582f2 |
+| conditioned eye at the summing node | 40 mV, 0.35 UI or more | 322 mV, 0.83 UI | stops at its cap | 417 mV, 0.79 UI | 397 mV, 0.80 UI | bench lane, CI run of 5bf98ad |
+| model's eye against the lane's, same codes and bits | 20 % or less | 4.52 % | stops at its cap | 3.97 % | 5.05 % | bench lane, CI run of 5bf98ad |
+| energy per bit | 18 pJ or less at tt | 15.29 pJ | | 13.82 pJ | 16.78 pJ | bench lane, CI run of 5bf98ad |
+| energy per bit (stretch) | 9 pJ or less at tt | 15.29 pJ | | | | bench lane, CI run of 5bf98ad |
+| model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | 0 | 0 | 0 | bench model |
+| model: SNR at the data slicer | 19.5 dB or more | 29.18 dB | 29.35 dB | 30.98 dB | 27.86 dB | bench model |
+| model: estimated BER | 1e-12 or lower | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | bench model, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
+| model: settling from reset | 2,000,000 UI or less | 633,088 UI | 948,480 UI | 709,376 UI | 643,584 UI | bench model |
+| model: worst level against its DAC's full scale | 80 % or less | 39.2 % | 36.0 % | 34.8 % | 43.2 % | bench model |
+| model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | 0 over 10,000,000 | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db |
 
 Energy by block at tt (pJ/bit, the compared bits of the tt lane): quad 5.31,
 demux_cml 3.00, ctle 1.78, clk_buf 1.41, err_slicer 1.22, c2mos (ten) 1.11,
@@ -108,7 +109,10 @@ Lane cost at the hot corner). The whole sign-off must end within 100
 minutes, and the lanes start about half an hour in, behind the offset
 samples, so the lane's cap is 50 minutes and an offset sample's 10. No lane
 row has a figure on the present codes until the lane's cost comes down
-(doc/design_review.rst, M4). CI_RUN_SENTENCE doc/eye_tt.png is the summing
+(doc/design_review.rst, M4). In the CI run of commit e3582f2 the whole `.ci/run` took 112.5 minutes
+on 8 cores with the lane's cap at 50 minutes and an offset sample's at 10,
+and the caps are now 30 and 6 (doc/design_notes.rst, Caps under the
+sign-off); no whole run has been made with them. doc/eye_tt.png is the summing
 node of an earlier tt run, drawn by `doc/plots.py`.
 
 ## Training logic and link model
@@ -167,8 +171,8 @@ make test      # the unit tests of the benches, the model and the logic, each en
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
-parallel; 101 minutes of wall time on 8 cores in the landing run of
-commit 3b34cf1). `.ci/run` installs what it uses, builds, runs the tests and the
+parallel; 110 minutes of wall time on 8 cores in the CI run of commit
+e3582f2, before the lane's and the offset sample's caps were cut). `.ci/run` installs what it uses, builds, runs the tests and the
 whole sign-off.
 
 ## Layout of the repository
