@@ -411,9 +411,9 @@ memory and clock repairs and stand open here.
      - degrades honesty
      - One line a row: the corner, the figure, the run and the design
        notes' section.
-     - ``signoff/pending``, checked against the CI run of commit 78ef6e3;
-       the lane rows at tt, ss_cold and ff_cold against the CI run of
-       commit 5bf98ad, because the later run's lanes reached their cap.
+     - ``signoff/pending``, checked against the CI run of commit e3582f2;
+       the lane rows' last figures are those of the CI run of commit
+       5bf98ad, because no lane finished in the later runs.
    * - M10
      - Trims sized at four sigma at tt are too narrow hot and for the
        bound of 30 samples.
