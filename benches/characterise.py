@@ -833,20 +833,19 @@ def measure_blocks(runs, env, channel, unit):
     folder = runs.folder
     dc = dc_runs(temperature)
     common = [name for name, operating_point, _ in dc if operating_point][0]
-    hot = temperature > 27
-    name, operating_point, sweeps = dc[0]
-    if hot:
-        start_warm(runs, name, dc_deck(env, unit, operating_point, sweeps, start=sweeps[0]), dc_outputs(sweeps), temperature)
-    else:
-        runs.start(name, dc_deck(env, unit, operating_point, sweeps), dc_outputs(sweeps))
-    parts = split(ac_analyses(), AC_RUNS)
-    for index, part in enumerate(parts, 1):
-        start_warm(runs, f"ac{index}", ac_deck(env, channel, part), ac_outputs(part), temperature, ramp="ac_ramp")
-    for name, operating_point, sweeps in dc[1:]:
-        if hot:
+
+    def start_dc(name, operating_point, sweeps):
+        if temperature > 27:
             start_warm(runs, name, dc_deck(env, unit, operating_point, sweeps, start=sweeps[0]), dc_outputs(sweeps), temperature)
         else:
             runs.start(name, dc_deck(env, unit, operating_point, sweeps), dc_outputs(sweeps))
+
+    start_dc(*dc[0])
+    parts = split(ac_analyses(), AC_RUNS)
+    for index, part in enumerate(parts, 1):
+        start_warm(runs, f"ac{index}", ac_deck(env, channel, part), ac_outputs(part), temperature, ramp="ac_ramp")
+    for run in dc[1:]:
+        start_dc(*run)
 
     # common mode for the decks behind the ctle
     lin_cm = echoed(runs.wait(common)[common], "lin_cm")
