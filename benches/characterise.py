@@ -952,21 +952,21 @@ def write_run_table(path, runs):
     path.write_text("\n".join(rows) + "\n")
 
 
-def runs_at_once(environ=os.environ):
-    text = environ.get(RUNS_VARIABLE, str(RUNS_AT_ONCE)).strip()
+def runs_at_once(environ=os.environ, default=RUNS_AT_ONCE):
+    text = environ.get(RUNS_VARIABLE, str(default)).strip()
     if not text.isdigit() or int(text) < 1:
         raise BenchError(f"{RUNS_VARIABLE} must be a count of one or more, not {text!r}")
     return int(text)
 
 
-def main_characterise(channel, output):
+def main_characterise(channel, output, most=RUNS_AT_ONCE):
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = environment()
     corner = env["SIGNOFF_CORNER"]
     folder = Path(env["SIGNOFF_DIR"])
     unit = units()
     figures = {}
-    runs = Runs(folder, most=runs_at_once())
+    runs = Runs(folder, most=runs_at_once(default=most))
     # a bench stopped at its cap must not leave its ngspice runs behind
     signal.signal(signal.SIGTERM, lambda *_: sys.exit("characterisation stopped"))
     try:

@@ -32,6 +32,9 @@ BIT_RATE = 1 / UI
 # 1,000 are compared after 100 settling bits. The lane costs about 2.2 CPU
 # seconds a bit at tt, so every bit over that costs CI time.
 SENT_BITS = 1100
+# The lanes are the sign-off's longest benches, so their characterisation
+# runs two decks at once (the timing chain beside the dc sweeps).
+CHARACTERISATION_RUNS = 2
 SETTLE_BITS = 100
 PERIOD = 127
 START = 1.0e-9
@@ -100,6 +103,14 @@ def pwl(name, node_p, node_n, points, scale=1.0):
     return f"{name} {node_p} {node_n} pwl({text})"
 
 
+def pwl_of_time(name, node_p, node_n, points, scale=1.0):
+    """B source with the same PWL wave. A pwl source sets a breakpoint at
+    every corner and ngspice then cuts its next step to a tenth, while the
+    pwl function of a B source sets none."""
+    text = ", ".join(f"{t:.4e}, {scale * v:.5f}" for t, v in points)
+    return f"{name} {node_p} {node_n} v = pwl(time, {text})"
+
+
 def deck(env, codes, phase, bits, stop, channel="14db"):
     vdd = float(env["SIGNOFF_VDD"])
     lines = [
@@ -123,8 +134,8 @@ def deck(env, codes, phase, bits, stop, channel="14db"):
         f"vrst rst_n 0 pwl(0 0 {START / 2:.3e} 0 {START / 2 + 50e-12:.3e} {{vdd}})",
         "",
         "* transmitter and channel",
-        pwl("vtx_p", "src_p", "0", transmitter(bits, START)),
-        pwl("vtx_n", "src_n", "0", transmitter(bits, START), scale=-1.0),
+        pwl_of_time("btx_p", "src_p", "0", transmitter(bits, START)),
+        pwl_of_time("btx_n", "src_n", "0", transmitter(bits, START), scale=-1.0),
         "rtx_p src_p txo_p 50",
         "rtx_n src_n txo_n 50",
         "ctx_p txo_p tx_p 10n",
@@ -243,7 +254,7 @@ def train_model(folder, channel="14db"):
     """Characterisation at the corner and the link model trained on it:
     the characterisation's figures, the model's output and its codes."""
     characterisation = folder / "characterisation.json"
-    figures = characterise.main_characterise(channel, characterisation)
+    figures = characterise.main_characterise(channel, characterisation, most=CHARACTERISATION_RUNS)
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = model.run_model(folder, characterisation, "--lane", str(SENT_BITS), str(SETTLE_BITS), log="model_lane.log")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

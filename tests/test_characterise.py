@@ -527,6 +527,12 @@ def test_runs_at_once_is_one_unless_a_count_is_asked():
             bench.runs_at_once({bench.RUNS_VARIABLE: garbled})
 
 
+def test_a_bench_sets_its_own_count_and_the_variable_still_wins():
+    assert bench.runs_at_once({}, default=2) == 2
+    assert bench.runs_at_once({bench.RUNS_VARIABLE: "3"}, default=2) == 3
+    assert bench.runs_at_once({bench.RUNS_VARIABLE: "1"}, default=2) == 1
+
+
 def test_a_run_after_another_waits_for_it_and_writes_its_deck_late(tmp_path):
     runs = stand_in_runs(tmp_path, most=2)
     runs.start("ramp", "sleep 0.3\nwrite ramp.txt\n", ["ramp.txt"])

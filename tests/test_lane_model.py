@@ -147,6 +147,26 @@ def test_lane_deck_takes_the_codes_and_phase():
     assert f"sin(pi*(time-{lane.START + 70e-12:.6e})" not in text
     assert "xlane pad_p pad_n cki_p cki_n iref rst_n 0\n+ 0 code_high code_high code_high\n+ 0 0 code_high\n" in text
 
+    assert "vtx_p" not in text
+
+
+def test_transmitter_is_a_b_source_with_the_same_wave():
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2"}
+    bits = lane.prbs(7, 127)
+    text, _ = lane.deck(env, model_output.codes(model_text()), 80e-12, bits, 3e-9)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("btx_")}
+    assert sorted(lines) == ["btx_n", "btx_p"]
+    assert lines["btx_p"].startswith("btx_p src_p 0 v = pwl(time, ")
+    values = [float(word) for word in lines["btx_p"].split("pwl(time, ")[1].rstrip(")").split(", ")]
+    points = lane.transmitter(bits, lane.START)
+    assert values[0::2] == pytest.approx([t for t, _ in points], abs=1e-15)
+    assert values[1::2] == pytest.approx([v for _, v in points], abs=1e-5)
+    negative = [float(word) for word in lines["btx_n"].split("pwl(time, ")[1].rstrip(")").split(", ")]
+    assert negative[1::2] == pytest.approx([-v for v in values[1::2]])
+    # the first bit's level is half the swing, with the sign of the bit
+    first = next(v for t, v in points if t > lane.START)
+    assert first == pytest.approx(lane.SWING / 2 * (1 if bits[0] else -1))
+
 
 # the model's lane training
 
