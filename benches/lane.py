@@ -254,9 +254,16 @@ def train_model(folder, channel="14db"):
     """Characterisation at the corner and the link model trained on it:
     the characterisation's figures, the model's output and its codes."""
     characterisation = folder / "characterisation.json"
-    figures = characterise.main_characterise(channel, characterisation, most=CHARACTERISATION_RUNS)
+    # the model builds while the blocks are characterised
+    build = model.start_build(folder)
+    try:
+        figures = characterise.main_characterise(channel, characterisation, most=CHARACTERISATION_RUNS)
+    except BaseException:
+        build.kill()
+        build.wait()
+        raise
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = model.run_model(folder, characterisation, "--lane", str(SENT_BITS), str(SETTLE_BITS), log="model_lane.log")
+    text = model.run_model(folder, characterisation, "--lane", str(SENT_BITS), str(SETTLE_BITS), log="model_lane.log", build=build)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["model_cpu_seconds"] = usage.ru_utime + usage.ru_stime - started.ru_utime - started.ru_stime
     with open(characterisation) as handle:

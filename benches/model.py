@@ -28,14 +28,28 @@ class BenchError(Exception):
     pass
 
 
-def run_model(folder, characterisation, *arguments, log="model.log"):
-    build = folder / "model_build"
-    result = subprocess.run(["make", "-s", "-C", str(ROOT / "model" / "bench"), f"BUILD={build}"],
+def start_build(folder):
+    """The model bench's build in the background, logged to model_build.log."""
+    log = open(folder / "model_build.log", "w")
+    try:
+        return subprocess.Popen(["make", "-s", "-C", str(ROOT / "model" / "bench"), f"BUILD={folder / 'model_build'}"],
+                                stdout=log, stderr=subprocess.STDOUT)
+    finally:
+        log.close()
+
+
+def finish_build(folder, process):
+    if process.wait() != 0:
+        text = (folder / "model_build.log").read_text(errors="replace")
+        raise BenchError(f"the model bench did not build (make exit {process.returncode})\n{text[-2000:]}")
+
+
+def run_model(folder, characterisation, *arguments, log="model.log", build=None):
+    """Runs the model bench on a characterisation, after the build that
+    start_build began, or after a build of its own."""
+    finish_build(folder, build if build is not None else start_build(folder))
+    result = subprocess.run([str(folder / "model_build" / "model_bench"), str(characterisation), str(SEED), *arguments],
                             capture_output=True, text=True)
-    (folder / "model_build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"the model bench did not build (make exit {result.returncode})\n{result.stderr[-2000:]}")
-    result = subprocess.run([str(build / "model_bench"), str(characterisation), str(SEED), *arguments], capture_output=True, text=True)
     (folder / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model exited {result.returncode}\n{result.stderr[-2000:]}")

@@ -195,3 +195,15 @@ def test_lane_reads_how_long_the_model_trained():
 def test_lane_refuses_a_missing_or_short_training(text):
     with pytest.raises(model_output.ModelOutputError):
         lane.model_figures(text)
+
+
+# the model's build beside the characterisation
+
+def test_a_finished_build_passes_and_a_failed_one_fails(tmp_path):
+    import subprocess
+
+    import model
+    (tmp_path / "model_build.log").write_text("model_bench.cpp:1: error: no such file\n")
+    model.finish_build(tmp_path, subprocess.Popen(["true"]))
+    with pytest.raises(model.BenchError, match="no such file"):
+        model.finish_build(tmp_path, subprocess.Popen(["false"]))
