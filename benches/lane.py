@@ -69,7 +69,7 @@ def lane_netlist():
 def transmitter(bits, start):
     """PWL points of one side's open-circuit voltage: the pattern's mean over
     its whole periods until `start`, then the bits with linear edges (20 to
-    80 % in 30 ps)."""
+    80 % in 30 ps), ending on a flat segment at the end of the last bit."""
     amplitude = SWING / 2
     levels = amplitude * (2.0 * bits - 1)
     mean = levels[:PERIOD * (len(levels) // PERIOD)].mean()
@@ -81,6 +81,9 @@ def transmitter(bits, start):
             points.append((edge - EDGE / 2, previous))
             points.append((edge + EDGE / 2, level))
         previous = level
+    # the pwl function of a B source carries its last segment on past its
+    # last point, so the wave must end flat
+    points.append((start + len(levels) * UI, previous))
     return points
 
 

@@ -168,6 +168,17 @@ def test_transmitter_is_a_b_source_with_the_same_wave():
     assert first == pytest.approx(lane.SWING / 2 * (1 if bits[0] else -1))
 
 
+@pytest.mark.parametrize("last", [0, 1])
+def test_transmitter_ends_flat_after_an_edge_in_its_last_bit(last):
+    bits = lane.np.concatenate([lane.prbs(7, 127), [1 - last, last]]).astype(lane.np.uint8)
+    points = lane.transmitter(bits, lane.START)
+    (t1, v1), (t2, v2) = points[-2], points[-1]
+    assert v1 == v2 == pytest.approx(lane.SWING / 2 * (1 if last else -1))
+    assert t2 == pytest.approx(lane.START + 129 * lane.UI)
+    assert t1 < t2
+    assert all(b[0] > a[0] for a, b in zip(points, points[1:]))
+
+
 # the model's lane training
 
 LANE_OUTPUT = """training: state track, failure code 0, trained for 2209280 UI
