@@ -3011,3 +3011,86 @@ unmet, because in that run no lane finished and no offset sample that
 took over 6 minutes gave a figure below the staircase's edge, and it brings
 the run's estimated end to about 95 minutes. That estimate was not checked
 by a whole run.
+
+
+Lane iterations at the cold corners
+-----------------------------------
+
+At ss_cold the lane's transient takes about one Newton iteration a time
+point more than at tt, on the same time points. The extra lies in the CML
+front end (pad, CTLE, summer, quad, tap select, error slicer and clock
+buffer), not in the CMOS demultiplexer. With the front end as stand-ins
+at both corners the ss_cold lane needs fewer iterations a point than tt,
+while the back end, the idacs and the bias stay at transistor level. The slicers (quad,
+tap select and error slicer) carry about a third of the extra. The rest was
+not placed by these runs.
+
+Runs
+   Every run is the tt or the ss_cold lane deck that ``signoff sim`` wrote
+   for commit e22aff7 (bench lane), with its header and cells copied to a
+   scratch folder, the transient cut to 10 ns at the bench's 5 ps limit and
+   the waveform write removed. The decks include the lane netlist and
+   stripline of commit fab02b5, which hold the same circuits. In the table,
+   codes names the deck a run was made from (its codes and clock phase from
+   that corner's model run) and corner names the header. A stand-in run
+   replaces the named blocks' top subcircuits in the deck's cells with those
+   of the stand-in netlist (``tests/standins/blocks.sp``, read through
+   ``mix.py``) and keeps the rest of the cells, the kit cells among them,
+   as the sign-off wrote them. Time points include the rejected ones, and
+   CPU s is ngspice's total analysis time. The runs went two at a time
+   (``ngspice -b``, ``num_threads=1``) beside two or three other lane runs
+   on the eight cores. Every operating point but one converged in one pass
+   of 28 to 65 iterations.
+
+   ==================================  ========  ========  ===========  ==========  ==========  ======
+   deck, blocks as stand-ins           corner    codes     time points  iterations  a point     CPU s
+   ==================================  ========  ========  ===========  ==========  ==========  ======
+   whole lane                          tt        tt        2,015        8,338       4.14        311
+   whole lane                          ss_cold   ss_cold   2,015        10,508      5.21        379
+   whole lane                          ss_cold   tt        2,015        10,415      5.17        336
+   CMOS demultiplexer                  ss_cold   ss_cold   2,044        10,539      5.16        258
+   idacs                               ss_cold   ss_cold   2,015        10,524      5.22        325
+   pad, CTLE, summer                   ss_cold   ss_cold   2,015        10,458      5.19        335
+   quad                                ss_cold   ss_cold   2,139        10,367      4.85        273
+   demux_cml, c2mos, CMOS demux.       ss_cold   ss_cold   2,500        12,190      4.88        193
+   quad, tap select, error slicer      tt        tt        2,624        9,247       3.52        216
+   quad, tap select, error slicer      ss_cold   ss_cold   2,614        11,074      4.24        306
+   front end                           tt        tt        2,654        13,190      4.97        288
+   front end                           ss_cold   ss_cold   2,447        11,268      4.60        257
+   ==================================  ========  ========  ===========  ==========  ==========  ======
+
+   The stand-ins' digital events add breakpoints, so a stand-in run has
+   more time points than the whole lane (148 of the 2,500 were rejected
+   with the back end as stand-ins, 46 and 21 with the front end). Corners
+   are therefore compared only between runs with the same stand-ins.
+
+Findings
+   The corner, not the codes, sets the cost. The ss_cold header on the tt
+   deck takes 5.17 iterations a point against 5.21 with ss_cold's own codes.
+   Over 10 ns the ss_cold lane takes 26 % more iterations than tt, as the
+   whole lanes do.
+
+   A time point ends only when every node has converged, so replacing a
+   block that converges no slower than the rest changes nothing. The runs
+   that change nothing at ss_cold (the CMOS demultiplexer, the idacs, and
+   the pad, CTLE and summer) therefore show that none of these alone holds
+   the extra iterations, not that they add none. The front-end pair decides
+   it. Without the front end, ss_cold takes 7 % fewer iterations a point
+   than tt with the back end, idacs and bias at transistor level, so the
+   CMOS demultiplexer and its kit cells add no extra iterations at -40 °C.
+   With the slicers as stand-ins the gap between the corners falls from
+   1.07 to 0.72 iterations a point (26 % to 20 %), and the quad alone takes
+   0.36 off at ss_cold. The iteration costs about 33 ms on the whole lane
+   at both corners.
+
+Open
+   The remaining two thirds of the extra lie in the front end outside the
+   slicers, in the clock buffer or in the linear front end together with the
+   slicers. These runs do not separate them. A deck with the pad, CTLE and
+   summer and the clock buffer as stand-ins needed dynamic gmin stepping at
+   ss_cold and was stopped in it, so the clock buffer was not measured
+   alone. The next pair would be the front end less the clock buffer at both
+   corners. The tt runs with the CMOS demultiplexer, the idacs, the pad,
+   CTLE and summer, the quad or the back end as stand-ins were not made. No
+   ff_cold deck was run, and no separate deck of the CMOS demultiplexer's
+   kit cells, because that block adds no extra iterations.
