@@ -3094,3 +3094,135 @@ Open
    CTLE and summer, the quad or the back end as stand-ins were not made. No
    ff_cold deck was run, and no separate deck of the CMOS demultiplexer's
    kit cells, because that block adds no extra iterations.
+
+
+Lane cost on the sign-off machine
+---------------------------------
+
+An iteration of the whole lane costs 33 to 44 ms on the machines that run
+the sign-off, whether they are loaded or not. The 9.5 ms of the kit notes
+(Cost of a transient) was measured on another machine and an earlier lane,
+and the 35 to 43 ms seen under the sign-off's load (Lane cost at the hot
+corner) are not the load's.
+
+Cost of an iteration
+   The tt lane deck of the CI run of commit e3582f2, cut to 3 ns with its
+   ``.save`` and ``write`` lines removed, ran alone on an idle machine
+   (load below 1, no steal time in vmstat). Its operating point took 65
+   iterations in about 54 s, and its transient 2,391 iterations over 663
+   time points in 104.3 s, 43.6 ms an iteration. ngspice's accounting
+   splits the transient into loading 66.9 s (28.0 ms an iteration),
+   factoring 20.5 s (8.6 ms) and solving 10.1 s (4.2 ms) for 15,059
+   equations. A profile of the transient alone (``perf record`` at 499 Hz,
+   started after the operating point) puts 27 % in PSP's OSDI code (its
+   evaluation 22.6 %), 10 % in libm's pow, exp and log, most of them
+   PSP's, 2.4 % in r3_cmc and 58 % in the ngspice binary, which is stripped
+   and was not split further.
+
+Transmitter
+   Each corner of a PWL source is a breakpoint, and after a breakpoint
+   ngspice cuts its step to a tenth. The lane's transmitter had a corner
+   at both ends of every data edge. It is now a B source whose value is
+   the pwl function of time over the same points, which sets no
+   breakpoint. Two copies of that deck run side by side for 12 ns (110
+   bits), one with each source, gave:
+
+   ==========================================  ==========  ==========
+   figure                                      PWL source  B source
+   ==========================================  ==========  ==========
+   time points                                 2,751       2,415
+   Newton iterations                           11,026      10,087
+   transient CPU s                             459         415
+   ms an iteration                             41.6        41.2
+   pad voltage, largest difference                         0.24 mV
+   summing node, largest difference                        1.39 mV
+   summing node, rms difference                            0.34 mV
+   CMOS output edges (q0 to q31, ck312)        44          44
+   largest edge shift                                      0.07 ps
+   ==========================================  ==========  ==========
+
+   Neither rejected a time point. The summing node's rms over those 11 ns
+   is 191 mV, and the differences are a fraction of those between the 5 ps
+   and 2.5 ps limits (Lane step and cost).
+
+Characterisation and model ahead of the transient
+   In the CI run of commit e3582f2 the tt lane bench wrote its lane deck
+   12.3 minutes after it started, because its characterisation ran one
+   deck at a time. The lane bench now runs two at a time (the timing deck
+   and its tap decks beside the ac, summer and dc decks) and builds the
+   link model while the blocks are characterised. Bench model and
+   model_18db still run one deck at a time.
+
+Whole lane at tt
+   The lane bench at tt on commit e22aff7 (``signoff sim signoff/welsor.toml
+   lane --corner tt`` in a scratch worktree whose cap was raised to 150
+   minutes, beside two other lanes and a study, load about five) wrote its
+   lane deck 5.2 minutes after it started and ended after 68.6 minutes:
+
+   ====================================  ==============================
+   figure                                tt, commit e22aff7
+   ====================================  ==============================
+   codes                                 ctle 15, h2 3, h3 3, thresholds
+                                         ±8, error threshold 12
+   bit errors                            0 over 1,000 of 1,100
+   conditioned eye at the summing node   416.6 mV, 0.805 UI
+   model's eye, same bits                439.8 mV, 0.845 UI (5.6 %)
+   energy                                15.33 pJ/bit
+   Newton iterations                     104,494 (95 a bit)
+   transient CPU s                       3,723 (35.6 ms an iteration)
+   characterisation CPU s                518
+   stepping lines                        0
+   ====================================  ==============================
+
+   That run found a fault of the new transmitter. The pwl function of a B
+   source carries its last segment on past its last point, where a PWL
+   source holds its last value. The transmitter's points ended on the
+   last bit's edge, so the source ramped on from 111 ns and reached 18 V at
+   the pad by 120 ns. ngspice reported 13,304 SOA lines, all after 112 ns,
+   in the CTLE, the clock buffer and a few latches. The compared bits end
+   at 111 ns and the energy window there, but the summing node's last
+   samples (111.9 ns) see the start of the ramp, so the eye above is an
+   estimate. The transmitter's points now end on a flat segment at the
+   end of the last bit, and a test holds that.
+
+Whole lanes at the cold corners
+   The same bench at ss_cold and ff_cold ran beside the tt lane in scratch
+   worktrees of commit e22aff7, with the same raised cap:
+
+   ====================================  ================  ================
+   figure                                ss_cold           ff_cold
+   ====================================  ================  ================
+   codes                                 ctle 15, h2 −1,   ctle 15, h2 6,
+                                         h3 4, thresholds  h3 5, thresholds
+                                         ±8, error         ±6, error
+                                         threshold 19      threshold 20
+   bit errors                            0 over 1,000      0 over 1,000
+   conditioned eye                       508.3 mV, 0.775   398.7 mV, 0.80
+                                         UI                UI
+   model's eye (difference)              543.2 mV (6.8 %)  417.4 mV (4.7 %)
+   energy                                13.91 pJ/bit      16.83 pJ/bit
+   Newton iterations                     133,220           136,780
+   transient CPU s                       4,474             4,559
+   lane deck written after               7.7 minutes       9.9 minutes
+   whole bench                           82.4 minutes      86.0 minutes
+   ====================================  ================  ================
+
+   Both carried the transmitter's ramp after the last bit (11,588 and
+   15,938 SOA lines, every one after 112 ns), so their eyes are estimates
+   as at tt. The cold corners take 27 % and 31 % more iterations than tt,
+   as before (Lane iterations at the cold corners).
+
+Caps
+   In the CI run of commit e3582f2 the tt lane bench wrote its deck 12.3
+   minutes in and its transient reached 67.9 ns in the 37.7 minutes left
+   under the 50-minute cap, 1.8 ns a minute. The lanes come behind the 30
+   offset samples in the sign-off's queue, so an offset sample's cap sets
+   when they start. A replay of that run's queue on eight workers, with its
+   own durations, an offset sample cut at 3 minutes and the tt lane at 72
+   minutes, starts the lanes about 9 minutes in and ends the spec check
+   about 95 minutes in, with the lane's cap at 85 minutes. The caps are now
+   85 minutes for the lane and 3 for an offset sample. The tt lane then has
+   about a fifth of its time in hand, while ss_cold and ff_cold are close to
+   the cap, and the ss_hot lane, whose characterisation and operating point
+   alone take about an hour, reaches it. No offset sample met its row in
+   that run, so the shorter cap moves no row.

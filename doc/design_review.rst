@@ -367,8 +367,10 @@ memory and clock repairs and stand open here.
      - blocks CI's time
      - demux_cmos captures in hand-drawn transmission-gate latches behind
        hand-drawn window gates (510 MOS). The bench clock is a tanh of a
-       sine with 25 ps edges, without corners. The lane prints
-       ``newton_iterations``.
+       sine with 25 ps edges, without corners, and the transmitter a B
+       source over the same PWL points, which sets no breakpoints. The lane
+       bench characterises two decks at a time and builds the model
+       meanwhile. The lane prints ``newton_iterations``.
      - 150 tt bits: 17,060 iterations with the PWL clock, 14,676 with the
        new one. 23.3 against 18.5 ms an iteration side by side with the
        old demultiplexer. In the CI run of commit 5bf98ad the lane's
@@ -378,8 +380,16 @@ memory and clock repairs and stand open here.
        13 ms an iteration or less. On commit 898f10b, at the present codes,
        the transients at tt, ss_cold and ff_cold had run about 57 to 61 CPU
        minutes at a load of six to seven when the bench reached its
-       70-minute cap (design notes, Warm start at the hot corner), so every
-       lane row now waits on this repair. Open.
+       70-minute cap (design notes, Warm start at the hot corner). On
+       commit e22aff7 (signoff sim with the cap raised) the transmitter
+       without breakpoints cut 8.5 % of the iterations, and the whole lanes
+       took 104,494, 133,220 and 136,780 iterations and 3,723, 4,474 and
+       4,559 CPU s at tt, ss_cold and ff_cold, 33 to 36 ms an iteration.
+       An iteration costs 43.6 ms on this machine with nothing else
+       running, so the 25 CPU minutes at tt are out of reach here by a
+       factor of about 2.5. With the lane's cap at 85 minutes the tt lane
+       fits the sign-off, ss_cold and ff_cold are at the cap and ss_hot
+       beyond it (design notes, Lane cost on the sign-off machine). Open.
    * - M5
      - The CTLE and summer give the summing node about 40 mV rms of path
        offset with the short on, against ±47 mV of slicer trim.
