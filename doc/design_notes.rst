@@ -3226,3 +3226,32 @@ Caps
    the cap, and the ss_hot lane, whose characterisation and operating point
    alone take about an hour, reaches it. No offset sample met its row in
    that run, so the shorter cap moves no row.
+
+CI run of commit 1eadf1d
+   The CI run of commit 1eadf1d (clean clone, empty HOME, ``.ci/run``)
+   ended SIGNOFF OPEN after 101.4 minutes, the spec check taking 5,772 s
+   and the faults 184 s. The lanes started 11 to 12 minutes into the spec
+   check, and all 30 offset samples reached their 3-minute cap. The lanes
+   at tt, ss_cold and ff_cold ran to their end within the cap, the lane at
+   ss_hot did not:
+
+   ====================================  ==========  ==========  ==========  ==========
+   figure                                tt          ss_cold     ff_cold     ss_hot
+   ====================================  ==========  ==========  ==========  ==========
+   bit errors over 1,000                 0           0           0
+   conditioned eye (mV, UI)              417, 0.805  508, 0.775  399, 0.80
+   model's eye against the lane's        5.56 %      6.85 %      4.69 %
+   energy (pJ/bit)                       15.33       13.91       16.83
+   SOA and stepping lines                0, 0        0, 0        0, 0
+   Newton iterations                     103,587     132,587     136,155
+   transient CPU s                       3,365       4,144       4,246
+   lane deck written after (minutes)     6.6         8.9         10.5        14.3
+   whole bench (minutes)                 63.7        78.5        81.7        cap, at 83 ns
+   ====================================  ==========  ==========  ==========  ==========
+
+   The eyes and energies equal those of the scratch runs of commit e22aff7,
+   whose transmitter ramped on after the last bit, so that ramp moved no
+   figure but the SOA count. An iteration cost 31 to 33 ms in this run. At
+   ss_hot the lane's own operating point took true gmin stepping, about 25
+   minutes of the bench's time, and its transient then ran at about 1.9 ns
+   a minute, so that lane needs about 103 minutes against the cap of 85.

@@ -386,10 +386,14 @@ memory and clock repairs and stand open here.
        took 104,494, 133,220 and 136,780 iterations and 3,723, 4,474 and
        4,559 CPU s at tt, ss_cold and ff_cold, 33 to 36 ms an iteration.
        An iteration costs 43.6 ms on this machine with nothing else
-       running, so the 25 CPU minutes at tt are out of reach here by a
-       factor of about 2.5. With the lane's cap at 85 minutes the tt lane
-       fits the sign-off, ss_cold and ff_cold are at the cap and ss_hot
-       beyond it (design notes, Lane cost on the sign-off machine). Open.
+       running. In the CI run of commit 1eadf1d the lane's transient took
+       103,587, 132,587 and 136,155 iterations and 3,365, 4,144 and 4,246
+       CPU s at tt, ss_cold and ff_cold (31 to 33 ms an iteration), so the
+       25 CPU minutes at tt are out of reach on this machine by a factor of
+       about two. With the lane's cap at 85 minutes those three lanes ended
+       within the sign-off, which took 101.4 minutes, and the ss_hot lane,
+       whose own operating point needs true gmin stepping, reached the cap
+       (design notes, Lane cost on the sign-off machine). Open.
    * - M5
      - The CTLE and summer give the summing node about 40 mV rms of path
        offset with the short on, against ±47 mV of slicer trim.

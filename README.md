@@ -21,10 +21,9 @@ cki_p/n ─ clk_buf ─ ckq to quad and err_slicer, ckx to tap_select and demux_
 Every figure below comes from the transistor schematics with estimated wire
 loads (cparasitic), run through `signoff` at the corner named; nothing is
 extracted from layout yet. Unless the last column says otherwise, a figure
-comes from the CI run of commit e3582f2 on a clean clone (`.ci/run`, 8
-cores). No lane finished in that run (see below), so the lane's figures
-are the last ones, from the CI run of commit 5bf98ad at the model's former
-codes. Figures from the link model say so. A run of about a thousand bits
+comes from the CI run of commit 1eadf1d on a clean clone (`.ci/run`, 8
+cores). The lane at ss_hot reached the bench's cap in that run (see below).
+Figures from the link model say so. A run of about a thousand bits
 proves no low error rate: the bit counts say how many bits were simulated.
 Every row that is not met is listed in `signoff/pending`, which CI prints.
 
@@ -42,12 +41,12 @@ Every row that is not met is listed in `signoff/pending`, which CI prints.
 | spread of the five capture instants | 2 ps or less | 4.60 ps | 6.60 ps | 5.17 ps | 2.95 ps | bench timing_sweep at 2 ps |
 | strobe swept over 0.7 ns either way: index changes, runts | 0, 0 | | | 0, 0 | 0, 0 | bench strobe_sweep |
 | CMOS demultiplexer capture setup / hold | 150 ps or more | 431 / 325 ps | 419 / 323 ps | 520 / 231 ps | 422 / 338 ps | bench cmos_timing |
-| residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | 6 of 30 samples give 9.5 mV (the staircase's edge); 2 find no static trip point, 22 reach the bench's cap | | | | bench offset |
-| PRBS-7 bit errors on transistors | 0 over 1,000 bits | 0 over 1,000 of 1,100 | stops at its cap | 0 over 1,000 of 1,100 | 0 over 1,000 of 1,100 | bench lane, CI run of 5bf98ad; every lane stops at its cap in that of e3582f2 |
-| conditioned eye at the summing node | 40 mV, 0.35 UI or more | 322 mV, 0.83 UI | stops at its cap | 417 mV, 0.79 UI | 397 mV, 0.80 UI | bench lane, CI run of 5bf98ad |
-| model's eye against the lane's, same codes and bits | 20 % or less | 4.52 % | stops at its cap | 3.97 % | 5.05 % | bench lane, CI run of 5bf98ad |
-| energy per bit | 18 pJ or less at tt | 15.29 pJ | | 13.82 pJ | 16.78 pJ | bench lane, CI run of 5bf98ad |
-| energy per bit (stretch) | 9 pJ or less at tt | 15.29 pJ | | | | bench lane, CI run of 5bf98ad |
+| residual slicer offset after trim, worst of five | 8 mV or less, 30 samples | every sample reaches the bench's 3-minute cap; with a 10-minute cap 6 of 30 gave 9.5 mV (the staircase's edge) | | | | bench offset; the 10-minute cap in the CI run of e3582f2 |
+| PRBS-7 bit errors on transistors | 0 over 1,000 bits | 0 over 1,000 of 1,100 | stops at its cap | 0 over 1,000 of 1,100 | 0 over 1,000 of 1,100 | bench lane |
+| conditioned eye at the summing node | 40 mV, 0.35 UI or more | 417 mV, 0.805 UI | stops at its cap | 508 mV, 0.775 UI | 399 mV, 0.80 UI | bench lane |
+| model's eye against the lane's, same codes and bits | 20 % or less | 5.56 % | stops at its cap | 6.85 % | 4.69 % | bench lane |
+| energy per bit | 18 pJ or less at tt | 15.33 pJ | | 13.91 pJ | 16.83 pJ | bench lane |
+| energy per bit (stretch) | 9 pJ or less at tt | 15.33 pJ | | | | bench lane |
 | model: errors over PRBS-31 after training | 0 over 10,000,000 | 0 | 0 | 0 | 0 | bench model |
 | model: SNR at the data slicer | 19.5 dB or more | 29.18 dB | 29.35 dB | 30.98 dB | 27.86 dB | bench model |
 | model: estimated BER | 1e-12 or lower | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | bench model, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
@@ -55,8 +54,8 @@ Every row that is not met is listed in `signoff/pending`, which CI prints.
 | model: worst level against its DAC's full scale | 80 % or less | 39.2 % | 36.0 % | 34.8 % | 43.2 % | bench model |
 | model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | 0 over 10,000,000 | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db |
 
-Energy by block at tt (pJ/bit, the compared bits of the tt lane): quad 5.31,
-demux_cml 3.00, ctle 1.78, clk_buf 1.41, err_slicer 1.22, c2mos (ten) 1.11,
+Energy by block at tt (pJ/bit, the compared bits of the tt lane): quad 5.36,
+demux_cml 3.00, ctle 1.77, clk_buf 1.40, err_slicer 1.22, c2mos (ten) 1.11,
 tap_select 0.85, summer 0.26, bias 0.21, demux_cmos 0.07, rx_pad 0.06, the
 ten idacs 0.02.
 
@@ -81,39 +80,33 @@ and 19 stepping lines from ramps that step at their 10 °C start
 (doc/design_notes.rst, Warm start at the hot corner).
 
 The whole transistor lane runs at a 5 ps step limit, with a bench clock
-without PWL corners and a CMOS demultiplexer of hand-drawn latches (510
-MOS). The lane bench first characterises the blocks at its corner, trains
-the link model with the Verilated logic on that characterisation, and then
-runs the whole lane at the codes that the logic holds and at a clock phase
-derived from the same characterisation (doc/design_notes.rst, Lane trained
-by the model). In the CI run of commit 5bf98ad its transient took these figures, a Newton
-iteration being ngspice's count:
+and a transmitter whose sources set no breakpoints and a CMOS
+demultiplexer of hand-drawn latches (510 MOS). The lane bench first
+characterises the blocks at its corner, two decks at a time, while the link
+model builds, trains the model with the Verilated logic on that
+characterisation, and then runs the whole lane at the codes that the logic
+holds and at a clock phase derived from the same characterisation
+(doc/design_notes.rst, Lane trained by the model). In the CI run of commit
+1eadf1d its transient took these figures, a Newton iteration being
+ngspice's count:
 
-| corner | transient CPU s | Newton iterations | iterations a bit | CPU s a bit | whole bench CPU s |
+| corner | Newton iterations | iterations a bit | transient CPU s | CPU s a bit | whole bench |
 |---|---|---|---|---|---|
-| tt | 3,001 | 112,573 | 102 | 2.73 | 3,261 |
-| ss_cold | 3,091 | 143,306 | 130 | 2.81 | 3,451 |
-| ff_cold | 3,145 | 148,654 | 135 | 2.86 | 3,586 |
+| tt | 103,587 | 94 | 3,365 | 3.06 | 3,898 CPU s, 63.7 minutes |
+| ss_cold | 132,587 | 121 | 4,144 | 3.77 | 4,837 CPU s, 78.5 minutes |
+| ff_cold | 136,155 | 124 | 4,246 | 3.86 | 5,034 CPU s, 81.7 minutes |
 
-Each lane ran on a machine loaded eight deep, at the model's codes of that
-round (ctle 10, thresholds ±1). The model's lane mode now trains until the
-codes have stayed within 2 LSB for 2,000,000 UI and hands the lane ctle 15
-and thresholds ±6 to ±8 (doc/design_notes.rst, Settling in track and the
-CTLE vote). At these codes the transients at tt, ss_cold and ff_cold had
-run 57 to 61 CPU minutes without finishing when the bench reached a
-70-minute cap (runs of commit 898f10b, machine loaded seven deep). A
-transient iteration of the lane costs 35 to 43 ms at that load, against
-about 9.5 ms with two runs at once, and at ss_hot the lane's own operating
-point takes about 37 CPU minutes of gmin stepping (doc/design_notes.rst,
-Lane cost at the hot corner). The whole sign-off must end within 100
-minutes, and the lanes start about half an hour in, behind the offset
-samples, so the lane's cap is 50 minutes and an offset sample's 10. No lane
-row has a figure on the present codes until the lane's cost comes down
-(doc/design_review.rst, M4). In the CI run of commit e3582f2 the whole `.ci/run` took 112.5 minutes
-on 8 cores with the lane's cap at 50 minutes and an offset sample's at 10,
-and the caps are now 30 and 6 (doc/design_notes.rst, Caps under the
-sign-off); no whole run has been made with them. doc/eye_tt.png is the summing
-node of an earlier tt run, drawn by `doc/plots.py`.
+An iteration costs 31 to 44 ms on the machine that ran it, whether it is
+loaded or not, so the 25 CPU minutes sought at tt are out of reach there by
+a factor of about two (doc/design_notes.rst, Lane cost on the sign-off
+machine). The lanes come behind the 30 offset samples in the sign-off's
+queue, so the lane's cap is 85 minutes and an offset sample's 3, and every
+offset sample reaches its cap. At ss_hot the characterisation took 14
+minutes and the lane's own operating point about 25 minutes of true gmin
+stepping, and the transient had reached 83 ns of its 120 when the bench
+reached its cap (doc/design_notes.rst, Lane cost at the hot corner).
+doc/eye_tt.png is the summing node of the tt lane of that run, drawn by
+`doc/plots.py`.
 
 ## Training logic and link model
 
@@ -171,8 +164,8 @@ make test      # the unit tests of the benches, the model and the logic, each en
 ```
 
 `make signoff` runs the whole sign-off (every bench at the four corners, in
-parallel; 110 minutes of wall time on 8 cores in the CI run of commit
-e3582f2, before the lane's and the offset sample's caps were cut). `.ci/run` installs what it uses, builds, runs the tests and the
+parallel; 96 minutes of wall time on 8 cores in the CI run of commit
+1eadf1d, whose whole `.ci/run` took 101.4 minutes). `.ci/run` installs what it uses, builds, runs the tests and the
 whole sign-off.
 
 ## Layout of the repository
