@@ -425,9 +425,9 @@ memory and clock repairs and stand open here.
      - degrades honesty
      - One line a row: the corner, the figure, the run and the design
        notes' section.
-     - ``signoff/pending``, checked against the CI run of commit e3582f2;
-       the lane rows' last figures are those of the CI run of commit
-       5bf98ad, because no lane finished in the later runs.
+     - ``signoff/pending``, checked against the CI run of commit 1eadf1d,
+       in which every failing item is pending and every pending row has a
+       failing item.
    * - M10
      - Trims sized at four sigma at tt are too narrow hot and for the
        bound of 30 samples.
