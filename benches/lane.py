@@ -29,7 +29,7 @@ from welsor.prbs import prbs  # noqa: E402
 UI = 100e-12
 BIT_RATE = 1 / UI
 # The least that the specification allows: 1,100 bits simulated, of which
-# 1,000 are compared after 100 settling bits. The lane costs about 2.2 CPU
+# 1,000 are compared after 100 settling bits. The lane costs about 3 CPU
 # seconds a bit at tt, so every bit over that costs CI time.
 SENT_BITS = 1100
 # The lanes are the sign-off's longest benches, so their characterisation
@@ -41,6 +41,7 @@ START = 1.0e-9
 TAIL = 9.0e-9
 SWING = 0.8
 EDGE = 50e-12
+HOLD = 1e-9
 CLOCK_SWING = 0.4
 # tanh(1.64 sin) crosses 20 to 80 % of its swing in 25 ps at 5 GHz
 CLOCK_SHAPE = 1.64
@@ -69,7 +70,7 @@ def lane_netlist():
 def transmitter(bits, start):
     """PWL points of one side's open-circuit voltage: the pattern's mean over
     its whole periods until `start`, then the bits with linear edges (20 to
-    80 % in 30 ps), ending on a flat segment at the end of the last bit."""
+    80 % in 30 ps)."""
     amplitude = SWING / 2
     levels = amplitude * (2.0 * bits - 1)
     mean = levels[:PERIOD * (len(levels) // PERIOD)].mean()
@@ -81,9 +82,6 @@ def transmitter(bits, start):
             points.append((edge - EDGE / 2, previous))
             points.append((edge + EDGE / 2, level))
         previous = level
-    # the pwl function of a B source carries its last segment on past its
-    # last point, so the wave must end flat
-    points.append((start + len(levels) * UI, previous))
     return points
 
 
@@ -110,6 +108,9 @@ def pwl_of_time(name, node_p, node_n, points, scale=1.0):
     """B source with the same PWL wave. A pwl source sets a breakpoint at
     every corner and ngspice then cuts its next step to a tenth, while the
     pwl function of a B source sets none."""
+    # the pwl function carries its last segment on past its last point,
+    # where a pwl source holds its last value
+    points = list(points) + [(points[-1][0] + HOLD, points[-1][1])]
     text = ", ".join(f"{t:.4e}, {scale * v:.5f}" for t, v in points)
     return f"{name} {node_p} {node_n} v = pwl(time, {text})"
 

@@ -3182,8 +3182,9 @@ Whole lane at tt
    in the CTLE, the clock buffer and a few latches. The compared bits end
    at 111 ns and the energy window there, but the summing node's last
    samples (111.9 ns) see the start of the ramp, so the eye above is an
-   estimate. The transmitter's points now end on a flat segment at the
-   end of the last bit, and a test holds that.
+   estimate. The B source now repeats its last value 1 ns after its last
+   point, so that it holds that value as a PWL source does, and a test
+   holds that.
 
 Whole lanes at the cold corners
    The same bench at ss_cold and ff_cold ran beside the tt lane in scratch

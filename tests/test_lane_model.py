@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import characterise as bench  # noqa: E402
 import lane  # noqa: E402
+import model  # noqa: E402
 
 UI = 100e-12
 
@@ -147,36 +149,35 @@ def test_lane_deck_takes_the_codes_and_phase():
     assert f"sin(pi*(time-{lane.START + 70e-12:.6e})" not in text
     assert "xlane pad_p pad_n cki_p cki_n iref rst_n 0\n+ 0 code_high code_high code_high\n+ 0 0 code_high\n" in text
 
-    assert "vtx_p" not in text
-
 
 def test_transmitter_is_a_b_source_with_the_same_wave():
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2"}
     bits = lane.prbs(7, 127)
     text, _ = lane.deck(env, model_output.codes(model_text()), 80e-12, bits, 3e-9)
+    assert "vtx_p" not in text
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("btx_")}
     assert sorted(lines) == ["btx_n", "btx_p"]
     assert lines["btx_p"].startswith("btx_p src_p 0 v = pwl(time, ")
-    values = [float(word) for word in lines["btx_p"].split("pwl(time, ")[1].rstrip(")").split(", ")]
+    values = pwl_values(lines["btx_p"])
     points = lane.transmitter(bits, lane.START)
-    assert values[0::2] == pytest.approx([t for t, _ in points], abs=1e-15)
-    assert values[1::2] == pytest.approx([v for _, v in points], abs=1e-5)
-    negative = [float(word) for word in lines["btx_n"].split("pwl(time, ")[1].rstrip(")").split(", ")]
-    assert negative[1::2] == pytest.approx([-v for v in values[1::2]])
+    assert values[0:-2:2] == pytest.approx([t for t, _ in points], abs=1e-15)
+    assert values[1:-2:2] == pytest.approx([v for _, v in points], abs=1e-5)
+    assert pwl_values(lines["btx_n"])[1::2] == pytest.approx([-v for v in values[1::2]])
     # the first bit's level is half the swing, with the sign of the bit
     first = next(v for t, v in points if t > lane.START)
     assert first == pytest.approx(lane.SWING / 2 * (1 if bits[0] else -1))
 
 
-@pytest.mark.parametrize("last", [0, 1])
-def test_transmitter_ends_flat_after_an_edge_in_its_last_bit(last):
-    bits = lane.np.concatenate([lane.prbs(7, 127), [1 - last, last]]).astype(lane.np.uint8)
-    points = lane.transmitter(bits, lane.START)
-    (t1, v1), (t2, v2) = points[-2], points[-1]
-    assert v1 == v2 == pytest.approx(lane.SWING / 2 * (1 if last else -1))
-    assert t2 == pytest.approx(lane.START + 129 * lane.UI)
-    assert t1 < t2
-    assert all(b[0] > a[0] for a, b in zip(points, points[1:]))
+def pwl_values(line):
+    return [float(word) for word in line.split("pwl(time, ")[1].rstrip(")").split(", ")]
+
+
+@pytest.mark.parametrize("points", [[(0.0, 0.0), (1e-9, 0.4)], [(0.0, 0.4), (1e-9, -0.4), (2e-9, -0.4)]])
+def test_b_source_holds_its_last_value(points):
+    values = pwl_values(lane.pwl_of_time("b1", "a", "0", points, scale=-1.0))
+    assert len(values) == 2 * len(points) + 2
+    assert values[-2] == pytest.approx(points[-1][0] + lane.HOLD)
+    assert values[-1] == values[-3] == pytest.approx(-points[-1][1])
 
 
 # the model's lane training
@@ -211,9 +212,6 @@ def test_lane_refuses_a_missing_or_short_training(text):
 # the model's build beside the characterisation
 
 def test_a_finished_build_passes_and_a_failed_one_fails(tmp_path):
-    import subprocess
-
-    import model
     (tmp_path / "model_build.log").write_text("model_bench.cpp:1: error: no such file\n")
     model.finish_build(tmp_path, subprocess.Popen(["true"]))
     with pytest.raises(model.BenchError, match="no such file"):
