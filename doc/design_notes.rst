@@ -2186,6 +2186,14 @@ Summer bench step
    elsewhere. These figures postdate the CI run, and the smaller steps were
    not checked against half again.
 
+   The transfer ramp was later checked at half its 10 ps step. A copy of
+   the deck that ``signoff sim`` wrote at tt for commit 9a887aa, with only
+   the ramp's step changed to 5 ps, gave the same 1 dB point (610.1 mV
+   against a CTLE output of 442.3 mV) and a summing node within 0.023 mV
+   of the 10 ps ramp over its 924 mV span (35,814 against 32,128
+   iterations for the whole deck). The ramp stays at 10 ps, because no
+   latch regenerates in it.
+
 
 Settling in track and the CTLE vote
 -----------------------------------
