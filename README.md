@@ -51,8 +51,13 @@ Every row that is not met is listed in `signoff/pending`, which CI prints.
 | model: SNR at the data slicer | 19.5 dB or more | 29.18 dB | 29.35 dB | 30.98 dB | 27.86 dB | bench model |
 | model: estimated BER | 1e-12 or lower | below 1e-300 | below 1e-300 | below 1e-300 | below 1e-300 | bench model, 1.7 to 1.9 mV rms noise from .noise and 1 ps rms jitter |
 | model: settling from reset | 2,000,000 UI or less | 633,088 UI | 948,480 UI | 709,376 UI | 643,584 UI | bench model |
-| model: worst level against its DAC's full scale | 80 % or less | 39.2 % | 36.0 % | 34.8 % | 43.2 % | bench model |
+| model: largest of the level after a one (h0 + h1, against 31 linear LSB of the error threshold), h1, h2, h3 and the offsets, each against its DAC's full scale | 80 % or less | 39.2 % | 36.0 % | 34.8 % | 43.2 % | bench model |
 | model over the 18 dB channel (stretch) | 0 errors | 0 over 10,000,000 | 0 over 10,000,000 | 0 over 10,000,000 | 0 over 10,000,000 | bench model_18db |
+
+The level after a zero (h0 − h1), the larger level while h1 is negative, is
+not in the model's row of levels, and at the slow cold corner it can lie
+beyond the error threshold's reach (design notes, Error threshold out of
+reach).
 
 Energy by block at tt (pJ/bit, the compared bits of the tt lane): quad 5.36,
 demux_cml 3.00, ctle 1.77, clk_buf 1.40, err_slicer 1.22, c2mos (ten) 1.11,

@@ -136,9 +136,11 @@ residual pointed to.
 
 In the adapt state an update moves the code one LSB in the direction of the
 vote, and a zero vote moves nothing. After each pair of phases h1 moves one
-LSB toward `(level_one - level_zero) * H1_NUMERATOR / H1_DENOMINATOR`. The
-default ratio of one holds because the error DAC's LSB is twice the threshold
-DAC's. The thresholds are `thr_e1 = thr_o1 = h1` and `thr_e0 = thr_o0 = -h1`.
+LSB toward `(level_one - level_zero) * H1_NUMERATOR / H1_DENOMINATOR`. With
+the default ratio of one the h1 thresholds come out short of h1, because the
+error threshold's LSB is more than twice the data threshold's and grows where
+its preamp compresses (signoff/pending, h1_rule). The thresholds are
+`thr_e1 = thr_o1 = h1` and `thr_e0 = thr_o0 = -h1`.
 
 A loop counts a settling event at an update that reverses its direction, at a
 zero vote and at an update stopped by the end of its range. Adaptation ends
